@@ -1,0 +1,53 @@
+flushrail unity-gain loop, broken at INN by series injection, loads 10 to 100 pF, both ranges
+.csparam vddc={vdd}
+.option method=gear reltol=1e-5
+
+* SUPPLIES AND BIAS
+VDD  vdd  0 {vdd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 100Meg
+Cbias vdd ibias 0.2p
+
+* GATE LEVELS ON VDD, DRIVE WITH THE TRIM AT MID-CODE
+* The shifters are left out, so the loop can be opened at INN, which the top cell keeps inside.
+Vfast fast  0 {vdd}
+Vfastb fastb 0 0
+Von  on  0 {vdd}
+Voff off 0 0
+
+Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
+Xota  vin inn aout itrp itrn vbp vcp vcn vsw vdd 0 ota
+Xfb   aout fbb on off vdd 0 tgate
+Xcal  vin  inn off on vdd 0 tgate
+Xout  aout out on off vdd 0 outsw
+
+* LOOP BREAK
+* Series voltage injection between the feedback gate and INN, whose gate load is far above the
+* gate's on-resistance at crossover.
+Vinj inn fbb dc 0 ac 1
+
+Vin vin 0 {vdd/2}
+Cl out 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach range 1 0
+  if $range = 0
+    alter vfast dc=0
+    alter vfastb dc=$&vddc
+  end
+  foreach load 10p 30p 100p
+    alter cl $load
+    foreach index 1 2 3
+      let level = 0.3 + ($index - 1) * (vddc - 0.6) / 2
+      alter vin dc=$&level
+      ac dec 50 1k 500Meg
+      wrdata loop_{$range}_{$load}_{$index}.txt v(fbb) v(inn)
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+flushrail whole channel, calibration with a RANGE edge during the search, then three steps in each range
+.include spice/flushrail.sp
+.include spice/cal_sar_cosim.sp
+.csparam vddc={vdd}
+.csparam vdddc={vddd}
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND BIAS
+* Ramped from zero, because the operating point of the latches with the logic around them
+* does not converge.
+VDD  vdd  0 pwl(0 0 5u {vdd})
+VDDD vddd 0 pwl(0 0 5u {vddd})
+Ibias vdd ibias pwl(0 0 5u 1u)
+Rbias vdd ibias 100Meg
+Cbias vdd ibias 0.2p
+
+* CLOCK, RESET, REQUESTS AND RANGE
+* RANGE falls in the middle of the search and is raised again after the low-power steps.
+Vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+Rclk clk_s clk 1k
+Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
+Rrst rst_s rst_n 1k
+Vstart start_s 0 pwl(0 0 12u 0 12.002u {vddd} 14u {vddd} 14.002u 0)
+Rstart start_s cal_start 1k
+Vrange range_s 0 pwl(0 {vddd} 50u {vddd} 50.002u 0 258u 0 258.002u {vddd})
+Rrange range_s range 1k
+
+* INPUT STEPS
+Vin vin_s 0 pwl(0 0 5u {vdd/2} 125u {vdd/2} 125.05u 0.3 170u 0.3 170.05u {vdd-0.3} 215u {vdd-0.3} 215.05u {vdd/2}
++ 262u {vdd/2} 262.05u {vdd-0.3} 270u {vdd-0.3} 270.05u 0.3 278u 0.3 278.05u {vdd/2})
+Rin vin_s vin 5k
+
+Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
++ vddd 0 cal_sar_cosim vvp="$ROOT/build/cal_sar_cosim.vvp" vddd={vddd}
+Xdut vin out ibias cmp fast trim4 trim3 trim2 trim1 trim0 sw_out sw_fb sw_cal sense_en vdd vddd 0 flushrail
+
+Rc1 out c1 333
+Cc1 c1 0 10p
+Rc2 c1 c2 333
+Cc2 c2 0 10p
+Rc3 c2 col 334
+Cc3 col 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(col) v(vin) v(done)
+tran 20n 286u
+let error = v(col) - v(vin)
+wrdata error.txt error v(done)
+
+* column error at each step's settling time, 40 us low power and 6 us fast
+let done_by = 120u
+let lp1_at = 165u
+let lp2_at = 210u
+let lp3_at = 255u
+let fast1_at = 268u
+let fast2_at = 276u
+let fast3_at = 284u
+print vdddc done_by lp1_at lp2_at lp3_at fast1_at fast2_at fast3_at
+.endc
+.end

@@ -1,0 +1,64 @@
+flushrail offset trim, the logic's search on the transistor buffer, then closed-loop offsets
+.include spice/flushrail.sp
+.include spice/cal_sar_cosim.sp
+.csparam vddc={vdd}
+.csparam vdddc={vddd}
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND BIAS
+* Ramped from zero, because the operating point of the latches with the logic around them
+* does not converge.
+VDD  vdd  0 pwl(0 0 5u {vdd})
+VDDD vddd 0 pwl(0 0 5u {vddd})
+Ibias vdd ibias pwl(0 0 5u 1u)
+Rbias vdd ibias 100Meg
+Cbias vdd ibias 0.2p
+
+* CLOCK, RESET AND REQUESTS
+Vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+Rclk clk_s clk 1k
+Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
+Rrst rst_s rst_n 1k
+Vstart start_s 0 pwl(0 0 25u 0 25.002u {vddd} 27u {vddd} 27.002u 0)
+Rstart start_s cal_start 1k
+Rrange range vddd 1k
+
+* INPUT, VDD/2 IN CALIBRATION, THEN THE RAILS
+Vin vin_s 0 pwl(0 0 5u {vdd/2} 150u {vdd/2} 150.05u 0.3 170u 0.3 170.05u {vdd-0.3})
+Rin vin_s vin 5k
+
+Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
++ vddd 0 cal_sar_cosim vvp="$ROOT/build/cal_sar_cosim.vvp" vddd={vddd}
+Xdut vin out ibias cmp fast trim4 trim3 trim2 trim1 trim0 sw_out sw_fb sw_cal sense_en vdd vddd 0 flushrail
+
+Rc1 out c1 333
+Cc1 c1 0 10p
+Rc2 c1 c2 333
+Cc2 c2 0 10p
+Rc3 c2 col 334
+Cc3 col 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(col) v(vin) v(done)
+tran 20n 190u
+let error = v(col) - v(vin)
+wrdata error.txt error v(done)
+
+* DONE must be high by the end of the search, and each offset is averaged over a settled window
+let done_by = 140u
+let untrimmed_start = 20u
+let untrimmed_end = 24u
+let offset_start = 144u
+let offset_end = 149u
+let rail_low_start = 164u
+let rail_low_end = 169u
+let rail_high_start = 184u
+let rail_high_end = 189u
+print vdddc done_by
+print untrimmed_start untrimmed_end offset_start offset_end
+print rail_low_start rail_low_end rail_high_start rail_high_end
+.endc
+.end

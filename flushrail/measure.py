@@ -1,0 +1,326 @@
+"""Bench figures of flushrail, computed from the tables and values that each deck writes."""
+
+import cmath
+import math
+import os
+import pathlib
+import re
+import sys
+
+BAND = 5e-3  # settling band, V
+
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    columns = {}
+    for index, name in enumerate(names):
+        column = [row[index] for row in rows]
+        # complex AC vectors come as a real and an imaginary column under one name
+        if name in columns:
+            columns[name] = [complex(real, imag) for real, imag in zip(columns[name], column)]
+        else:
+            columns[name] = column
+    return columns
+
+
+def read_values(path):
+    """The 'name = number' lines of a run log; the last one of each name counts.
+
+    ngspice prefixes the plot (const.vdddc) when one print names vectors of several plots.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            try:
+                values[match.group(1).rsplit(".", 1)[-1]] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError("missing values: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+# WAVEFORMS
+
+def check_span(time, start, end):
+    if not time or start >= end or start < time[0] or end > time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the record")
+
+
+def sample(time, value, at):
+    """Linear interpolation of value at one time."""
+    if not time or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:g} s lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = value[index - 1], value[index]
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return value[-1]
+
+
+def window_mean(time, value, start, end):
+    """Time average between start and end, by the trapezoid rule."""
+    check_span(time, start, end)
+    area = 0.0
+    previous_t, previous_v = start, sample(time, value, start)
+    for t, v in zip(time, value):
+        if start < t < end:
+            area += 0.5 * (v + previous_v) * (t - previous_t)
+            previous_t, previous_v = t, v
+    area += 0.5 * (sample(time, value, end) + previous_v) * (end - previous_t)
+    return area / (end - start)
+
+
+def settle_time(time, value, start, end, final=None, band=BAND):
+    """Time from start until value last leaves final +- band before end.
+
+    final defaults to the value at end, the level that the record settles to.
+    """
+    check_span(time, start, end)
+    if final is None:
+        final = sample(time, value, end)
+    last = start
+    for index, (t, v) in enumerate(zip(time, value)):
+        if start <= t <= end and abs(v - final) > band:
+            # the crossing back into the band lies between this point and the next
+            if index + 1 < len(time):
+                t1, v1 = time[index + 1], value[index + 1]
+                edge = final + math.copysign(band, v - final)
+                last = t if v1 == v else t + (t1 - t) * (edge - v) / (v1 - v)
+                last = min(max(last, t), t1)
+            else:
+                last = t
+    return last - start
+
+
+def harmonic_amplitudes(time, value, frequency, count=9):
+    """Peak amplitudes of harmonics 1 to count, over the whole periods of the record."""
+    periods = math.floor((time[-1] - time[0]) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError("the record holds less than one period")
+    start = time[-1] - periods / frequency
+    points = 64 * count * periods
+    step = (time[-1] - start) / points
+    grid = [sample(time, value, start + index * step) for index in range(points)]
+    amplitudes = []
+    for harmonic in range(1, count + 1):
+        total = sum(v * cmath.exp(-2j * math.pi * harmonic * index / (64 * count))
+                    for index, v in enumerate(grid))
+        amplitudes.append(2 * abs(total) / points)
+    return amplitudes
+
+
+def thd_dbc(amplitudes):
+    fundamental, *harmonics = amplitudes
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(a * a for a in harmonics)
+    return 10 * math.log10(max(power, 1e-30) / fundamental ** 2)
+
+
+# LOOPS
+
+def unwrapped_phase(loop):
+    phase = [cmath.phase(loop[0])]
+    for previous, current in zip(loop, loop[1:]):
+        step = cmath.phase(current) - cmath.phase(previous)
+        phase.append(phase[-1] + step - 2 * math.pi * round(step / (2 * math.pi)))
+    return phase
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees at the first unity crossing of a loop gain T(f)."""
+    phase = unwrapped_phase(loop)
+    for index in range(1, len(loop)):
+        g0, g1 = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
+        if g0 >= 0 > g1:
+            share = g0 / (g0 - g1)
+            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return 180 + math.degrees(crossing)
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def lowest(cases):
+    """The case with the lowest figure, from (name, figure) pairs."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("no cases")
+    return min(cases, key=lambda case: case[1])
+
+
+def highest(cases):
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("no cases")
+    return max(cases, key=lambda case: case[1])
+
+
+# BENCHES
+
+def settle(folder):
+    table = read_table(folder / "column.txt")
+    values = read_values(folder / "run.log")
+    time, column = table["time"], table["v(col)"]
+    figures = {}
+    for name in ("up_fast", "down_fast", "up_lp", "down_lp"):
+        start, end = need(values, name + "_start", name + "_end")
+        figures[name] = settle_time(time, column, start, end)
+    figures["fast_us"] = 1e6 * highest([(n, figures[n]) for n in ("up_fast", "down_fast")])[1]
+    figures["lp_us"] = 1e6 * highest([(n, figures[n]) for n in ("up_lp", "down_lp")])[1]
+    return figures
+
+
+def thd(folder):
+    table = read_table(folder / "column.txt")
+    (frequency,) = need(read_values(folder / "run.log"), "tone_hz")
+    amplitudes = harmonic_amplitudes(table["time"], table["v(col)"], frequency)
+    return {"fundamental_vpk": amplitudes[0], "thd_dbc": thd_dbc(amplitudes)}
+
+
+def iq(folder):
+    table = read_table(folder / "supply.txt")
+    values = read_values(folder / "run.log")
+    figures = {}
+    for name in ("fast", "lp"):
+        start, end = need(values, name + "_start", name + "_end")
+        # the VDD source's current is negative when it delivers
+        figures[name + "_ua"] = -1e6 * window_mean(table["time"], table["i(vdd)"], start, end)
+    return figures
+
+
+def gain(folder):
+    cases = []
+    for path in sorted(folder.glob("gain_*.txt")):
+        table = read_table(path)
+        loop = -table["v(fbb)"][0] / table["v(inn)"][0]
+        if loop.real <= 0:
+            raise MeasureError(f"{path.name}: the loop gain at 1 Hz is not positive ({loop:.4g})")
+        cases.append((path.stem, 20 * math.log10(abs(loop))))
+    if len(cases) != 10:
+        raise MeasureError(f"{len(cases)} gain tables, expected 10")
+    figures = dict(cases)
+    figures["min_db"] = lowest(cases)[1]
+    return figures
+
+
+def stability(folder):
+    cases = []
+    for path in sorted(folder.glob("loop_*.txt")):
+        table = read_table(path)
+        loop = [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
+        cases.append((path.stem, phase_margin(table["frequency"], loop)))
+    if len(cases) != 18:
+        raise MeasureError(f"{len(cases)} loop tables, expected 18")
+    figures = dict(("pm_" + name[len("loop_"):], figure) for name, figure in cases)
+    figures["pm_deg"] = lowest(cases)[1]
+    return figures
+
+
+def trim(folder):
+    table = read_table(folder / "error.txt")
+    values = read_values(folder / "run.log")
+    time, error, done = table["time"], table["error"], table["v(done)"]
+    (vddd,) = need(values, "vdddc")
+    (done_by,) = need(values, "done_by")
+    if sample(time, done, done_by) < vddd / 2:
+        raise MeasureError("DONE had not risen by the end of the search window")
+    figures = {}
+    for name in ("untrimmed", "offset", "rail_low", "rail_high"):
+        start, end = need(values, name + "_start", name + "_end")
+        signed = window_mean(time, error, start, end)
+        figures[name + "_signed_mv"] = 1e3 * signed
+        figures[name + "_mv"] = 1e3 * abs(signed)
+    return figures
+
+
+def system(folder):
+    table = read_table(folder / "error.txt")
+    values = read_values(folder / "run.log")
+    time, error, done = table["time"], table["error"], table["v(done)"]
+    (vddd, done_by) = need(values, "vdddc", "done_by")
+    if sample(time, done, done_by) < vddd / 2:
+        raise MeasureError("DONE had not risen by the end of the search window")
+    cases = []
+    for name in ("lp1", "lp2", "lp3", "fast1", "fast2", "fast3"):
+        (at,) = need(values, name + "_at")
+        cases.append((name, 1e3 * abs(sample(time, error, at))))
+    figures = dict(("error_" + name, figure) for name, figure in cases)
+    figures["error_mv"] = highest(cases)[1]
+    return figures
+
+
+def startup(folder):
+    table = read_table(folder / "error.txt")
+    values = read_values(folder / "run.log")
+    time, error, busy = table["time"], table["error"], table["v(busy)"]
+    (vddd, reset_at) = need(values, "vdddc", "reset_at")
+    if sample(time, busy, reset_at) < vddd / 2:
+        raise MeasureError("the reset did not land inside a search")
+    cases = []
+    for name in ("together", "vdd_first", "reset"):
+        start, end = need(values, name + "_start", name + "_end")
+        cases.append((name, 1e6 * settle_time(time, error, start, end, final=0.0)))
+    figures = dict(("settle_" + name + "_us", figure) for name, figure in cases)
+    figures["settle_us"] = highest(cases)[1]
+    return figures
+
+
+BENCHES = {
+    "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
+    "trim": trim, "system": system, "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: python3 -m flushrail.measure " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](pathlib.Path(folder))
+    except (MeasureError, KeyError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,224 @@
+import cmath
+import math
+
+import pytest
+
+from flushrail import measure
+
+
+def grid(stop, points):
+    return [stop * index / (points - 1) for index in range(points)]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# SETTLING
+
+def test_settle_time_of_a_rising_exponential():
+    time = grid(20e-6, 20001)
+    value = [0.3 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
+    expected = 1e-6 * math.log(2.7 / measure.BAND)
+    assert measure.settle_time(time, value, 0, 20e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_of_a_falling_edge_counts_from_its_start():
+    time = grid(40e-6, 40001)
+    value = [3.0 if t < 10e-6 else 0.3 + 2.7 * math.exp(-(t - 10e-6) / 2e-6) for t in time]
+    expected = 2e-6 * math.log(2.7 / measure.BAND)
+    assert measure.settle_time(time, value, 10e-6, 40e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_sees_a_late_excursion():
+    time = grid(10e-6, 10001)
+    value = [0.02 if 6e-6 < t < 7e-6 else 0.0 for t in time]
+    assert measure.settle_time(time, value, 0, 10e-6, final=0.0) == pytest.approx(7e-6, abs=2e-9)
+
+
+def test_window_outside_the_record_fails():
+    time = grid(1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [0.0] * 11, 0, 2e-6)
+
+
+def test_window_mean_and_sample_of_a_ramp():
+    time = grid(10.0, 11)
+    value = [2 * t for t in time]
+    assert measure.window_mean(time, value, 2.5, 7.5) == pytest.approx(10.0)
+    assert measure.sample(time, value, 3.25) == pytest.approx(6.5)
+
+
+# DISTORTION
+
+def tone(amplitudes, start=37e-6, periods=2, frequency=10e3, points=20001):
+    time = [start + periods / frequency * index / (points - 1) for index in range(points)]
+    value = [1.65 + sum(a * math.sin(2 * math.pi * (k + 1) * frequency * t + 0.3 * k)
+                        for k, a in enumerate(amplitudes)) for t in time]
+    return time, value
+
+
+def test_thd_of_a_third_harmonic_at_one_percent():
+    time, value = tone([1.2, 0.0, 0.012])
+    amplitudes = measure.harmonic_amplitudes(time, value, 10e3)
+    assert amplitudes[0] == pytest.approx(1.2, rel=1e-3)
+    assert measure.thd_dbc(amplitudes) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_thd_adds_the_harmonic_powers():
+    time, value = tone([1.0, 0.003, 0.004])
+    amplitudes = measure.harmonic_amplitudes(time, value, 10e3)
+    assert measure.thd_dbc(amplitudes) == pytest.approx(20 * math.log10(0.005), abs=0.05)
+
+
+def test_thd_needs_a_whole_period():
+    time, value = tone([1.0], periods=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_amplitudes(time, value, 10e3)
+
+
+# LOOPS
+
+def two_pole_loop(gain, first, second):
+    frequency = [10 ** (3 + index / 50) for index in range(300)]
+    loop = [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequency]
+    return frequency, loop
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency, loop = two_pole_loop(1e4, 1e3, 20e6)
+    crossing = next(f for f, t in zip(frequency, loop) if abs(t) < 1)
+    # exact crossing from |T| = 1 of the same function
+    low, high = crossing / 1.1, crossing
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        value = abs(1e4 / ((1 + 1j * middle / 1e3) * (1 + 1j * middle / 20e6)))
+        low, high = (middle, high) if value > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 1e3) + math.atan(low / 20e6))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_unwraps_past_180_degrees():
+    frequency = [10 ** (3 + index / 50) for index in range(300)]
+    loop = [1e6 / (1 + 1j * f / 1e3) ** 3 for f in frequency]
+    assert measure.phase_margin(frequency, loop) < 0
+
+
+def test_phase_margin_fails_without_a_crossing():
+    frequency, loop = two_pole_loop(0.5, 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_worst_case_in_both_orders():
+    assert measure.lowest([("a", 61.0), ("b", 74.0)]) == ("a", 61.0)
+    assert measure.lowest([("b", 74.0), ("a", 61.0)]) == ("a", 61.0)
+    assert measure.highest([("a", 0.4), ("b", 3.1)]) == ("b", 3.1)
+    assert measure.highest([("b", 3.1), ("a", 0.4)]) == ("b", 3.1)
+
+
+# FILES
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "column.txt"
+    path.write_text("time v(col)\n0 0.3\n1e-6 abc\n2e-6 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "column.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.read_values(tmp_path / "run.log")
+
+
+def test_complex_columns_pair_up(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("frequency v(fbb) v(fbb) v(inn) v(inn)\n1 2 3 1 0\n10 4 5 1 0\n")
+    table = measure.read_table(path)
+    assert table["v(fbb)"] == [complex(2, 3), complex(4, 5)]
+
+
+def test_values_keep_the_last_and_drop_the_plot_prefix(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("done_by = 1\nconst.vdddc = 1.2e+00\ndone_by = 2\nnoise line = x\n")
+    assert measure.read_values(path) == {"done_by": 2.0, "vdddc": 1.2}
+
+
+# BENCHES
+
+def test_system_reports_the_worst_step_in_either_order(tmp_path):
+    times = {"lp1": 165e-6, "lp2": 210e-6, "lp3": 255e-6, "fast1": 268e-6, "fast2": 276e-6,
+             "fast3": 284e-6}
+    for worst, size in (("lp1", 3e-3), ("fast3", 4e-3)):
+        time = grid(286e-6, 28601)
+        error = [size if abs(t - times[worst]) < 0.5e-6 else 1e-4 for t in time]
+        done = [1.2 if t > 113e-6 else 0.0 for t in time]
+        write_table(tmp_path / "error.txt", {"time": time, "error": error, "v(done)": done})
+        lines = [f"{name}_at = {at}" for name, at in times.items()]
+        (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 120e-6"]))
+        assert measure.system(tmp_path)["error_mv"] == pytest.approx(size * 1e3)
+
+
+def write_gain_tables(folder, gains):
+    for (name, gain) in gains:
+        # Vinj = 1 between INN and the feedback node, so V(inn) = 1 / (1 + T)
+        inn = 1 / (1 + gain)
+        folder.joinpath(f"{name}.txt").write_text(
+            f"frequency v(fbb) v(fbb) v(inn) v(inn)\n1 {inn - 1:.15e} 0 {inn:.15e} 0\n")
+
+
+def test_gain_reads_the_loop_and_picks_the_lowest_in_either_order(tmp_path):
+    names = [f"gain_{r}_{i}" for r in (1, 0) for i in range(1, 6)]
+    for low in (names[0], names[-1]):
+        gains = [(name, 100.0 if name == low else 3000.0) for name in names]
+        write_gain_tables(tmp_path, gains)
+        figures = measure.gain(tmp_path)
+        assert figures["min_db"] == pytest.approx(40.0, abs=1e-6)
+        assert figures[low] == pytest.approx(40.0, abs=1e-6)
+        assert figures[names[4]] == pytest.approx(20 * math.log10(3000.0), abs=1e-6)
+
+
+def test_gain_fails_on_a_negative_loop_or_a_missing_level(tmp_path):
+    names = [f"gain_{r}_{i}" for r in (1, 0) for i in range(1, 6)]
+    write_gain_tables(tmp_path, [(name, -50.0 if name == names[3] else 3000.0) for name in names])
+    with pytest.raises(measure.MeasureError):
+        measure.gain(tmp_path)
+    write_gain_tables(tmp_path, [(name, 3000.0) for name in names])
+    tmp_path.joinpath(names[2] + ".txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.gain(tmp_path)
+
+
+def test_trim_fails_when_done_never_rises(tmp_path):
+    time = grid(190e-6, 1901)
+    write_table(tmp_path / "error.txt", {"time": time, "error": [1e-4] * 1901, "v(done)": [0.0] * 1901})
+    names = ["untrimmed", "offset", "rail_low", "rail_high"]
+    lines = [f"{name}_{edge} = {at}" for name in names for edge, at in (("start", 20e-6), ("end", 24e-6))]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 140e-6"]))
+    with pytest.raises(measure.MeasureError):
+        measure.trim(tmp_path)
+
+
+def test_trim_prints_magnitudes(tmp_path):
+    time = grid(190e-6, 1901)
+    error = [-0.8e-3 if t < 100e-6 else 0.2e-3 for t in time]
+    write_table(tmp_path / "error.txt", {"time": time, "error": error, "v(done)": [1.2] * 1901})
+    windows = {"untrimmed": (20e-6, 24e-6), "offset": (144e-6, 149e-6),
+               "rail_low": (164e-6, 169e-6), "rail_high": (184e-6, 189e-6)}
+    lines = [f"{name}_start = {start}\n{name}_end = {end}" for name, (start, end) in windows.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 140e-6"]))
+    figures = measure.trim(tmp_path)
+    assert figures["untrimmed_mv"] == pytest.approx(0.8)
+    assert figures["untrimmed_signed_mv"] == pytest.approx(-0.8)
+    assert figures["offset_mv"] == pytest.approx(0.2)
+
+
+def test_main_fails_on_an_empty_run_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "settle"]) == 1
+    assert measure.main(["measure", "nobench"]) == 2

@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that the
+sources now carry. Figures come from schematic runs at tt unless an entry names another corner.
+
+## Amplifier and bias
+
+- **Gain near 55 dB at the swing ends.** The bottom folding nodes sat at 50 mV, so the lower
+  mirror devices were in triode. VCN was one diode at a density far above the cascodes'.
+  We widened the bottom devices (600 um and 400 um at L = 2 um) and raised VCN.
+- **Biases that held in one range only.** With plain diodes for VCN and VCP, the devices
+  that the biases protect had 130 mV of margin in the fast range and none in low power, because
+  a diode in strong inversion moves more with a 6:1 current change than a cascode near weak
+  inversion. Both biases are now self-cascode stacks at the cascodes' density, whose lower
+  device sets the drop. The lower widths (2 um and 6 um) were chosen by sweeping the gain at
+  the swing ends in both ranges.
+- **Tail source in triode.** Its cascode was a quarter of the width of the top cascodes on the
+  same VCP, so it took 0.19 V more of the headroom. It now matches them at 800 um.
+- **VSW 0.27 V low.** The second VSW diode had its body at VDD. It now sits in its own well,
+  which puts VSW at VDD - 1.42 V.
+- **Trim step 1.5 times the design.** The reference copy of the trim unit had a cascode half as
+  wide per unit as the DAC's, and the units at L = 10 um were in triode under it, so the DAC's
+  units carried more than the reference. Units are now W/L = 1/5 with the same cascode width
+  per unit in the DAC and in the bank, which gives 1.06 mV a step in the fast range.
+
+## Benches
+
+- **Operating point of the whole channel with the logic.** With the d_cosim logic, its output
+  buffers and ten latching level shifters, neither the DC operating point nor ngspice's
+  transient fallback converged. The trim and system benches now ramp VDD, VDDD, IBIAS and VIN
+  from zero over 5 us and hold RST_N low until 8 us, which is also what the part sees.
+- **A DC sweep step on a wrong solution.** At slow_cold in low power one step of the gain
+  sweep landed 10 mV off, which read as 12 dB of gain. The gain bench now takes each level as
+  its own operating point and uses the closed-loop gain from `.tf`.
+- **ngspice control language.** `$range_` reads as a variable named `range_`, and a vector set
+  in one plot is not seen from the next. Names are now written with braces, and each case is
+  written to its own file for the measurement script.
