@@ -70,8 +70,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        stick.
      - costs margin
      - The input NMOS of lvlup is sized for twice the latch current at that point.
-     - Crossing run of lvlup and sense at that point, outside CI. Its result is kept with the
-       cell's reason comments.
+     - Crossing run of lvlup and sense at that point on the schematic, outside CI: the input
+       NMOS gives 2.17 (sf) and 2.22 (ss) times the latch current, the shifter flips within
+       4.2 ns and sense resolves 50 mV within 12 ns.
    * - R2.1
      - slow_cold, VIN = 1.5 V. If the VSW diodes carried a bank current that follows FAST,
        VSW would rise by about 0.12 V in low power, the NMOS share of I_T would fall from 86%

@@ -249,14 +249,19 @@ def stability(folder):
     return figures
 
 
-def trim(folder):
+def logic_record(folder, flag, at_name, failure):
+    """Time, error and values of a bench with the logic, once its flag was high when it had to be."""
     table = read_table(folder / "error.txt")
     values = read_values(folder / "run.log")
-    time, error, done = table["time"], table["error"], table["v(done)"]
-    (vddd,) = need(values, "vdddc")
-    (done_by,) = need(values, "done_by")
-    if sample(time, done, done_by) < vddd / 2:
-        raise MeasureError("DONE had not risen by the end of the search window")
+    vddd, at = need(values, "vdddc", at_name)
+    if sample(table["time"], table[flag], at) < vddd / 2:
+        raise MeasureError(failure)
+    return table["time"], table["error"], values
+
+
+def trim(folder):
+    time, error, values = logic_record(folder, "v(done)", "done_by",
+                                       "DONE had not risen by the end of the search window")
     figures = {}
     for name in ("untrimmed", "offset", "rail_low", "rail_high"):
         start, end = need(values, name + "_start", name + "_end")
@@ -267,12 +272,8 @@ def trim(folder):
 
 
 def system(folder):
-    table = read_table(folder / "error.txt")
-    values = read_values(folder / "run.log")
-    time, error, done = table["time"], table["error"], table["v(done)"]
-    (vddd, done_by) = need(values, "vdddc", "done_by")
-    if sample(time, done, done_by) < vddd / 2:
-        raise MeasureError("DONE had not risen by the end of the search window")
+    time, error, values = logic_record(folder, "v(done)", "done_by",
+                                       "DONE had not risen by the end of the search window")
     cases = []
     for name in ("lp1", "lp2", "lp3", "fast1", "fast2", "fast3"):
         (at,) = need(values, name + "_at")
@@ -283,12 +284,8 @@ def system(folder):
 
 
 def startup(folder):
-    table = read_table(folder / "error.txt")
-    values = read_values(folder / "run.log")
-    time, error, busy = table["time"], table["error"], table["v(busy)"]
-    (vddd, reset_at) = need(values, "vdddc", "reset_at")
-    if sample(time, busy, reset_at) < vddd / 2:
-        raise MeasureError("the reset did not land inside a search")
+    time, error, values = logic_record(folder, "v(busy)", "reset_at",
+                                       "the reset did not land inside a search")
     cases = []
     for name in ("together", "vdd_first", "reset"):
         start, end = need(values, name + "_start", name + "_end")

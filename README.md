@@ -28,25 +28,26 @@ VDDD = 1.08 to 1.32 V.
 
 ## Results
 
-Figures of the first cut, every one from the schematic (hand-written cells with the kit's
-junction areas and estimated wire loads; no layout is drawn yet). Each comes from the bench
-named, run by `signoff run signoff/flushrail.toml` at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
--20 C) and fast_hot (ff, 3.6 V, 85 C); the column gives the worst corner.
+Every figure of the first cut comes from the schematic, which is the hand-written cells with the
+kit's junction areas and estimated wire loads, because no layout is drawn yet. Each was made by
+the bench named, in one run of `signoff run signoff/flushrail.toml` at tt (3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The result is the worst corner's,
+and the corner is given beside it.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| settle_fast | at most 6 us | RESULT_settle_fast | settle | schematic |
-| settle_lp | at most 40 us | RESULT_settle_lp | settle | schematic |
-| phase_margin | at least 60 deg | RESULT_phase_margin | stability | schematic |
-| dc_gain | at least 60 dB | RESULT_dc_gain | gain | schematic |
-| thd | at most -50 dBc | RESULT_thd | thd | schematic |
-| offset_trimmed | at most 1.5 mV | RESULT_offset_trimmed | trim, 20 mismatch samples at tt | schematic |
-| offset_untrimmed | printed | RESULT_offset_untrimmed | trim, 20 mismatch samples at tt | schematic |
-| iq_fast | at most 130 uA | RESULT_iq_fast | iq, tt only | schematic |
-| iq_lp | at most 25 uA | RESULT_iq_lp | iq, tt only | schematic |
-| function_tt | at most 5 mV | RESULT_function_tt | system, tt | schematic |
-| function | at most 5 mV | RESULT_function | system | schematic |
-| startup | at most 50 us | RESULT_startup | startup | schematic |
+| settle_fast | at most 6 us | 3.18 us (fast_hot) | settle | schematic |
+| settle_lp | at most 40 us | 18.7 us (fast_hot) | settle | schematic |
+| phase_margin | at least 60 deg | 71.7 deg (fast_hot) | stability | schematic |
+| dc_gain | at least 60 dB | 52.9 dB (fast_hot), not met | gain | schematic |
+| thd | at most -50 dBc | -69.3 dBc (fast_hot) | thd | schematic |
+| offset_trimmed | at most 1.5 mV | 0.50 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | schematic |
+| offset_untrimmed | printed | 4.80 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | schematic |
+| iq_fast | at most 130 uA | 112.9 uA (tt) | iq, tt only | schematic |
+| iq_lp | at most 25 uA | 21.3 uA (tt) | iq, tt only | schematic |
+| function_tt | at most 5 mV | 0.35 mV (tt) | system, tt | schematic |
+| function | at most 5 mV | 0.44 mV (fast_hot) | system | schematic |
+| startup | at most 50 us | 10.2 us (fast_hot) | startup | schematic |
 | model_settle_fast, model_settle_lp | at most 15% | not built | model | model |
 
 The settling rows are meant for the extracted core. Until the core is drawn they are judged on

@@ -23,6 +23,33 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   units carried more than the reference. Units are now W/L = 1/5 with the same cascode width
   per unit in the DAC and in the bank, which gives 1.06 mV a step in the fast range.
 
+## Switches, shifters and read-out
+
+- **Floating latch node in lvlup.** With VDDD off, the low side of the latch had no pull-down,
+  floated to 1.46 V and let the output inverter draw 65 uA. Weak cross-coupled NMOS keepers
+  (0.3/2 um) now hold it.
+- **Unequal shifter delays.** With one skew capacitor a node, the set = 0 and set = 1 copies
+  differed by up to 1.7 ns. Each latch node now carries one large and one small MIM capacitor,
+  and `set` only swaps them, so both copies have the same delay.
+- **Shifter too weak at the DR7 crossing.** A 1.5 um input NMOS gave 1.27 times the latch
+  current at sf, -20 C, VDD 3.6 V, VDDD 1.08 V. At 2.5 um it gives 2.17 times.
+- **Interlock gap of 0.6 ns.** Strong NOR pull-downs with weak series pull-ups now break fast
+  and make slowly (1.7 to 3.4 ns), and a longer make path on the CAL side keeps CALEN at 22 mV
+  when both requests rise on one edge, where it had reached 1.66 V.
+- **Slow comparator read-out.** With the NAND driving the VDDD stage directly, the read-out
+  took 253 ns at the DR7 crossing, because the VDDD stage trips low on the NAND's curve. An hv
+  inverter on VDD between them brings it under 12 ns. Shorter devices (1.5 um) cut its load on
+  AOUT from 59 fF to 29 fF.
+- **Switch resistance at ss, 85 C, 3.0 V.** tgate reached 1.28 kOhm and outsw 559 Ohm there.
+  Both are now 1.3 times wider (974 Ohm and 439 Ohm at that point).
+
+## Logic
+
+- **Output vector one bit wide.** The d_cosim top declared 13 output bits for 12 signals, and
+  ngspice warned of mismatched counts. It is now [11:0].
+- **Constant select in always_comb.** Icarus refuses `trial_bit[0]` there. The decode moved to a
+  continuous assignment.
+
 ## Benches
 
 - **Operating point of the whole channel with the logic.** With the d_cosim logic, its output

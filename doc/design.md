@@ -1,0 +1,68 @@
+# flushrail design notes
+
+## Amplifier
+
+The ota is a single-stage folded cascode. A PMOS tail source gives I_T = 32 uA in the fast
+range. The PMOS pair (480/0.5 um a side) sits in its own n-well tied to its common source. A
+current-switch PMOS beside it, with its gate at VSW, takes the share of I_T that the pair leaves,
+and a 1:1 NMOS mirror hands that share back as the tail of the NMOS pair (200/1 um a side). So
+I_n + I_p = I_T at every common mode, and with both pairs near weak inversion Gm moves only with
+the two slope factors.
+
+The NMOS pair folds into two fixed cascoded PMOS sources of I_F = I_T. The PMOS pair folds into a
+wide-swing cascoded NMOS mirror that makes the single-ended output, so the whole tail current
+reaches AOUT in slew. The trim currents enter the two bottom folding nodes: ITRP on the mirror's
+input side lowers AOUT, ITRN on the output side raises it. Every cascode and the bottom mirror
+are at L = 2 um.
+
+At VDD/2 the PMOS pair carries nearly all of I_T at tt (VSW is near VDD - 1.42 V), and the NMOS
+pair carries most of it at slow_cold (87% at VIN = 1.5 V).
+
+## Bias bank
+
+IBIAS (1 uA) enters a stacked NMOS diode. Its legs sink the VBP branch: 0.5 uA always and 2.5 uA
+more through a transmission gate on FAST and FASTB, so the two ranges differ by 6:1. VBN, VCP,
+VCN and VBD all follow the VBP branch. VCP and VCN come from self-cascode stacks whose upper
+device has the density of the ota's cascodes and whose lower device, in triode, sets the drop
+that the protected device keeps. That drop tracks between the ranges, where a plain diode would
+not. VSW comes from two PMOS diodes on a current taken from IBIAS alone, so it does not move with
+FAST and the code found in the fast range holds in low power.
+
+VBN is an output of the bank only. It biases the bank's own VCP and VBD sinks, and the ota has no
+use for it, because its bottom mirror biases itself. The ota therefore has no VBN port.
+
+## Trim
+
+The DAC has 31 unit PMOS sources (1/5 um, 0.18 uA in the fast range), each its own instance for
+its own mismatch draw, grouped as 1, 2, 4, 8 and 16 under cascodes of equal width a unit. D high
+steers a group to ITRP. A half unit (two units in series) sits on ITRN while S (sense_en) is high
+and on ITRP in drive, which moves the drive level half a step beyond the level found. One step is
+1.06 mV at tt in the fast range, 0.82 mV at slow_cold and 1.27 mV at fast_hot (operating points
+of the schematic).
+
+## Switches and control
+
+| Cell | Function |
+|---|---|
+| lvlup | 1.2 V to VDD shifter, cross-coupled hv PMOS over hv NMOS inputs with weak NMOS keepers. Its `set` parameter swaps two MIM skew capacitors so that it powers up with OUT = set while VDDD is off. |
+| interlock | cross-coupled NOR gates with fast break and slow make, so FBEN and CALEN never overlap |
+| tgate | SW_FB and SW_CAL, under 1 kOhm from 0.3 V to VDD - 0.3 V |
+| outsw | SW_OUT, under 500 Ohm over the same range, with the 200 fF OUT route estimate |
+| sense | hv NAND of AOUT and sense_en, an hv gain inverter, then a stage on VDDD; no current while sense_en is low |
+
+The shifters of FAST, TRIM4, SW_OUT and SW_FB have set = 1, the others set = 0, which is the
+state that cal_sar resets to: drive, with the trim at mid-code.
+
+cal_sar drives sw_out and sw_fb from one flop, and sw_cal and sense_en from another, so SW_FB
+never conducts without SW_OUT. Its fast output is range OR busy, which follows RANGE while reset
+is held and stays at 1 through a search.
+
+## Benches
+
+Every bench drives VIN through 5 kOhm with 50 ns edges and models IBIAS as 1 uA with 100 MOhm and
+0.2 pF returned to VDD. The transient benches load OUT with the three-section column (1 kOhm,
+30 pF). The stability and gain benches open the loop at INN by series voltage injection, which
+the top cell cannot expose, so they instance the analog cells directly and set the switch gates
+with DC sources on VDD. The trim, system and startup benches run cal_sar in d_cosim. The trim
+and system benches ramp the supplies from zero, because the operating point of the ten latching
+shifters with the logic around them does not converge.
