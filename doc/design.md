@@ -33,7 +33,7 @@ use for it, because its bottom mirror biases itself. The ota therefore has no VB
 
 ## Trim
 
-The DAC has 31 unit PMOS sources (1/5 um, 0.18 uA in the fast range), each its own instance for
+The DAC has 31 unit PMOS sources (1/5 um, 0.19 uA in the fast range), each its own instance for
 its own mismatch draw, grouped as 1, 2, 4, 8 and 16 under cascodes of equal width a unit. D high
 steers a group to ITRP. A half unit (two units in series) sits on ITRN while S (sense_en) is high
 and on ITRP in drive, which moves the drive level half a step beyond the level found. One step is
