@@ -62,3 +62,19 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
 - **ngspice control language.** `$range_` reads as a variable named `range_`, and a vector set
   in one plot is not seen from the next. Names are now written with braces, and each case is
   written to its own file for the measurement script.
+
+## Rows not met
+
+- **dc_gain at fast_hot.** The row needs 60 dB at every corner, and the best figure at fast_hot
+  is 52.9 dB (fast range, output at 0.3 V), from the gain bench in `signoff run`. The attempts so
+  far, each on the schematic:
+  1. Bottom devices widened to 600 um and 400 um at L = 2 um, with VCN raised: 60.5 dB at tt,
+     52.9 dB at fast_hot.
+  2. VCN and VCP from self-cascode stacks instead of diodes: both ranges above 60 dB at tt,
+     no change at fast_hot.
+  3. A sweep of the stacks' lower widths (eight pairs), with the lower stack device moved from
+     triode to saturation: the output stack at 0.3 V leaves about 0.13 V to the cascode at 53 uA
+     and 85 C, which is under its saturation voltage whatever the split, so fast_hot stays near
+     53 dB.
+  The bottom stack must carry less current or run deeper in weak inversion at that corner. That
+  change belongs to closing the corners.
