@@ -69,12 +69,11 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   is 52.9 dB (fast range, output at 0.3 V), from the gain bench in `signoff run`. The attempts so
   far, each on the schematic:
   1. Bottom devices widened to 600 um and 400 um at L = 2 um, with VCN raised: 60.5 dB at tt,
-     52.9 dB at fast_hot.
-  2. VCN and VCP from self-cascode stacks instead of diodes: both ranges above 60 dB at tt,
-     no change at fast_hot.
-  3. A sweep of the stacks' lower widths (eight pairs), with the lower stack device moved from
-     triode to saturation: the output stack at 0.3 V leaves about 0.13 V to the cascode at 53 uA
-     and 85 C, which is under its saturation voltage whatever the split, so fast_hot stays near
-     53 dB.
+     52.9 dB at fast_hot (DC sweep of the core with ideal gate levels).
+  2. VCN swept over about 0.1 V (its diode 2.4 to 3.2 um wide) at fast_hot: 52.2 to 53.6 dB.
+     Lower VCN puts the bottom device in triode and higher VCN the output cascode, because the
+     two need more than the 0.3 V between them at 53 uA and 85 C.
+  3. VCN and VCP from self-cascode stacks, with the lower widths swept over eight pairs at tt.
+     The chosen pair gives 60.9 dB at tt and 65.4 dB at slow_cold, and 52.9 dB at fast_hot.
   The bottom stack must carry less current or run deeper in weak inversion at that corner. That
   change belongs to closing the corners.
