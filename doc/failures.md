@@ -45,7 +45,7 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
 
 ## Logic
 
-- **Output vector one bit wide.** The d_cosim top declared 13 output bits for 12 signals, and
+- **Output vector one bit too wide.** The d_cosim top declared 13 output bits for 12 signals, and
   ngspice warned of mismatched counts. It is now [11:0].
 - **Constant select in always_comb.** Icarus refuses `trial_bit[0]` there. The decode moved to a
   continuous assignment.
