@@ -17,7 +17,7 @@ Voff off 0 0
 
 Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
-Xota  vin inn aout itrp itrn vbp vcp vcn vsw vdd 0 ota
+Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout fbb on off vdd 0 tgate
 Xcal  vin  inn off on vdd 0 tgate
 Xout  aout out on off vdd 0 outsw

@@ -18,7 +18,7 @@ Xbank IBIAS fast_h fast_hb vbp vcp vbn vcn vsw vbd VDD VSS biasbank
 Xdac  d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 sense_h sense_hb vbd vcp itrp itrn VDD VSS trimdac
 
 * AMPLIFIER
-Xota VIN inn aout itrp itrn vbp vcp vcn vsw VDD VSS ota
+Xota VIN inn aout itrp itrn vbp vcp vbn vcn vsw VDD VSS ota
 
 * SWITCHES
 Xlock fb_req cal_req fb_en fb_enb cal_en cal_enb VDD VSS interlock
