@@ -1,10 +1,11 @@
 CONFIG  := signoff/flushrail.toml
 BENCHES := settle stability gain thd iq trim system startup
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 include logic.mk
 
-.PHONY: all netlists tt check test clean
+.PHONY: all netlists tt check test clean kitrules layout-png
 
 all: netlists cosim
 
@@ -24,6 +25,13 @@ check: test
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# the project's own reading of LU.b and the wide-metal spaces on the drawn core
+kitrules:
+	$(PYTHON_EXE) layout/kitrules.py build/gds/ota.gds ota
+
+layout-png:
+	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
 clean:
 	rm -rf build
