@@ -4,6 +4,7 @@ flushrail open-loop DC gain at five output levels, both ranges, from the loop br
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 {vdd}
+VDDD vddd 0 {vddd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
@@ -21,6 +22,7 @@ Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout fbb on off vdd 0 tgate
 Xcal  vin  inn off on vdd 0 tgate
 Xout  aout out on off vdd 0 outsw
+Xsense aout off cmp vdd vddd 0 sense
 
 * LOOP BREAK
 * The loop stays closed at DC through Vinj, and INP holds the common mode, so the loop gain at

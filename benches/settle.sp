@@ -1,4 +1,4 @@
-flushrail settling, 0.3 V to VDD - 0.3 V and back into the column, both ranges
+flushrail settling, 0.3 V to VDD - 0.3 V and back into the column, both ranges, trim codes 16, 0 and 31
 .include spice/flushrail.sp
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
@@ -10,15 +10,20 @@ Ibias vdd ibias 1u
 Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
 
-* CONTROLS, DRIVE WITH THE TRIM AT MID-CODE
-* FAST falls at 60 us for the low-power steps.
+* CONTROLS, DRIVE
+* FAST falls at 60 us for the low-power steps. The trim code is set in the control block.
 Vfast fast_s 0 pwl(0 {vddd} 60u {vddd} 60.002u 0)
 Rfast fast_s fast 1k
-Rt4 trim4 vddd 1k
-Rt3 trim3 0 1k
-Rt2 trim2 0 1k
-Rt1 trim1 0 1k
-Rt0 trim0 0 1k
+Vt4 trim4_s 0 {vddd}
+Vt3 trim3_s 0 0
+Vt2 trim2_s 0 0
+Vt1 trim1_s 0 0
+Vt0 trim0_s 0 0
+Rt4 trim4_s trim4 1k
+Rt3 trim3_s trim3 1k
+Rt2 trim2_s trim2 1k
+Rt1 trim1_s trim1 1k
+Rt0 trim0_s trim0 1k
 Rout sw_out vddd 1k
 Rfb sw_fb vddd 1k
 Rcal sw_cal 0 1k
@@ -39,13 +44,34 @@ Cc2 c2 0 10p
 Rc3 c2 col 334
 Cc3 col 0 10p
 
+.csparam vdddc={vddd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col)
-tran 10n 230u
-wrdata column.txt v(col)
+
+* mid-code, then the two ends that a calibrated part can hold
+foreach code 16 0 31
+  let bits = $code
+  let level = vdddc * floor(bits / 16)
+  alter vt4 dc=$&level
+  let bits = bits - 16 * floor(bits / 16)
+  let level = vdddc * floor(bits / 8)
+  alter vt3 dc=$&level
+  let bits = bits - 8 * floor(bits / 8)
+  let level = vdddc * floor(bits / 4)
+  alter vt2 dc=$&level
+  let bits = bits - 4 * floor(bits / 4)
+  let level = vdddc * floor(bits / 2)
+  alter vt1 dc=$&level
+  let bits = bits - 2 * floor(bits / 2)
+  let level = vdddc * bits
+  alter vt0 dc=$&level
+  tran 10n 230u
+  wrdata column_{$code}.txt v(col)
+end
 
 * settling windows, each from its step to just before the next
 let up_fast_start = 10u

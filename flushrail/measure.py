@@ -190,16 +190,25 @@ def highest(cases):
 
 # BENCHES
 
+SETTLE_CODES = (16, 0, 31)
+
+
 def settle(folder):
-    table = read_table(folder / "column.txt")
     values = read_values(folder / "run.log")
-    time, column = table["time"], table["v(col)"]
     figures = {}
-    for name in ("up_fast", "down_fast", "up_lp", "down_lp"):
-        start, end = need(values, name + "_start", name + "_end")
-        figures[name] = settle_time(time, column, start, end)
-    figures["fast_us"] = 1e6 * highest([(n, figures[n]) for n in ("up_fast", "down_fast")])[1]
-    figures["lp_us"] = 1e6 * highest([(n, figures[n]) for n in ("up_lp", "down_lp")])[1]
+    cases = {"fast": [], "lp": []}
+    for code in SETTLE_CODES:
+        table = read_table(folder / f"column_{code}.txt")
+        time, column = table["time"], table["v(col)"]
+        for edge in ("up", "down"):
+            for speed in ("fast", "lp"):
+                name = f"{edge}_{speed}"
+                start, end = need(values, name + "_start", name + "_end")
+                figure = 1e6 * settle_time(time, column, start, end)
+                figures[f"{name}_{code}_us"] = figure
+                cases[speed].append((name, figure))
+    figures["fast_us"] = highest(cases["fast"])[1]
+    figures["lp_us"] = highest(cases["lp"])[1]
     return figures
 
 
@@ -295,9 +304,24 @@ def startup(folder):
     return figures
 
 
+def boostup(folder):
+    """How far each regulated node sits from its twin once the supply has come up."""
+    table = read_table(folder / "start.txt")
+    start, end = need(read_values(folder / "run.log"), "window_start", "window_end")
+    pairs = {"bottom": ("v(itrn{})", "v(itrp{})"), "top": ("v(xota{}.foldr)", "v(xota{}.foldl)")}
+    cases = []
+    for booster, (regulated, twin) in pairs.items():
+        for speed, name in ((1, "fast"), (0, "lp")):
+            difference = [a - b for a, b in zip(table[regulated.format(speed)], table[twin.format(speed)])]
+            cases.append((f"{booster}_{name}", 1e3 * abs(window_mean(table["time"], difference, start, end))))
+    figures = dict(("start_" + name + "_mv", figure) for name, figure in cases)
+    figures["start_mv"] = highest(cases)[1]
+    return figures
+
+
 BENCHES = {
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
-    "trim": trim, "system": system, "startup": startup,
+    "trim": trim, "system": system, "startup": startup, "boostup": boostup,
 }
 
 

@@ -44,7 +44,7 @@ XB2   bdiode ITRP   btail  VDD  sg13_hv_pmos w=10u l=1u ng=2     ; matched to XB
 XB3   bdiode bdiode VSS    VSS  sg13_hv_nmos w=2u l=4u           ; mirror load
 XB4   gbn    bdiode VSS    VSS  sg13_hv_nmos w=2u l=4u           ; matched to XB3
 XBU   gbn    gbn    ITRN   VSS  sg13_hv_nmos w=0.3u l=10u        ; upper clamp, a weak twin of XMN8 on the same source
-XBC   VDD    btail  gbn    VSS  sg13_hv_nmos w=0.3u l=10u        ; lower clamp, a follower from btail
+XBC   VDD    btail  gbn    VSS  sg13_hv_nmos w=0.3u l=20u        ; lower clamp, a follower from btail, long to keep its leak small in low power
 
 * TOP BOOSTER, FOLDR FOLLOWS FOLDL
 XPT   ptail  VBN    VSS    VSS  sg13_hv_nmos w=4u l=4u           ; 1 uA fast, follows FAST through VBN

@@ -221,3 +221,66 @@ def test_main_fails_on_an_empty_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "settle"]) == 1
     assert measure.main(["measure", "nobench"]) == 2
+
+
+# SETTLE AT THREE CODES
+
+SETTLE_WINDOWS = {"up_fast": (10e-6, 30e-6), "down_fast": (30e-6, 60e-6),
+                  "up_lp": (70e-6, 150e-6), "down_lp": (150e-6, 230e-6)}
+
+
+def settle_record(tau_fast, tau_lp):
+    """Column steps that settle with one time constant in each range."""
+    time = grid(230e-6, 23001)
+    column = []
+    for t in time:
+        level = 0.3
+        for name, (start, end) in SETTLE_WINDOWS.items():
+            if start <= t < end:
+                tau = tau_fast if name.endswith("fast") else tau_lp
+                target, origin = (3.0, 0.3) if name.startswith("up") else (0.3, 3.0)
+                level = target + (origin - target) * math.exp(-(t - start) / tau)
+        column.append(level)
+    return time, column
+
+
+def write_settle(folder, taus):
+    for code, (tau_fast, tau_lp) in taus.items():
+        time, column = settle_record(tau_fast, tau_lp)
+        write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column})
+    lines = [f"{name}_{edge} = {value}" for name, window in SETTLE_WINDOWS.items()
+             for edge, value in zip(("start", "end"), window)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_settle_takes_the_slowest_code_in_each_range(tmp_path):
+    taus = {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)}
+    write_settle(tmp_path, taus)
+    figures = measure.settle(tmp_path)
+    assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / measure.BAND), rel=2e-3)
+    assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / measure.BAND), rel=2e-3)
+    assert figures["up_fast_0_us"] == pytest.approx(figures["down_fast_0_us"], rel=2e-3)
+
+
+def test_settle_fails_without_a_code(tmp_path):
+    write_settle(tmp_path, {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6)})
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path)
+
+
+# BOOSTER START-UP
+
+def test_boostup_reports_the_largest_gap_in_either_order(tmp_path):
+    time = grid(60e-6, 601)
+    (tmp_path / "run.log").write_text("window_start = 55e-6\nwindow_end = 60e-6\n")
+    for gaps in ((0.001, 0.3), (0.3, 0.001)):
+        columns = {"time": time}
+        for speed in (1, 0):
+            columns[f"v(itrp{speed})"] = [0.17] * len(time)
+            columns[f"v(itrn{speed})"] = [0.17 - gaps[0]] * len(time)
+            columns[f"v(xota{speed}.foldl)"] = [3.1] * len(time)
+            columns[f"v(xota{speed}.foldr)"] = [3.1 + (gaps[1] if speed == 0 else 0.0)] * len(time)
+        write_table(tmp_path / "start.txt", columns)
+        figures = measure.boostup(tmp_path)
+        assert figures["start_mv"] == pytest.approx(300, rel=1e-6)
+        assert figures["start_bottom_fast_mv"] == pytest.approx(1e3 * gaps[0], rel=1e-6)
