@@ -319,9 +319,26 @@ def boostup(folder):
     return figures
 
 
+def trim_forced(folder):
+    """Trimmed offsets in both ranges and the code found, with offsets forced in the bench."""
+    time, error, values = logic_record(folder, "v(done)", "done_by",
+                                       "DONE had not risen by the end of the search window")
+    table = read_table(folder / "error.txt")
+    vddd, at = need(values, "vdddc", "offset_start")
+    code = sum(16 >> bit for bit in range(5) if sample(time, table[f"v(trim{4 - bit})"], at) > vddd / 2)
+    figures = {"code": code}
+    for name in ("offset", "lp"):
+        start, end = need(values, name + "_start", name + "_end")
+        signed = window_mean(time, error, start, end)
+        figures[name + "_signed_mv"] = 1e3 * signed
+        figures[name + "_mv"] = 1e3 * abs(signed)
+    return figures
+
+
 BENCHES = {
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
     "trim": trim, "system": system, "startup": startup, "boostup": boostup,
+    "trim_forced": trim_forced,
 }
 
 
