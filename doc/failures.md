@@ -57,17 +57,21 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   transient fallback converged. The trim and system benches now ramp VDD, VDDD, IBIAS and VIN
   from zero over 5 us and hold RST_N low until 8 us, which is also what the part sees.
 - **A DC sweep step on a wrong solution.** At slow_cold in low power one step of the gain
-  sweep landed 10 mV off, which read as 12 dB of gain. The gain bench now takes each level as
-  its own operating point and uses the closed-loop gain from `.tf`.
+  sweep landed 10 mV off, which read as 12 dB of gain. The gain bench now takes each output level
+  as its own operating point, with the loop closed at DC through a series source at INN, and
+  reads the loop gain at 1 Hz from an AC run (the series-injection ratio -v(fbb)/v(inn)).
 - **ngspice control language.** `$range_` reads as a variable named `range_`, and a vector set
   in one plot is not seen from the next. Names are now written with braces, and each case is
   written to its own file for the measurement script.
 
-## Rows not met
+## Output stack
 
-- **dc_gain at fast_hot.** The row needs 60 dB at every corner, and the best figure at fast_hot
-  is 52.9 dB (fast range, output at 0.3 V), from the gain bench in `signoff run`. The attempts so
-  far, each on the schematic:
+Figures in this part come from the schematic, in `signoff sim signoff/flushrail.toml gain` (or the
+bench named) at the corner given.
+
+- **dc_gain at fast_hot with a plain stack.** With two plain devices in each output stack the best
+  figure at fast_hot was 52.9 dB (fast range, output at 0.3 V), against the 60 dB of the
+  specification. Three attempts on the plain stack are recorded here:
   1. Bottom devices widened to 600 um and 400 um at L = 2 um, with VCN raised: 60.5 dB at tt,
      52.9 dB at fast_hot (DC sweep of the core with ideal gate levels).
   2. VCN swept over about 0.1 V (its diode 2.4 to 3.2 um wide) at fast_hot: 52.2 to 53.6 dB.
@@ -75,5 +79,20 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
      two need more than the 0.3 V between them at 53 uA and 85 C.
   3. VCN and VCP from self-cascode stacks, with the lower widths swept over eight pairs at tt.
      The chosen pair gives 60.9 dB at tt and 65.4 dB at slow_cold, and 52.9 dB at fast_hot.
-  The bottom stack must carry less current or run deeper in weak inversion at that corner. That
-  change belongs to closing the corners.
+  The fix is the regulated output cascode of the plan. A booster drives each output cascode's gate
+  so that its source follows its mirror-side twin.
+- **Gain still 58.4 dB at VDD - 0.3 V with the boosters in.** The bottom end rose to 67.5 dB at
+  fast_hot, but the top end stayed near 58 dB, and lengthening the output cascode to 2 um gained
+  0.5 dB. An operating point showed XMN8 with 3.1 V across it and 0.17 uA of drain-to-body current
+  (impact ionisation, PSP's idb) at 16 uA of drain current. That current leaves for the substrate
+  ahead of the source, so the booster cannot regulate it, and its slope gave about 2 MOhm at AOUT.
+  A drain guard on each side (XMN11 with its gate on VCP, XMP11 on VCN) now takes half of the
+  supply. The lowest figure became 83.6 dB at tt, 89.4 dB at slow_cold and 68.9 dB at fast_hot.
+- **A booster loop broken on the wrong side.** The first loop-gain bench injected between the
+  booster's output and the cascode gate. The gate's capacitance then loaded the injection, and the
+  loop gain never fell below 20 dB up to 1 GHz. The bench now breaks each loop at the booster's
+  sensing input, whose source (the cascode's source node) is far lower in impedance than the gate.
+- **Booster offset in low power at fast_hot.** The bottom booster's lower clamp, a follower from
+  btail, leaked about 8 nA, which is a small share of the 1 uA tail in the fast range but not of
+  0.17 uA in low power. ITRN then sat 8.8 mV from ITRP (boostup bench, fast_hot). The clamp is now
+  20 um long, which gives 3.6 mV.
