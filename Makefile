@@ -5,9 +5,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 include logic.mk
 
-.PHONY: all netlists tt check test clean kitrules layout-png
+.PHONY: all netlists gds tt check test clean kitrules layout-png
 
-all: netlists cosim
+all: netlists cosim gds
 
 # trimdac.sp is typed out by its script and committed; rebuilding it must leave it unchanged
 netlists:
@@ -26,11 +26,16 @@ check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+gds: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ota.py $@
+
 # the project's own reading of LU.b and the wide-metal spaces on the drawn core
-kitrules:
+kitrules: build/gds/ota.gds
 	$(PYTHON_EXE) layout/kitrules.py build/gds/ota.gds ota
 
-layout-png:
+layout-png: build/gds/ota.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
 clean:

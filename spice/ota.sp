@@ -55,23 +55,4 @@ XP4   gbp    pdiode VDD    VDD  sg13_hv_pmos w=2u l=4u           ; matched to XP
 XPL   gbp    gbp    foldr  VDD  sg13_hv_pmos w=0.3u l=10u        ; lower clamp, a weak twin of XMP6 on the same source
 XPC   VSS    ptail  gbp    VDD  sg13_hv_pmos w=0.3u l=10u        ; upper clamp, a follower from ptail
 
-* WIRE ESTIMATES
-Cw1  tail_c VSS 5f
-Cw2  tail   VSS 5f
-Cw3  swd    VSS 5f
-Cw4  ntail  VSS 5f
-Cw5  foldl  VSS 5f
-Cw6  foldr  VSS 5f
-Cw7  mirror VSS 5f
-Cw8  ITRP   VSS 5f
-Cw9  ITRN   VSS 5f
-Cw11 nguard VSS 5f
-Cw12 pguard VSS 5f
-Cw13 gbn    VSS 5f
-Cw14 gbp    VSS 5f
-Cw15 btail  VSS 5f
-Cw16 bdiode VSS 5f
-Cw17 ptail  VSS 5f
-Cw18 pdiode VSS 5f
-Cw10 AOUT   VSS 20f
 .ends ota
