@@ -8,23 +8,23 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # BOOSTERS
-# Drawn in their own rows between XMN8 and XMP6, PMOS in the VDD well and NMOS below it.
-# name, type, w (um), l (um), ng, drain, gate, source
+# Each booster is drawn in its own area of the left column, beside the output cascode that it drives.
+# name, beside, type, w (um), l (um), ng, drain, gate, source
 BOOSTERS = [
-    ("XBT", "p", 30.6, 1, 2, "btail", "VBP", "VDD"),
-    ("XB1", "p", 10, 1, 2, "gbn", "ITRN", "btail"),
-    ("XB2", "p", 10, 1, 2, "bdiode", "ITRP", "btail"),
-    ("XP3", "p", 2, 4, 1, "pdiode", "pdiode", "VDD"),
-    ("XP4", "p", 2, 4, 1, "gbp", "pdiode", "VDD"),
-    ("XPL", "p", 0.3, 10, 1, "gbp", "gbp", "foldr"),
-    ("XPC", "p", 0.3, 10, 1, "VSS", "ptail", "gbp"),
-    ("XPT", "n", 4, 4, 1, "ptail", "VBN", "VSS"),
-    ("XP1", "n", 10, 1, 2, "gbp", "foldr", "ptail"),
-    ("XP2", "n", 10, 1, 2, "pdiode", "foldl", "ptail"),
-    ("XB3", "n", 2, 4, 1, "bdiode", "bdiode", "VSS"),
-    ("XB4", "n", 2, 4, 1, "gbn", "bdiode", "VSS"),
-    ("XBU", "n", 0.3, 10, 1, "gbn", "gbn", "ITRN"),
-    ("XBC", "n", 0.3, 10, 1, "VDD", "btail", "gbn"),
+    ("XBT", "XMN8", "p", 30.6, 1, 2, "btail", "VBP", "VDD"),
+    ("XB1", "XMN8", "p", 10, 1, 2, "gbn", "ITRN", "btail"),
+    ("XB2", "XMN8", "p", 10, 1, 2, "bdiode", "ITRP", "btail"),
+    ("XB3", "XMN8", "n", 2, 4, 1, "bdiode", "bdiode", "VSS"),
+    ("XB4", "XMN8", "n", 2, 4, 1, "gbn", "bdiode", "VSS"),
+    ("XBU", "XMN8", "n", 0.3, 10, 1, "gbn", "gbn", "ITRN"),
+    ("XBC", "XMN8", "n", 0.3, 10, 1, "VDD", "btail", "gbn"),
+    ("XPT", "XMP6", "n", 4, 4, 1, "ptail", "VBN", "VSS"),
+    ("XP1", "XMP6", "n", 10, 1, 2, "gbp", "foldr", "ptail"),
+    ("XP2", "XMP6", "n", 10, 1, 2, "pdiode", "foldl", "ptail"),
+    ("XP3", "XMP6", "p", 2, 4, 1, "pdiode", "pdiode", "VDD"),
+    ("XP4", "XMP6", "p", 2, 4, 1, "gbp", "pdiode", "VDD"),
+    ("XPL", "XMP6", "p", 0.3, 10, 1, "gbp", "gbp", "foldr"),
+    ("XPC", "XMP6", "p", 0.3, 10, 1, "VSS", "ptail", "gbp"),
 ]
 
 PORTS = ["INP", "INN", "AOUT", "ITRP", "ITRN", "VBP", "VCP", "VBN", "VCN", "VSW", "VDD", "VSS"]
@@ -130,7 +130,8 @@ class Device:
     def __init__(self, name, kind, l, w, strips, gates):
         self.name, self.kind, self.l, self.w = name, kind, l, w
         self.strips, self.gates = strips, gates
-        self.cell = DRAW.pcell("nmosHV" if kind == "n" else "pmosHV", l=l * 1e-6, w=w * len(gates) * 1e-6, ng=len(gates))
+        self.cell = DRAW.pcell("nmosHV" if kind == "n" else "pmosHV", l=l * 1e-6, w=w * len(gates) * 1e-6,
+                               ng=len(gates))
         self.active = db.Region(self.cell.begin_shapes_rec(DRAW.layer(ACTIV))).bbox().to_dtype(DRAW.layout.dbu)
         self.poly = DRAW.boxes(self.cell, GATPOLY)
         strip_boxes = DRAW.boxes(self.cell, METAL1)
@@ -198,10 +199,9 @@ class Row:
 
     def draw(self, x, y, column):
         """y is the bottom of the row's extent."""
-        self.x, self.y0 = x, y + self.below
-        base = self.y0
+        self.y0 = y + self.below
         for device, offset in zip(self.devices, self.offsets):
-            self.draw_device(device, x + offset, base, column)
+            self.draw_device(device, x + offset, self.y0, column)
 
     def draw_device(self, device, x, base, column):
         DRAW.place(device.cell, x, base)
@@ -228,7 +228,8 @@ class Row:
             sx = strips[gate.strip]
             DRAW.box(GATPOLY, left, base - TIE_POLY, right, base)
             DRAW.cut(CONT, centre, base - TIE_CONTACT)
-            DRAW.box(METAL1, min(sx - 0.08, centre - 0.13), base - TIE_METAL[1], max(sx + 0.08, centre + 0.13), base - TIE_METAL[0])
+            DRAW.box(METAL1, min(sx - 0.08, centre - 0.13), base - TIE_METAL[1],
+                     max(sx + 0.08, centre + 0.13), base - TIE_METAL[0])
             DRAW.box(METAL1, sx - 0.08, base - TIE_METAL[1], sx + 0.08, base + 0.01)
 
         # gate bars, straps and their drops onto gate tracks
@@ -270,7 +271,6 @@ class Tap:
         DRAW.place(self.cell, x, base)
         metal = DRAW.boxes(self.cell, METAL1)[0]
         column.strap(self.net, x + metal.left, x + metal.right, base + self.length / 2)
-        self.box = db.DBox(x, base, x + self.cell.dbbox().width(), base + self.length)
 
 
 class Gap:
@@ -300,6 +300,9 @@ class Column:
 
     def strap(self, net, x0, x1, y):
         self.straps.append((net, x0, x1, y))
+
+    def height(self):
+        return sum(item.height + (0.0 if isinstance(item, Gap) else 2 * ROW_CLEAR) for item in self.items)
 
     def draw(self, y):
         self.y0 = y
@@ -382,16 +385,22 @@ pair_upper = Row([mos("XM12a", "p", 0.5, 20, ".AAABBBBBBAAAWWW.", "tail", PAIR)]
 pair_lower = Row([mos("XM12b", "p", 0.5, 20, ".BBBAAAAAABBBWWW.", "tail", PAIR)], "p", top=["INN"],
                  order=["ITRP", "tail", "swd", "ITRN"])
 
-# NMOS pair: one row, common centroid about a dummy in the middle
+# NMOS pair: ten fingers a side can't be split evenly over two rows, so one row holds both sides
+# with equal centroids about a dummy pair in the middle
 NPAIR = {"A": ("INP", "foldl"), "B": ("INN", "foldr")}
-npair = Row([mos("XM34", "n", 1, 20, ".ABBABdAABAB.", "ntail", NPAIR)], "n", top=["INN"], order=["foldl", "ntail", "foldr"])
+npair = Row([mos("XM34", "n", 1, 20, ".ABBABdAABAB.", "ntail", NPAIR)], "n", top=["INN"],
+            order=["foldl", "ntail", "foldr"])
 
-# top sources and the tail source, one gate, interdigitated with the tail at both ends
+# top sources and the tail source, one gate, interdigitated with the tail at both ends;
+# the output cascode and its drain guard sit at the left end, next to the top booster
 TOP = {"A": ("VBP", "foldl"), "B": ("VBP", "foldr"), "T": ("VBP", "tail_c")}
-top_upper = Row([mos("XMP34a", "p", 1, 23, ".TTTTTABBAABBAABBAABBAABBATTTTT.", "VDD", TOP)], "p",
-                order=["foldl", "VDD", "tail_c", "foldr"])
-top_lower = Row([mos("XMP34b", "p", 1, 23, ".TTTTTBAABBAABBAABBAABBAABTTTTT.", "VDD", TOP)], "p",
-                order=["foldl", "VDD", "tail_c", "foldr"])
+OUT = {"P": ("gbp", "pguard"), "G": ("VCN", "AOUT"), "N": ("gbn", "nguard"), "H": ("VCP", "AOUT")}
+top_upper = Row([mos("XMP6", "p", 0.6, 20, "PPPPPP", "foldr", OUT),
+                 mos("XMP34a", "p", 1, 23, ".TTTTTABBAABBAABBAABBAABBATTTTT.", "VDD", TOP)], "p",
+                order=["foldl", "VDD", "pguard", "tail_c", "foldr"])
+top_lower = Row([mos("XMP11", "p", 0.4, 10, "GGGG", "pguard", OUT),
+                 mos("XMP34b", "p", 1, 23, ".TTTTTBAABBAABBAABBAABBAABTTTTT.", "VDD", TOP)], "p",
+                order=["foldl", "VDD", "pguard", "AOUT", "tail_c", "foldr"])
 
 # top cascode and tail cascode, half of each in either row
 CASCODE = {"C": ("VCP", "mirror"), "T": ("VCP", "tail")}
@@ -402,26 +411,24 @@ cascode_lower = Row([mos("XMP5b", "p", 2, 20, "CCCCCCCCCC", "foldl", CASCODE),
 
 # bottom mirror, interdigitated in two rows
 MIRROR = {"A": ("mirror", "ITRP"), "B": ("mirror", "ITRN")}
-mirror_upper = Row([mos("XMN56a", "n", 2, 20, ".ABABABABABABABA.", "VSS", MIRROR)], "n", order=["ITRP", "VSS", "ITRN"])
-mirror_lower = Row([mos("XMN56b", "n", 2, 20, ".BABABABABABABAB.", "VSS", MIRROR)], "n", order=["ITRP", "VSS", "ITRN"])
+mirror_upper = Row([mos("XMN56a", "n", 2, 20, ".ABABABABABABABA.", "VSS", MIRROR)], "n",
+                   order=["ITRP", "VSS", "ITRN"])
+mirror_lower = Row([mos("XMN56b", "n", 2, 20, ".BABABABABABABAB.", "VSS", MIRROR)], "n",
+                   order=["ITRP", "VSS", "ITRN"])
 
-# nested mirror and the bottom cascode
+# both bottom cascodes under the mirror, the output cascode at the left end next to the bottom
+# booster, then its drain guard and the nested mirror
 NEST = {"A": ("swd", "swd"), "B": ("swd", "ntail"), "C": ("VCN", "mirror")}
-nest = Row([mos("XMN910", "n", 2, 10, "ABBA", "VSS", NEST),
-            mos("XMN7", "n", 2, 20, "CCCCCCCCCC", "ITRP", NEST)], "n")
-
-# output cascodes and drain guards
-OUT = {"P": ("gbp", "pguard"), "G": ("VCN", "AOUT"), "N": ("gbn", "nguard"), "H": ("VCP", "AOUT")}
-out_p = Row([mos("XMP6", "p", 0.6, 20, "PPPPPP", "foldr", OUT), mos("XMP11", "p", 0.4, 10, "GGGG", "pguard", OUT)], "p")
-out_n = Row([mos("XMN8", "n", 0.8, 20, "NNNN", "ITRN", OUT), mos("XMN11", "n", 0.45, 10, "HH", "nguard", OUT)], "n")
+nest = Row([mos("XMN8", "n", 0.8, 20, "NNNN", "ITRN", OUT), mos("XMN11", "n", 0.45, 10, "HH", "nguard", OUT),
+            mos("XMN910", "n", 2, 10, "ABBA", "VSS", NEST), mos("XMN7", "n", 2, 20, "CCCCCCCCCC", "ITRP", NEST)], "n")
 
 
 # BOOSTER DEVICES
 
-def booster_row(kind):
+def booster_row(beside, kind):
     devices = []
-    for name, device_kind, w, l, ng, drain, gate, source in BOOSTERS:
-        if device_kind != kind:
+    for name, near, device_kind, w, l, ng, drain, gate, source in BOOSTERS:
+        if near != beside or device_kind != kind:
             continue
         strips = [source, drain] + [source, drain] * ((ng - 1) // 2) + ([source] if ng % 2 == 0 else [])
         devices.append(Device(name, kind, l, w / ng, strips[:ng + 1], [gate] * ng))
@@ -429,13 +436,15 @@ def booster_row(kind):
     return Row(devices, kind, zone_at=short)
 
 
-booster_p = booster_row("p")
-booster_n = booster_row("n")
+bottom_booster_p = booster_row("XMN8", "p")
+bottom_booster_n = booster_row("XMN8", "n")
+top_booster_n = booster_row("XMP6", "n")
+top_booster_p = booster_row("XMP6", "p")
 
 
 # FLOORPLAN
-# Left: both input pairs, the output stage and the boosters. Right: the wide sources, cascodes and
-# mirrors, in rows centred on the column so that the pair spines fall on their axis.
+# Left: both input pairs between the two boosters. Right: the wide sources, cascodes and mirrors,
+# in rows centred on the column so that the matched spines fall on its axis.
 
 def taps(kind, net, rows, width):
     items = []
@@ -444,30 +453,35 @@ def taps(kind, net, rows, width):
     return items + [Tap(kind, net, width)]
 
 
-left_rows = [npair, pair_lower, pair_upper, out_n, booster_n, booster_p, out_p]
+left_rows = [bottom_booster_p, bottom_booster_n, npair, pair_lower, pair_upper, top_booster_n, top_booster_p]
 left_width = snap(max(row.width for row in left_rows) + 2.0)
 right_rows = [nest, mirror_lower, mirror_upper, cascode_lower, cascode_upper, top_lower, top_upper]
 right_width = snap(max(row.width for row in right_rows) + 2.0)
 
+bottom_vdd = taps("n", "VDD", [bottom_booster_p], left_width)
 tail_section = taps("n", "tail", [pair_lower, pair_upper], left_width)
-left_vdd = taps("n", "VDD", [booster_p, out_p], left_width)
-left = Column(taps("p", "VSS", [npair], left_width) + [Gap(2.0)] + tail_section + [Gap(2.0)]
-              + taps("p", "VSS", [out_n, booster_n], left_width) + [Gap(2.0)] + left_vdd, left_width, 0.0)
+left_vdd = taps("n", "VDD", [top_booster_p], left_width)
+left = Column(bottom_vdd + [Gap(2.0)] + taps("p", "VSS", [bottom_booster_n, npair], left_width) + [Gap(2.0)]
+              + tail_section + [Gap(2.0)] + taps("p", "VSS", [top_booster_n], left_width) + [Gap(2.0)] + left_vdd,
+              left_width, 0.0)
 
 right_vdd = taps("n", "VDD", [cascode_lower, cascode_upper, top_lower, top_upper], right_width)
 right = Column(taps("p", "VSS", [nest, mirror_lower, mirror_upper], right_width) + [Gap(2.0)] + right_vdd,
                right_width, left_width + COLUMN_GAP)
 
+# the top booster goes level with XMP6, and the spare height of the left column lies below it
+left.items.insert(left.items.index(tail_section[-1]) + 1, Gap(max(0.0, right.height() - left.height())))
 left.draw(0.0)
 right.draw(0.0)
 
 # SPINES
 # Matched nets take spines mirrored about the column axis.
 left.add_spines([("INP", "INN"), ("ITRP", "ITRN"), ("foldl", "foldr"), ("tail", "ntail"), ("VSW", "swd"),
-                 ("AOUT", "VCN"), ("VCP", "VBP"), ("VBN", "gbn"), ("gbp", "btail"), ("bdiode", "ptail"),
-                 ("pdiode", None), ("VSS", "VDD"), ("VDD", "VSS")], left_width / 2)
+                 ("VBP", "VBN"), ("gbn", "gbp"), ("btail", "ptail"), ("bdiode", "pdiode"),
+                 ("VSS", "VDD"), ("VDD", "VSS")], left_width / 2)
 right.add_spines([("foldl", "foldr"), ("ITRP", "ITRN"), ("tail_c", "mirror"), ("VBP", "VCP"), ("tail", "VCN"),
-                  ("swd", "ntail"), ("VSS", "VDD"), ("VDD", "VSS")], right_width / 2)
+                  ("swd", "ntail"), ("gbn", "gbp"), ("AOUT", "pguard"), ("VSS", "VDD"), ("VDD", "VSS")],
+                 right_width / 2)
 left.route()
 right.route()
 jumpers(left, right)
@@ -485,7 +499,9 @@ def well(column, first, last):
 vdd_left = well(left, left_vdd[0], left_vdd[-1])
 vdd_right = well(right, right_vdd[0], right_vdd[-1])
 bridge = db.DBox(vdd_left.right, vdd_left.bottom, vdd_right.left, vdd_left.top)
-for box in (vdd_left, vdd_right, bridge, well(left, tail_section[0], tail_section[-1])):
+wells = [vdd_left, vdd_right, bridge, well(left, bottom_vdd[0], bottom_vdd[-1]),
+         well(left, tail_section[0], tail_section[-1])]
+for box in wells:
     DRAW.box(NWELL, box.left, box.bottom, box.right, box.top)
 
 outline = DRAW.top.dbbox()
