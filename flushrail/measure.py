@@ -245,14 +245,14 @@ def gain(folder):
     return figures
 
 
-def stability(folder):
+def stability(folder, expected=18):
     cases = []
     for path in sorted(folder.glob("loop_*.txt")):
         table = read_table(path)
         loop = [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
         cases.append((path.stem, phase_margin(table["frequency"], loop)))
-    if len(cases) != 18:
-        raise MeasureError(f"{len(cases)} loop tables, expected 18")
+    if len(cases) != expected:
+        raise MeasureError(f"{len(cases)} loop tables, expected {expected}")
     figures = dict(("pm_" + name[len("loop_"):], figure) for name, figure in cases)
     figures["pm_deg"] = lowest(cases)[1]
     return figures
@@ -339,6 +339,7 @@ BENCHES = {
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
     "trim": trim, "system": system, "startup": startup, "boostup": boostup,
     "trim_forced": trim_forced,
+    "ota_loop": lambda folder: stability(folder, expected=2),
 }
 
 

@@ -16,15 +16,13 @@ BOOSTERS = [
     ("XB2", "XMN8", "p", 10, 1, 2, "bdiode", "ITRP", "btail"),
     ("XB3", "XMN8", "n", 2, 4, 1, "bdiode", "bdiode", "VSS"),
     ("XB4", "XMN8", "n", 2, 4, 1, "gbn", "bdiode", "VSS"),
-    ("XBU", "XMN8", "n", 0.3, 10, 1, "gbn", "gbn", "ITRN"),
-    ("XBC", "XMN8", "n", 0.3, 10, 1, "VDD", "btail", "gbn"),
+    ("XBU", "XMN8", "n", 0.3, 20, 1, "gbn", "gbn", "ITRN"),
     ("XPT", "XMP6", "n", 4, 4, 1, "ptail", "VBN", "VSS"),
     ("XP1", "XMP6", "n", 10, 1, 2, "gbp", "foldr", "ptail"),
     ("XP2", "XMP6", "n", 10, 1, 2, "pdiode", "foldl", "ptail"),
     ("XP3", "XMP6", "p", 2, 4, 1, "pdiode", "pdiode", "VDD"),
     ("XP4", "XMP6", "p", 2, 4, 1, "gbp", "pdiode", "VDD"),
-    ("XPL", "XMP6", "p", 0.3, 10, 1, "gbp", "gbp", "foldr"),
-    ("XPC", "XMP6", "p", 0.3, 10, 1, "VSS", "ptail", "gbp"),
+    ("XPL", "XMP6", "p", 0.3, 20, 1, "gbp", "gbp", "foldr"),
 ]
 
 PORTS = ["INP", "INN", "AOUT", "ITRP", "ITRN", "VBP", "VCP", "VBN", "VCN", "VSW", "VDD", "VSS"]

@@ -1,0 +1,50 @@
+flushrail drawn ota alone, unity-gain loop at 10 pF and mid-supply, both ranges, around the schematic bank
+.include spice/biasbank.sp
+.include spice/trimdac.sp
+.include spice/tgate.sp
+.include spice/outsw.sp
+.include spice/sense.sp
+.csparam vddc={vdd}
+.option method=gear reltol=1e-5
+
+* SUPPLIES AND BIAS
+VDD  vdd  0 {vdd}
+VDDD vddd 0 {vddd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 100Meg
+Cbias vdd ibias 0.2p
+
+* GATE LEVELS ON VDD, TRIM AT MID-CODE
+Vfast fast  0 {vdd}
+Vfastb fastb 0 0
+Von  on  0 {vdd}
+Voff off 0 0
+
+Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
+Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
+Xfb   aout fbb on off vdd 0 tgate
+Xcal  vin  inn off on vdd 0 tgate
+Xout  aout out on off vdd 0 outsw
+Xsense aout off cmp vdd vddd 0 sense
+
+* LOOP BREAK AT INN
+Vinj inn fbb dc 0 ac 1
+
+Vin vin 0 {vdd/2}
+Cl out 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach range 1 0
+  if $range = 0
+    alter vfast dc=0
+    alter vfastb dc=$&vddc
+  end
+  ac dec 50 1k 500Meg
+  wrdata loop_{$range}_10p_2.txt v(fbb) v(inn)
+end
+.endc
+.end
