@@ -1,11 +1,12 @@
 CONFIG  := signoff/flushrail.toml
-BENCHES := settle stability gain thd iq trim system startup
+CONFIGS := signoff/flushrail.toml signoff/ota.toml
+BENCHES := settle stability gain thd iq trim system startup boost boostup
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 include logic.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png
+.PHONY: all netlists gds tt check test clean kitrules layout-png crossings
 
 all: netlists cosim gds
 
@@ -21,8 +22,8 @@ tt: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	signoff run $(CONFIG)
+check: test kitrules
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

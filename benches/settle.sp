@@ -11,8 +11,8 @@ Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
 
 * CONTROLS, DRIVE
-* FAST falls at 60 us for the low-power steps. The trim code is set in the control block.
-Vfast fast_s 0 pwl(0 {vddd} 60u {vddd} 60.002u 0)
+* FAST falls at 34 us for the low-power steps. The trim code is set in the control block.
+Vfast fast_s 0 pwl(0 {vddd} 34u {vddd} 34.002u 0)
 Rfast fast_s fast 1k
 Vt4 trim4_s 0 {vddd}
 Vt3 trim3_s 0 0
@@ -30,8 +30,8 @@ Rcal sw_cal 0 1k
 Rsen sense_en 0 1k
 
 * INPUT STEPS THROUGH THE DRIVER
-Vin vin_s 0 pwl(0 0.3 10u 0.3 10.05u {vdd-0.3} 30u {vdd-0.3} 30.05u 0.3
-+ 70u 0.3 70.05u {vdd-0.3} 150u {vdd-0.3} 150.05u 0.3)
+Vin vin_s 0 pwl(0 0.3 10u 0.3 10.05u {vdd-0.3} 22u {vdd-0.3} 22.05u 0.3
++ 44u 0.3 44.05u {vdd-0.3} 94u {vdd-0.3} 94.05u 0.3)
 Rin vin_s vin 5k
 
 Xdut vin out ibias cmp fast trim4 trim3 trim2 trim1 trim0 sw_out sw_fb sw_cal sense_en vdd vddd 0 flushrail
@@ -69,19 +69,19 @@ foreach code 16 0 31
   let bits = bits - 2 * floor(bits / 2)
   let level = vdddc * bits
   alter vt0 dc=$&level
-  tran 10n 230u
+  tran 10n 144u
   wrdata column_{$code}.txt v(col)
 end
 
 * settling windows, each from its step to just before the next
 let up_fast_start = 10u
-let up_fast_end = 29.9u
-let down_fast_start = 30u
-let down_fast_end = 59.9u
-let up_lp_start = 70u
-let up_lp_end = 149.9u
-let down_lp_start = 150u
-let down_lp_end = 229.9u
+let up_fast_end = 21.9u
+let down_fast_start = 22u
+let down_fast_end = 33.9u
+let up_lp_start = 44u
+let up_lp_end = 93.9u
+let down_lp_start = 94u
+let down_lp_end = 143.9u
 print up_fast_start up_fast_end down_fast_start down_fast_end
 print up_lp_start up_lp_end down_lp_start down_lp_end
 .endc

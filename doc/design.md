@@ -12,11 +12,54 @@ the two slope factors.
 The NMOS pair folds into two fixed cascoded PMOS sources of I_F = I_T. The PMOS pair folds into a
 wide-swing cascoded NMOS mirror that makes the single-ended output, so the whole tail current
 reaches AOUT in slew. The trim currents enter the two bottom folding nodes: ITRP on the mirror's
-input side lowers AOUT, ITRN on the output side raises it. Every cascode and the bottom mirror
-are at L = 2 um.
+input side lowers AOUT, ITRN on the output side raises it. The bottom mirror and every cascode
+but the two regulated output cascodes are at L = 2 um.
 
 At VDD/2 the PMOS pair carries nearly all of I_T at tt (VSW is near VDD - 1.42 V), and the NMOS
 pair carries most of it at slow_cold (87% at VIN = 1.5 V).
+
+### Output stack
+
+Each output stack is a regulated cascode with a drain guard above it.
+
+- The bottom booster makes ITRN follow ITRP by driving the gate of XMN8 (gbn). Its PMOS input
+  pair (10/1 um, wells on VDD) works at 0.1 to 0.25 V and loads into an NMOS mirror. The body
+  effect of the wells puts its tail btail about 0.65 V above gbn, which leaves the output room to
+  regulate at every corner.
+- The top booster makes foldr follow foldl by driving the gate of XMP6 (gbp). Its NMOS input pair
+  sits in the substrate at VDD - 0.25 to VDD - 0.1 V and loads into a PMOS mirror.
+- Each booster's tail is 1 uA in the fast range, from VBP at the bottom and VBN at the top, so it
+  follows FAST (0.17 uA in low power).
+- The clamp on each booster's output is a weak twin of the cascode that it drives (0.3/20 um, the
+  same source). It conducts once the gate passes the cascode's own VGS by about 0.2 V, which
+  limits how far the gate runs while the cascode is in triode, as in calibration with AOUT at a
+  rail. The twin leaks 1 to 10 nA at the working point and tracks the cascode over the corners.
+- XMN8 and XMP6 are short (160/0.8 um and 240/0.6 um) at the first cut's W/L, so their gates load
+  the boosters lightly. They need no length for gain, because the booster gives it.
+- The drain guards XMN11 (gate on VCP) and XMP11 (gate on VCN) each take about half of the supply
+  from the cascode at the far end of the swing. Without them the impact-ionisation current from
+  XMN8's drain to the substrate, which bypasses the regulation, held the gain near 58 dB at
+  fast_hot with the output at VDD - 0.3 V. At its own end of the swing each guard is fully on.
+
+### Layout
+
+The ota is drawn by `layout/ota.py`, a klayout.db script that places the kit's PCells one at a
+time and draws the wiring as rectangles on hand-chosen tracks. The cell is 145.5 by 196.8 um
+(`signoff run signoff/ota.toml`, area 28,645 um2), and its extraction carries capacitance only.
+
+- The left column holds both input pairs between the two boosters, each booster level with the
+  cascode that it drives. The right column holds the wide sources, cascodes and mirrors.
+- The PMOS pair is drawn as ABBA over BAAB in its own n-well, which is tied to `tail`, with a
+  dummy at each row end. The current switch shares the diffusion at the far end of both rows.
+- Ten fingers a side of the NMOS pair cannot be split evenly over two rows, so one row holds both
+  sides with equal centroids about a dummy pair in the middle, and dummies at both ends.
+- The top sources XMP3 and XMP4 are interdigitated with the tail source at both ends of each row,
+  and the bottom mirror XMN5 and XMN6 alternate finger by finger over two rows.
+- Matched nets (ITRP and ITRN, foldl and foldr, INP and INN) take Metal3 spines mirrored about
+  each column's axis. Every row has substrate or well ties above and below it.
+- Every port is labelled on its Metal3 spine in the top cell.
+
+![ota layout](ota_layout.png)
 
 ## Bias bank
 
@@ -28,8 +71,8 @@ that the protected device keeps. That drop tracks between the ranges, where a pl
 not. VSW comes from two PMOS diodes on a current taken from IBIAS alone, so it does not move with
 FAST and the code found in the fast range holds in low power.
 
-VBN is an output of the bank only. It biases the bank's own VCP and VBD sinks, and the ota has no
-use for it, because its bottom mirror biases itself. The ota therefore has no VBN port.
+VBN biases the bank's own VCP and VBD sinks and the tail of the ota's top booster. The ota's
+bottom mirror biases itself.
 
 ## Trim
 
