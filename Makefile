@@ -3,9 +3,13 @@ BENCHES := settle stability gain thd iq trim system startup
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+RECORDS           := records/crossings.toml
+CROSSING_BENCHES  := gain stability boost boostup settle iq system
+CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
+
 include logic.mk
 
-.PHONY: all netlists tt check test clean kitrules layout-png
+.PHONY: all netlists tt check test clean kitrules layout-png crossings
 
 all: netlists cosim
 
@@ -25,6 +29,14 @@ check: test
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# the short benches at the crossing corners, outside CI
+# signoff empties its out folder first, so the printout is kept beside it until the run ends.
+crossings: all
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 \
+		--out build/crossings > build/crossings.txt 2>&1; status=$$?; \
+		mkdir -p build/crossings; cp build/crossings.txt build/crossings/summary.txt; \
+		cat build/crossings/summary.txt; exit $$status
 
 # the project's own reading of LU.b and the wide-metal spaces on the drawn core
 kitrules:
