@@ -6,6 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 RECORDS           := records/crossings.toml
 CROSSING_BENCHES  := gain stability boost boostup settle iq system
+JOBS              ?= 4
 CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
 
 include logic.mk
@@ -39,7 +40,7 @@ build/gds/ota.gds: layout/ota.py
 # the short benches at the crossing corners, outside CI
 # signoff empties its out folder first, so the printout is kept beside it until the run ends.
 crossings: all
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 \
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; \
 		mkdir -p build/crossings; cp build/crossings.txt build/crossings/summary.txt; \
 		cat build/crossings/summary.txt; exit $$status

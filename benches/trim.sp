@@ -1,4 +1,4 @@
-flushrail offset trim, the logic's search on the transistor buffer, then closed-loop offsets
+flushrail offset trim, the logic's search on the transistor buffer, then closed-loop offsets in both ranges
 .include spice/flushrail.sp
 .include spice/cal_sar_cosim.sp
 .csparam vddc={vdd}
@@ -21,10 +21,13 @@ Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
 Rrst rst_s rst_n 1k
 Vstart start_s 0 pwl(0 0 25u 0 25.002u {vddd} 27u {vddd} 27.002u 0)
 Rstart start_s cal_start 1k
-Rrange range vddd 1k
+* RANGE falls at 190 us, after the rail readings, for the low-power offset at VDD/2.
+Vrange range_s 0 pwl(0 {vddd} 190u {vddd} 190.002u 0)
+Rrange range_s range 1k
 
-* INPUT, VDD/2 IN CALIBRATION, THEN THE RAILS
-Vin vin_s 0 pwl(0 0 5u {vdd/2} 150u {vdd/2} 150.05u 0.3 170u 0.3 170.05u {vdd-0.3})
+* INPUT, VDD/2 IN CALIBRATION, THEN THE RAILS, THEN VDD/2 IN LOW POWER
+Vin vin_s 0 pwl(0 0 5u {vdd/2} 150u {vdd/2} 150.05u 0.3 170u 0.3 170.05u {vdd-0.3}
++ 190u {vdd-0.3} 190.05u {vdd/2})
 Rin vin_s vin 5k
 
 Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
@@ -43,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(vin) v(done)
-tran 20n 190u
+tran 20n 220u
 let error = v(col) - v(vin)
 wrdata error.txt error v(done)
 
@@ -57,8 +60,10 @@ let rail_low_start = 164u
 let rail_low_end = 169u
 let rail_high_start = 184u
 let rail_high_end = 189u
+let lp_start = 214u
+let lp_end = 219u
 print vdddc done_by
 print untrimmed_start untrimmed_end offset_start offset_end
-print rail_low_start rail_low_end rail_high_start rail_high_end
+print rail_low_start rail_low_end rail_high_start rail_high_end lp_start lp_end
 .endc
 .end

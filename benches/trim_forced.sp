@@ -66,9 +66,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* opposite threshold shifts on one device of each pair
-alter @n.xota.xm1.nsg13_hv_pmos[delvto] = $&pair_pc
-alter @n.xota.xm3.nsg13_hv_nmos[delvto] = $&pair_nc
+* threshold shifts on one device of each pair, by its schematic name, so only on the schematic
+if pair_pc ne 0
+  alter @n.xota.xm1.nsg13_hv_pmos[delvto] = $&pair_pc
+end
+if pair_nc ne 0
+  alter @n.xota.xm3.nsg13_hv_nmos[delvto] = $&pair_nc
+end
 
 save v(col) v(vin) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 200u

@@ -272,7 +272,7 @@ def trim(folder):
     time, error, values = logic_record(folder, "v(done)", "done_by",
                                        "DONE had not risen by the end of the search window")
     figures = {}
-    for name in ("untrimmed", "offset", "rail_low", "rail_high"):
+    for name in ("untrimmed", "offset", "rail_low", "rail_high", "lp"):
         start, end = need(values, name + "_start", name + "_end")
         signed = window_mean(time, error, start, end)
         figures[name + "_signed_mv"] = 1e3 * signed

@@ -196,7 +196,7 @@ def test_gain_fails_on_a_negative_loop_or_a_missing_level(tmp_path):
 def test_trim_fails_when_done_never_rises(tmp_path):
     time = grid(190e-6, 1901)
     write_table(tmp_path / "error.txt", {"time": time, "error": [1e-4] * 1901, "v(done)": [0.0] * 1901})
-    names = ["untrimmed", "offset", "rail_low", "rail_high"]
+    names = ["untrimmed", "offset", "rail_low", "rail_high", "lp"]
     lines = [f"{name}_{edge} = {at}" for name in names for edge, at in (("start", 20e-6), ("end", 24e-6))]
     (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 140e-6"]))
     with pytest.raises(measure.MeasureError):
@@ -204,17 +204,29 @@ def test_trim_fails_when_done_never_rises(tmp_path):
 
 
 def test_trim_prints_magnitudes(tmp_path):
-    time = grid(190e-6, 1901)
-    error = [-0.8e-3 if t < 100e-6 else 0.2e-3 for t in time]
-    write_table(tmp_path / "error.txt", {"time": time, "error": error, "v(done)": [1.2] * 1901})
+    time = grid(220e-6, 2201)
+    error = [-0.8e-3 if t < 100e-6 else (0.2e-3 if t < 200e-6 else -1.1e-3) for t in time]
+    write_table(tmp_path / "error.txt", {"time": time, "error": error, "v(done)": [1.2] * 2201})
     windows = {"untrimmed": (20e-6, 24e-6), "offset": (144e-6, 149e-6),
-               "rail_low": (164e-6, 169e-6), "rail_high": (184e-6, 189e-6)}
+               "rail_low": (164e-6, 169e-6), "rail_high": (184e-6, 189e-6), "lp": (214e-6, 219e-6)}
     lines = [f"{name}_start = {start}\n{name}_end = {end}" for name, (start, end) in windows.items()]
     (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 140e-6"]))
     figures = measure.trim(tmp_path)
     assert figures["untrimmed_mv"] == pytest.approx(0.8)
     assert figures["untrimmed_signed_mv"] == pytest.approx(-0.8)
     assert figures["offset_mv"] == pytest.approx(0.2)
+    assert figures["lp_mv"] == pytest.approx(1.1)
+    assert figures["lp_signed_mv"] == pytest.approx(-1.1)
+
+
+def test_trim_fails_without_the_low_power_window(tmp_path):
+    time = grid(220e-6, 2201)
+    write_table(tmp_path / "error.txt", {"time": time, "error": [1e-4] * 2201, "v(done)": [1.2] * 2201})
+    names = ["untrimmed", "offset", "rail_low", "rail_high"]
+    lines = [f"{name}_{edge} = {at}" for name in names for edge, at in (("start", 20e-6), ("end", 24e-6))]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 140e-6"]))
+    with pytest.raises(measure.MeasureError):
+        measure.trim(tmp_path)
 
 
 def test_main_fails_on_an_empty_run_folder(tmp_path, monkeypatch, capsys):

@@ -96,3 +96,12 @@ bench named) at the corner given.
   btail, leaked about 8 nA, which is a small share of the 1 uA tail in the fast range but not of
   0.17 uA in low power. ITRN then sat 8.8 mV from ITRP (boostup bench, fast_hot). The clamp is now
   20 um long, which gives 3.6 mV.
+- **Low-power offset at fast_hot after a fast-range trim.** The first records run of
+  `trim_forced` (20 mismatch samples at fast_hot, on the schematic with both follower clamps in)
+  read -2.39 mV in low power for sample 11, against the 1.5 mV limit, and the low-power reading
+  sat 0.56 to 0.71 mV below the fast one without mismatch. The cause was the leak of the bottom
+  booster's follower clamp, which does not fall with FAST, so the booster's offset and ITRN moved
+  between the ranges. The followers are gone. Without mismatch the low-power reading now lies
+  within 0.08 mV of the fast one at fast_hot (`signoff sim records/crossings.toml trim_forced
+  --corner fast_hot --samples 0`, schematic). The trim bench now reads the low-power offset as
+  well, and the project's own row offset_trimmed_lp holds it at tt and fast_hot.
