@@ -23,12 +23,18 @@ XMN  VBN    VBP   VDD   VDD sg13_hv_pmos w=30.6u l=1u      ; a third of XMB, 1 u
 XMNB VBN    VBN   VSS   VSS sg13_hv_nmos w=4u l=4u         ; range-scaled NMOS bias
 
 * VCP
+* The same fixed share keeps the ota's top sources out of triode in low power.
 XMCS VCP    VBN   VSS   VSS sg13_hv_nmos w=4u l=4u         ; 1 uA fast
+XMCF VCP    IBIAS cf_s  VSS sg13_hv_nmos w=0.3u l=4u       ; stacked cascode
+XMCG cf_s   IBIAS VSS   VSS sg13_hv_nmos w=1u l=4u         ; 0.25 uA in both ranges
 XMCP VCP    VCP   cp_s  VDD sg13_hv_pmos w=58u l=2u         ; at the density of the ota cascodes
 XMCQ cp_s   VCP   VDD   VDD sg13_hv_pmos w=6u l=4u         ; in triode, sets the drop across the ota sources
 
 * VCN
+* A share from IBIAS alone keeps the ota's bottom mirror out of triode in low power, where the
+* stack's drop would otherwise fall with its sixth of the current.
 XMVN VCN    VBP   VDD   VDD sg13_hv_pmos w=30.6u l=1u      ; 1 uA fast
+XMVF VCN    sw_m  VDD   VDD sg13_hv_pmos w=4u l=2u         ; 0.25 uA in both ranges, half of XMW1
 XMVD VCN    VCN   cn_s  VSS sg13_hv_nmos w=27u l=2u       ; at the density of the ota cascodes
 XMVQ cn_s   VCN   VSS   VSS sg13_hv_nmos w=2u l=4u         ; in triode, sets the drop across the ota bottom mirror
 
@@ -54,6 +60,7 @@ Cw5  bp_s   VSS 5f
 Cw6  bd_s   VSS 5f
 Cw7  sw_s   VSS 5f
 Cw8  sw_m   VSS 5f
+Cw9  cf_s   VSS 5f
 Cwo1 VBP    VSS 20f
 Cwo2 VCP    VSS 20f
 Cwo3 VBN    VSS 20f

@@ -105,3 +105,14 @@ bench named) at the corner given.
   within 0.08 mV of the fast one at fast_hot (`signoff sim records/crossings.toml trim_forced
   --corner fast_hot --samples 0`, schematic). The trim bench now reads the low-power offset as
   well, and the project's own row offset_trimmed_lp holds it at tt and fast_hot.
+- **Booster offsets moved the trim between the ranges.** With the follower clamps gone, the
+  extracted ota still read up to 2.02 mV in low power at fast_hot after a fast-range trim
+  (`trim_forced`, 20 samples, sample 4), with 0.51 mV in the fast range. Threshold shifts of 2 mV
+  forced on one device at a time (schematic, fast_hot) showed the boosters' input offsets moving
+  the low-power reading by 0.17 to 0.27 mV each against the fast one. In low power the bank left
+  the ota's bottom mirror and top sources in triode (ITRP at 0.105 V against a saturation voltage
+  of 0.124 V), so their output conductance over Gm was about four times that of the fast range,
+  and each booster's offset, which sets ITRN against ITRP, reached the input four times as hard.
+  The VCN and VCP stacks now carry a share of 0.25 uA from IBIAS alone, which lifts ITRP to
+  0.161 V in low power at fast_hot. The same shifts then move the low-power reading by under
+  0.02 mV.
