@@ -37,10 +37,11 @@ gds: build/gds/ota.gds
 build/gds/ota.gds: layout/ota.py
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ota.py $@
 
-# the short benches at the crossing corners, outside CI
+# the short benches at the crossing corners, outside CI; SCHEMATIC=--schematic runs the ota's
+# schematic in place of its extraction
 # signoff empties its out folder first, so the printout is kept beside it until the run ends.
 crossings: all
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) $(SCHEMATIC) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; \
 		mkdir -p build/crossings; cp build/crossings.txt build/crossings/summary.txt; \
 		cat build/crossings/summary.txt; exit $$status

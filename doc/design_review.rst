@@ -7,6 +7,12 @@ for the plan. The table gives the case that failed, how much it mattered, the fi
 cut carries, and the test or run that covers it. Where that test belongs to a part that is not
 built yet, the row says so, and the part stands in ``signoff/pending``.
 
+DR8 was found on the first cut. Its fix, the regulated output stack, changed the architecture and
+was reviewed again by reading, which gave DR9 to DR11. The circuit as built departs from that
+plan with drain guards and differently referenced clamps, and that change was reviewed once more
+in the same way (R3.1 and R3.2). Figures marked extracted come from ``signoff run
+signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the extracted ota with the other cells as schematics.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 12 30 22
@@ -81,5 +87,67 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - The VSW diodes are fed from IBIAS alone, so VSW does not move with FAST. An operating
        point at slow_cold, VIN = 1.5 V, gave VSW = 1.374 V in both ranges and an NMOS share
        of 87% (fast) and 91% (low power).
-     - That operating-point run, outside CI. The two-pair run with opposite forced offsets,
-       trimmed in the fast range and measured in both, is listed in ``signoff/pending``.
+     - That operating-point run, outside CI, and the pair-crossover runs of ``trim_forced`` at
+       slow_cold in the records (``doc/records.md``).
+   * - DR8
+     - fast_hot, fast range, output at 0.3 V: XMN8 has 0.125 V against a saturation voltage of
+       0.138 V and XMN6 0.174 V, so the plain stack gives 52.9 dB, and 54.3 dB at VDD - 0.3 V.
+     - blocks dc_gain
+     - Regulated output cascodes. A booster drives each output cascode so that ITRN follows
+       ITRP and foldr follows foldl. With the boosters in, the impact-ionisation current of
+       XMN8 still held the top end near 58 dB, so a drain guard (XMN11, XMP11) now takes half
+       of the supply from each output cascode.
+     - gain bench at every corner, extracted: lowest 80.7 dB at fast_hot (stretch row met),
+       and over the crossings in the records.
+   * - DR9
+     - fast_hot, last bit entered from a rail with a 0.3 mV residue. A railed, unclamped
+       booster gate takes about 29 us to pull back, twice the 14 us bit.
+     - blocks offset_trimmed at fast_hot
+     - Each booster's output is clamped by a weak twin of its cascode on the same source, which
+       stops the gate about 0.2 V past the cascode's VGS. The output cascodes are shortened at
+       the same W/L, which cuts their gate capacitance about sevenfold.
+     - DR9 sweep of ``trim_forced`` at fast_hot in the records (``doc/records.md``), extracted:
+       both runs that enter the last bit from a rail with a residue of 0.3 mV of the other sign
+       leave that rail, and every trimmed offset lies within 0.67 mV (fast) and 0.71 mV (low
+       power). The trim bench's 20 samples at fast_hot in CI: 0.65 mV (fast), 0.82 mV (low
+       power).
+   * - DR10
+     - tt, fast range, full rising step at trim codes 0 to 15: XMN8 is cut off late in the
+       slew and an unclamped booster rails its gate low, which adds about 1 us (fast) and 6 us
+       (low power) of settling.
+     - costs margin
+     - The settle bench runs at codes 16, 0 and 31. The follower clamps first drawn for the low
+       side carried too little current to clamp (R3.1) and were removed, because the settling
+       at codes 0 and 31 holds both rows with margin.
+     - settle bench at codes 0, 16 and 31, extracted: 3.70 us and 21.4 us at fast_hot, against
+       6 us and 40 us. Crossings in the records.
+   * - DR11
+     - A booster crossover rule of 6.4 MHz needs 6 to 10 uA a booster, which takes iq_fast to
+       about 129 uA.
+     - blocks iq_fast
+     - No crossover rule. The boosters keep 1 uA (0.17 uA in low power), the output cascodes are
+       shortened, and each booster's loop has rows of its own.
+     - iq bench, extracted: 115.2 uA and 21.7 uA at tt. stability bench: 76.8 deg at
+       fast_hot. booster_pm: 70.7 deg at slow_cold. booster_start: 1.14 mV at fast_hot.
+   * - R3.1
+     - Rising step at code 0, fast range: the follower clamps (0.3/10 um, gates on each
+       booster's tail) need 0.7 to 0.8 V above threshold to carry the booster's 1 uA but have
+       0.6 to 0.7 V, so gbn falls to about 0.2 V and gbp rails. The top gate's pull-back in low
+       power (about 2 us) misses the 0.3 us budget at slow_cold.
+     - costs margin
+     - The followers are removed. The settle rows hold at codes 0 and 31 with margin, so the
+       budget of the plan is not needed to meet them.
+     - settle bench at codes 0, 16 and 31 at every corner, and the crossings in the records.
+   * - R3.2
+     - fast_hot, output at 0.3 V: the clamps' leakage (about 8 nA from the bottom follower,
+       which does not fall with FAST) loads the bottom booster to a gain of about 25 dB in the
+       fast range and 15 dB in low power, and offsets ITRN from ITRP by 4 mV or more in low
+       power, which calibration in the fast range does not see.
+     - risks offset_trimmed in low power
+     - The followers are removed and the twin clamps lengthened to 20 um. The records run of
+       ``trim_forced`` before this fix read -2.39 mV in low power for one sample at fast_hot
+       (``doc/failures.md``).
+     - boost bench: booster loop gain at least 32.9 dB at every corner, extracted. Row
+       offset_trimmed_lp of the trim bench, 20 samples at tt and at fast_hot: at most 0.87 mV.
+       The offset that moved between the ranges after this fix came from the bank and is
+       entered in ``doc/failures.md``.

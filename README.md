@@ -28,57 +28,76 @@ VDDD = 1.08 to 1.32 V.
 
 ## Results
 
-Every figure of the first cut comes from the schematic, which is the hand-written cells with the
-kit's junction areas and estimated wire loads, because no layout is drawn yet. Each was made by
-the bench named, in one run of `signoff run signoff/flushrail.toml` at tt (3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V, 85 C). The result is the worst corner's,
-and the corner is given beside it.
+The ota is drawn (`layout/ota.py`) and every bench of `signoff/flushrail.toml` simulates its
+extraction (capacitance only), with the other cells as hand-written schematics with the kit's
+junction areas and estimated wire loads. Each figure below was made by the bench named in one
+run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on both
+configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V,
+85 C). The result is the worst corner's, and the corner is given beside it. In the Source column,
+extracted means the extracted ota with the other cells as schematics.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| settle_fast | at most 6 us | 3.18 us (fast_hot) | settle | schematic |
-| settle_lp | at most 40 us | 18.7 us (fast_hot) | settle | schematic |
-| phase_margin | at least 60 deg | 71.7 deg (fast_hot) | stability | schematic |
-| dc_gain | at least 60 dB | 52.9 dB (fast_hot), not met | gain | schematic |
-| thd | at most -50 dBc | -69.3 dBc (fast_hot) | thd | schematic |
-| offset_trimmed | at most 1.5 mV | 0.50 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | schematic |
-| offset_untrimmed | printed | 4.80 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | schematic |
-| iq_fast | at most 130 uA | 112.9 uA (tt) | iq, tt only | schematic |
-| iq_lp | at most 25 uA | 21.3 uA (tt) | iq, tt only | schematic |
-| function_tt | at most 5 mV | 0.35 mV (tt) | system, tt | schematic |
-| function | at most 5 mV | 0.44 mV (fast_hot) | system | schematic |
-| startup | at most 50 us | 10.2 us (fast_hot) | startup | schematic |
+| settle_fast | at most 6 us | 3.70 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
+| settle_lp | at most 40 us | 21.4 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
+| phase_margin | at least 60 deg | 76.8 deg (fast_hot) | stability | extracted |
+| dc_gain | at least 60 dB | 80.7 dB (fast_hot) | gain | extracted |
+| dc_gain_stretch | at least 66 dB | 80.7 dB (fast_hot), met | gain | extracted |
+| thd | at most -50 dBc | -69.7 dBc (fast_hot) | thd | extracted |
+| offset_trimmed | at most 1.5 mV | 0.54 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | extracted |
+| offset_untrimmed | printed | 2.57 mV (tt, 20 samples) | trim | extracted |
+| offset_rail_low, offset_rail_high | printed | 0.51 mV and 1.41 mV (tt, 20 samples) | trim | extracted |
+| offset_trimmed_lp (project) | at most 1.5 mV | 0.87 mV (20 samples at tt and at fast_hot) | trim | extracted |
+| iq_fast | at most 130 uA | 115.2 uA (tt) | iq, tt only | extracted |
+| iq_lp | at most 25 uA | 21.7 uA (tt) | iq, tt only | extracted |
+| function_tt | at most 5 mV | 0.30 mV (tt) | system, tt | extracted |
+| function | at most 5 mV | 0.35 mV (fast_hot) | system | extracted |
+| startup | at most 50 us | 10.2 us (fast_hot) | startup | extracted |
+| booster_pm (project) | at least 60 deg | 70.7 deg (slow_cold) | boost | extracted |
+| booster_start (project) | at most 10 mV | 1.14 mV (fast_hot) | boostup | extracted |
+| ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 83.6 deg (slow_cold) | loop | extracted, with DRC and LVS clean |
 | model_settle_fast, model_settle_lp | at most 15% | not built | model | model |
 
-The settling rows are meant for the extracted core. Until the core is drawn they are judged on
-the schematic, and `signoff/pending` says so. Every row that is not met, and every part of the
-specification that is not built yet, stands in `signoff/pending`, with its figure and reason.
+`signoff run signoff/ota.toml` ends in SIGNOFF PASS, and `signoff run signoff/flushrail.toml` in
+SIGNOFF OPEN, because the model, the logic's own bench and its flow are not built yet. Both
+planted faults (a booster with its inputs swapped, and the PMOS pair's well tied to VDD in the
+layout) are caught. Every row that is not met, and every part of the specification that is not
+built yet, stands in `signoff/pending`, with its figure and reason. The runs outside CI (the
+crossings, the trim over mismatch at slow_cold, the pair crossover and the DR9 sweep) are in
+`doc/records.md`, and the design notes are in `doc/design.md`.
 
 ## Use
 
-Two commands, from a fresh clone on a machine with ngspice, Icarus Verilog, the IHP SG13G2 kit
-under `$PDK_ROOT` and signoff:
+Two commands, from a fresh clone on a machine with ngspice, Icarus Verilog, KLayout's Python
+module, the IHP SG13G2 kit under `$PDK_ROOT` and signoff:
 
 ```
 bash .ci/run     # installs the packages, builds from source, runs the tests and the sign-off
 make tt          # runs the whole channel at the typical corner, bench by bench, and prints its figures
 ```
 
-The test command is `make check`: the measurement tests, then `signoff run
-signoff/flushrail.toml` whole, then the open items.
+The test command is `make check`: the tests of the measurement and layout scripts, the project's
+own reading of LU.b and the wide-metal spacing on the drawn ota (`make kitrules`), then `signoff
+run` whole on `signoff/flushrail.toml` and `signoff/ota.toml`, then the open items.
+
+`make crossings` runs the short benches at the crossing corners of `records/crossings.toml`,
+outside CI. `doc/records.md` keeps what those runs and the other long runs gave.
 
 signoff is a tool that the project needs: it runs every bench at every corner and holds each
-figure to the specification's limits, which are locked in `signoff/flushrail.limits.toml`. Only
-a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+figure to the specification's limits, which are locked in `signoff/flushrail.limits.toml` and
+`signoff/ota.limits.toml`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
 
 ## Layout of the sources
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a leaf cell (ota, biasbank, trimdac, outsw, tgate, interlock, lvlup, sense), the top cell `flushrail.sp` and the logic's d_cosim wrapper `cal_sar_cosim.sp`. `trimdac.sp` is typed out by `trimdac.py`. |
+| `layout/` | `ota.py`, the klayout.db script that draws the ota into `build/gds/ota.gds`, `kitrules.py`, the project's own LU.b and wide-metal check, and `plot.py`, which draws `doc/ota_layout.png` |
 | `rtl/` | `cal_sar.sv`, the calibration search, and `cal_sar_cosim.sv`, its d_cosim top |
 | `benches/` | plain ngspice decks, one a bench |
-| `flushrail/measure.py` | the figures of each bench, from the tables its deck writes |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, and `boost.py`, the command bench of the boosters' loops |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `records/` | the configuration of the runs outside CI (crossings, forced trims) |
+| `tests/` | tests of the scripts, their cases, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, design review, design failures and the records of the long runs |

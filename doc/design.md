@@ -67,8 +67,12 @@ IBIAS (1 uA) enters a stacked NMOS diode. Its legs sink the VBP branch: 0.5 uA a
 more through a transmission gate on FAST and FASTB, so the two ranges differ by 6:1. VBN, VCP,
 VCN and VBD all follow the VBP branch. VCP and VCN come from self-cascode stacks whose upper
 device has the density of the ota's cascodes and whose lower device, in triode, sets the drop
-that the protected device keeps. That drop tracks between the ranges, where a plain diode would
-not. VSW comes from two PMOS diodes on a current taken from IBIAS alone, so it does not move with
+that the protected device keeps. Each stack also carries a share of 0.25 uA from IBIAS alone
+(XMVF, a copy of the first VSW diode, into VCN, and XMCF and XMCG from IBIAS out of VCP). Without
+it the drop fell with the sixth of the current in low power, the ota's bottom mirror and top
+sources sat in triode there (ITRP at 0.105 V at fast_hot against 0.124 V of saturation), and
+the boosters' offsets moved the trim between the ranges. With it ITRP sits at 0.161 V in low
+power and 0.199 V in the fast range at fast_hot. VSW comes from two PMOS diodes on a current taken from IBIAS alone, so it does not move with
 FAST and the code found in the fast range holds in low power.
 
 VBN biases the bank's own VCP and VBD sinks and the tail of the ota's top booster. The ota's
@@ -81,7 +85,8 @@ its own mismatch draw, grouped as 1, 2, 4, 8 and 16 under cascodes of equal widt
 steers a group to ITRP. A half unit (two units in series) sits on ITRN while S (sense_en) is high
 and on ITRP in drive, which moves the drive level half a step beyond the level found. One step is
 1.06 mV at tt in the fast range, 0.82 mV at slow_cold and 1.27 mV at fast_hot (operating points
-of the schematic).
+of the first cut's schematic). The DR9 sweep in `doc/records.md` gives 1.18 mV at fast_hot on the
+extracted ota.
 
 ## Switches and control
 
