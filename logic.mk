@@ -9,3 +9,10 @@ cosim: $(COSIM_VVP)
 $(COSIM_VVP): $(COSIM_SRC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s cal_sar_cosim -o $@ $(COSIM_SRC)
+
+PYTHON ?= python3
+
+# the calibration logic's testbenches, outside signoff
+.PHONY: logic
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m flushrail.logic

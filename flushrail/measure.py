@@ -7,6 +7,8 @@ import pathlib
 import re
 import sys
 
+import numpy
+
 BAND = 5e-3  # settling band, V
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -126,21 +128,29 @@ def settle_time(time, value, start, end, final=None, band=BAND):
     return last - start
 
 
-def harmonic_amplitudes(time, value, frequency, count=9):
-    """Peak amplitudes of harmonics 1 to count, over the whole periods of the record."""
+def spectrum(time, value, frequency, points_per_period=512):
+    """Peak amplitude of each bin over the whole periods at the end of the record.
+
+    The record is resampled onto an even grid first, since ngspice's time steps are not even.
+    Bin k lies at k / periods times the fundamental.
+    """
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
     periods = math.floor((time[-1] - time[0]) * frequency + 1e-9)
     if periods < 1:
         raise MeasureError("the record holds less than one period")
     start = time[-1] - periods / frequency
-    points = 64 * count * periods
-    step = (time[-1] - start) / points
-    grid = [sample(time, value, start + index * step) for index in range(points)]
-    amplitudes = []
-    for harmonic in range(1, count + 1):
-        total = sum(v * cmath.exp(-2j * math.pi * harmonic * index / (64 * count))
-                    for index, v in enumerate(grid))
-        amplitudes.append(2 * abs(total) / points)
-    return amplitudes
+    points = points_per_period * periods
+    grid = start + numpy.arange(points) * (time[-1] - start) / points
+    amplitude = 2 * numpy.abs(numpy.fft.rfft(numpy.interp(grid, time, value))) / points
+    amplitude[0] /= 2
+    return periods, amplitude
+
+
+def harmonic_amplitudes(time, value, frequency, count=9):
+    """Peak amplitudes of harmonics 1 to count."""
+    periods, amplitude = spectrum(time, value, frequency, points_per_period=max(64 * count, 512))
+    return [float(amplitude[harmonic * periods]) for harmonic in range(1, count + 1)]
 
 
 def thd_dbc(amplitudes):

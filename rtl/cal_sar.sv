@@ -30,22 +30,27 @@ module cal_sar (
   logic [3:0] clocks;        // clock within a 16-clock step
   logic [4:0] trial_bit;     // one-hot, bit under test
   logic [2:0] start_sync;
+  logic [1:0] start_busy;    // busy when each stage of start_sync was sampled
   logic [1:0] cmp_sync;
   logic       drive_q;
   logic       sense_q;
 
   // SYNCHRONISERS
+  // A CAL_START edge sampled while busy leaves the synchroniser after busy falls, so busy travels
+  // beside it and such an edge is dropped rather than starting a second calibration.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_sync <= '0;
+      start_busy <= '0;
       cmp_sync   <= '0;
     end else begin
       start_sync <= {start_sync[1:0], cal_start};
+      start_busy <= {start_busy[0], busy};
       cmp_sync   <= {cmp_sync[0], cmp};
     end
   end
 
-  wire start_edge = start_sync[1] & ~start_sync[2];
+  wire start_edge = start_sync[1] & ~start_sync[2] & ~start_busy[1];
   wire under_trim = cmp_sync[1];
   wire last_clock = (clocks == 4'd15);
   wire last_bit   = last_clock & trial_bit[0];

@@ -49,6 +49,13 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   ngspice warned of mismatched counts. It is now [11:0].
 - **Constant select in always_comb.** Icarus refuses `trial_bit[0]` there. The decode moved to a
   continuous assignment.
+- **A late CAL_START started a second calibration.** cal_sar's testbench sends a CAL_START pulse
+  at positions through a search and compares the code with a reference run. A pulse that rose in
+  the last two clocks of busy (clock 96 or 97 after busy rose) passed the two-flop synchroniser
+  after busy fell, and the logic took it as a new request: done stayed high for one clock and a
+  second search began (`make logic`, 10 failures). Every earlier pulse was ignored. The
+  synchroniser now carries busy beside CAL_START, and an edge sampled while busy is dropped, so
+  a pulse while busy is ignored wherever it falls (`make logic`, 0 failures).
 
 ## Benches
 
