@@ -9,6 +9,8 @@ CROSSING_BENCHES  := gain stability boost boostup settle iq system
 JOBS              ?= 4
 CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
 
+.DEFAULT_GOAL := all
+
 include logic.mk model.mk flow.mk
 
 .PHONY: all netlists gds tt check test clean kitrules layout-png crossings

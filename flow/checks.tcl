@@ -1,0 +1,20 @@
+read_db $::env(ROUTED_ODB)
+
+# ANTENNAS
+puts "antenna_nets = [check_antennas -report_file $::env(ANTENNA_REPORT)]"
+
+# ROUTED AND UNROUTED NETS
+set routed 0
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  set terminals [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if {[$net isSpecial] || [$net getSigType] in {POWER GROUND} || $terminals < 2} continue
+  if {[$net getWire] eq "NULL"} {
+    puts "unrouted: [$net getName]"
+    incr unrouted
+  } else {
+    incr routed
+  }
+}
+puts "routed_nets = $routed"
+puts "unrouted_nets = $unrouted"
