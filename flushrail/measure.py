@@ -269,46 +269,51 @@ def stability(folder, expected=18):
 
 
 def logic_record(folder, flag, at_name, failure):
-    """Time, error and values of a bench with the logic, once its flag was high when it had to be."""
+    """Table and values of a bench with the logic, once its flag was high when it had to be."""
     table = read_table(folder / "error.txt")
     values = read_values(folder / "run.log")
     vddd, at = need(values, "vdddc", at_name)
     if sample(table["time"], table[flag], at) < vddd / 2:
         raise MeasureError(failure)
-    return table["time"], table["error"], values
+    return table, values
 
 
-def trim(folder):
-    time, error, values = logic_record(folder, "v(done)", "done_by",
-                                       "DONE had not risen by the end of the search window")
+def window_offsets(table, values, names):
+    """Mean column error in each named window, signed and as a magnitude, in mV."""
     figures = {}
-    for name in ("untrimmed", "offset", "rail_low", "rail_high", "lp"):
+    for name in names:
         start, end = need(values, name + "_start", name + "_end")
-        signed = window_mean(time, error, start, end)
+        signed = window_mean(table["time"], table["error"], start, end)
         figures[name + "_signed_mv"] = 1e3 * signed
         figures[name + "_mv"] = 1e3 * abs(signed)
     return figures
 
 
+def trim(folder):
+    table, values = logic_record(folder, "v(done)", "done_by",
+                                 "DONE had not risen by the end of the search window")
+    return window_offsets(table, values, ("untrimmed", "offset", "rail_low", "rail_high", "lp"))
+
+
 def system(folder):
-    time, error, values = logic_record(folder, "v(done)", "done_by",
-                                       "DONE had not risen by the end of the search window")
+    table, values = logic_record(folder, "v(done)", "done_by",
+                                 "DONE had not risen by the end of the search window")
     cases = []
     for name in ("lp1", "lp2", "lp3", "fast1", "fast2", "fast3"):
         (at,) = need(values, name + "_at")
-        cases.append((name, 1e3 * abs(sample(time, error, at))))
+        cases.append((name, 1e3 * abs(sample(table["time"], table["error"], at))))
     figures = dict(("error_" + name, figure) for name, figure in cases)
     figures["error_mv"] = highest(cases)[1]
     return figures
 
 
 def startup(folder):
-    time, error, values = logic_record(folder, "v(busy)", "reset_at",
-                                       "the reset did not land inside a search")
+    table, values = logic_record(folder, "v(busy)", "reset_at",
+                                 "the reset did not land inside a search")
     cases = []
     for name in ("together", "vdd_first", "reset"):
         start, end = need(values, name + "_start", name + "_end")
-        cases.append((name, 1e6 * settle_time(time, error, start, end, final=0.0)))
+        cases.append((name, 1e6 * settle_time(table["time"], table["error"], start, end, final=0.0)))
     figures = dict(("settle_" + name + "_us", figure) for name, figure in cases)
     figures["settle_us"] = highest(cases)[1]
     return figures
@@ -331,17 +336,12 @@ def boostup(folder):
 
 def trim_forced(folder):
     """Trimmed offsets in both ranges and the code found, with offsets forced in the bench."""
-    time, error, values = logic_record(folder, "v(done)", "done_by",
-                                       "DONE had not risen by the end of the search window")
-    table = read_table(folder / "error.txt")
+    table, values = logic_record(folder, "v(done)", "done_by",
+                                 "DONE had not risen by the end of the search window")
     vddd, at = need(values, "vdddc", "offset_start")
-    code = sum(16 >> bit for bit in range(5) if sample(time, table[f"v(trim{4 - bit})"], at) > vddd / 2)
+    code = sum(16 >> bit for bit in range(5) if sample(table["time"], table[f"v(trim{4 - bit})"], at) > vddd / 2)
     figures = {"code": code}
-    for name in ("offset", "lp"):
-        start, end = need(values, name + "_start", name + "_end")
-        signed = window_mean(time, error, start, end)
-        figures[name + "_signed_mv"] = 1e3 * signed
-        figures[name + "_mv"] = 1e3 * abs(signed)
+    figures.update(window_offsets(table, values, ("offset", "lp")))
     return figures
 
 
