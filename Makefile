@@ -13,7 +13,7 @@ CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,
 
 include logic.mk model.mk flow.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png crossings
+.PHONY: all netlists gds tt check test clean kitrules layout-png crossings datasheet-plots
 
 all: netlists cosim gds
 
@@ -54,6 +54,12 @@ kitrules: build/gds/ota.gds
 
 layout-png: build/gds/ota.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
+
+# the datasheet's curves from the bench tables of one signoff run and the model's record
+PLOT_RUN    ?= build/signoff/flushrail
+PLOT_RECORD ?= build/model_record
+datasheet-plots:
+	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots $(PLOT_RECORD)
 
 clean:
 	rm -rf build

@@ -1,0 +1,51 @@
+flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, both ranges
+.csparam vddc={vdd}
+.option method=gear reltol=1e-4
+
+* SUPPLIES AND BIAS
+VDD  vdd  0 {vdd}
+VDDD vddd 0 {vddd}
+Ibias vdd ibias 1u
+Rbias vdd ibias 100Meg
+Cbias vdd ibias 0.2p
+
+* GATE LEVELS ON VDD, DRIVE WITH THE TRIM AT MID-CODE
+Vfast fast  0 {vdd}
+Vfastb fastb 0 0
+Von  on  0 {vdd}
+Voff off 0 0
+
+Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
+Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
+Xfb   aout inn on off vdd 0 tgate
+Xcal  vin  inn off on vdd 0 tgate
+Xout  aout out on off vdd 0 outsw
+Xsense aout off cmp vdd vddd 0 sense
+
+* SOURCE AND COLUMN
+* The driver's own resistance is kept quiet, so that the figure is the channel's.
+Vin vin_s 0 dc {vdd/2} ac 1
+Rin vin_s vin 5k noisy=0
+Rc1 out c1 333
+Cc1 c1 0 10p
+Rc2 c1 c2 333
+Cc2 c2 0 10p
+Rc3 c2 col 334
+Cc3 col 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach range 1 0
+  if $range = 0
+    alter vfast dc=0
+    alter vfastb dc=$&vddc
+  end
+  noise v(col) vin dec 10 100 100Meg
+  setplot previous
+  wrdata noise_{$range}.txt onoise_spectrum inoise_spectrum
+end
+.endc
+.end

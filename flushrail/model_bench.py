@@ -1,0 +1,573 @@
+import datetime
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy
+
+from flushrail import boost, measure, model
+
+BENCHES = pathlib.Path("benches")
+TOP = pathlib.Path("spice/flushrail.sp")
+RANGES = {"fast": 1, "lp": 0}
+EDGES = ("up", "down")
+PLACES = {"low": 1, "mid": 2, "high": 3}  # 0.3 V, VDD/2, VDD - 0.3 V
+LEVELS = {
+    "low": lambda level: level[0],
+    "mid": lambda level: 0.5 * (level[0] + level[-1]),
+    "high": lambda level: level[-1],
+}
+DIFFERENTIAL = 1e-3  # input either side of the common mode in the DC sweeps, V
+SWITCH_CURRENT = 10e-6  # through the second output switch, A
+READ_AT = 1e6  # admittances are read here, Hz
+
+# ngspice reports that void a run. An operating point that falls back on a transient one is
+# accepted, since these decks hold no latch, and an op that fails there reports an Error.
+FAILURE = re.compile(r"^.*(Error|simulation\(s\) aborted|is not available).*$", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+
+def probe_copy(netlist, name="ota_probe"):
+    """A copy of subcircuit ota, named name, with 0 V sources at the tail and the current switch.
+
+    Vtail sits between the tail cascode's drain and the pair's common source (tail), Vswitch
+    between the current switch's drain and the nested mirror (swd). Fingers are found by their
+    gate net, so the renumbered devices of an extraction are cut as well as the schematic's.
+    """
+    body = None
+    copy = []
+    cuts = {"switch": 0, "tail": 0}
+    for line in boost.logical_lines(netlist):
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:2] == [".subckt", "ota"]:
+            body = [" ".join([".subckt", name] + words[2:])]
+            continue
+        if body is None:
+            continue
+        if lower[:1] == [".ends"]:
+            missing = [cut for cut, count in cuts.items() if not count]
+            if missing:
+                raise BenchError("no device found for " + " and ".join(missing))
+            body.append("Vswitch swd_probe swd dc 0")
+            body.append("Vtail tail_probe tail dc 0")
+            body.append(".ends " + name)
+            copy = body
+            body = None
+            continue
+        if words and words[0][0] in "XxMm" and len(lower) >= 5:
+            drain, gate, source = lower[1:4]
+            ends = {drain, source}
+            if gate == "vsw" and "swd" in ends:
+                words[1 if drain == "swd" else 3] = "swd_probe"
+                cuts["switch"] += 1
+            elif gate == "vcp" and ends == {"tail", "tail_c"}:
+                words[1 if drain == "tail" else 3] = "tail_probe"
+                cuts["tail"] += 1
+        body.append(" ".join(words) if words else line)
+    if not copy:
+        raise BenchError("the netlist holds no complete subcircuit ota")
+    return "\n".join(copy) + "\n", cuts
+
+
+# RUNS
+
+def run_deck(folder, name, header, cells, top=False):
+    """Runs benches/model_NAME.sp around the header and cells in its own folder."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    boost.spiceinit(work)
+    title, rest = (BENCHES / f"model_{name}.sp").read_text().split("\n", 1)
+    (work / "cells.spice").write_text(cells)
+    includes = [f".include {header}", ".include cells.spice"]
+    if top:
+        includes.append(f".include {TOP.resolve()}")
+    (work / "run.sp").write_text("\n".join([title] + includes + [rest]))
+    with open(work / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "run.log").read_text(errors="replace")
+    failure = FAILURE.search(text)
+    if result.returncode or failure:
+        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed on model_{name}.sp ({reason}), see {work / 'run.log'}")
+    return work
+
+
+# BLOCK FIGURES
+
+def column(table, name, path):
+    if name not in table:
+        raise BenchError(f"{path}: no column {name}")
+    return numpy.asarray(table[name])
+
+
+def capacitance_at(frequency, current, at=READ_AT):
+    """Capacitance of a complex current drawn by a 1 V excitation, at one frequency."""
+    value = numpy.interp(math.log(at), numpy.log(frequency), current.imag)
+    return value / (2 * math.pi * at)
+
+
+def complex_column(table, name, path):
+    values = column(table, name, path)
+    if not numpy.iscomplexobj(values):
+        raise BenchError(f"{path}: {name} is not complex")
+    return values
+
+
+def phase_at(frequency, response, at):
+    """Phase in radians of a complex response at one frequency, on log frequency."""
+    phase = measure.unwrapped_phase(list(response))
+    return float(numpy.interp(math.log(at), numpy.log(frequency), phase))
+
+
+def ota_figures(work, C_load):
+    """Per range: Gm, pair currents, offset and switch resistance across the common mode, and at
+    the two ends the non-dominant pole and the node capacitances."""
+    ranges = {}
+    for speed, index in RANGES.items():
+        paths = [work / f"dc_{index}_{side}.txt" for side in (1, 2)]
+        plus, minus = (measure.read_table(path) for path in paths)
+        level = column(plus, "v-sweep", paths[0])
+        if len(level) < 3 or not numpy.array_equal(level, column(minus, "v-sweep", paths[1])):
+            raise BenchError(f"{paths[0]}: the two DC sweeps do not match")
+        if abs(level[-1] - (level[0] + 0.1 * (len(level) - 1))) > 1e-6:
+            raise BenchError(f"{paths[0]}: the sweep does not end on a 0.1 V step")
+        current_plus = column(plus, "i(vgm)", paths[0])
+        current_minus = column(minus, "i(vgm)", paths[1])
+        Gm = (current_plus - current_minus) / (2 * DIFFERENTIAL)
+        if numpy.any(Gm <= 0):
+            raise BenchError(f"{paths[0]}: Gm is not positive across the common mode")
+        balance = 0.5 * (current_plus + current_minus)
+        I_T = 0.5 * (column(plus, "i(v.xota.vtail)", paths[0]) + column(minus, "i(v.xota.vtail)", paths[1]))
+        I_n = 0.5 * (column(plus, "i(v.xota.vswitch)", paths[0]) + column(minus, "i(v.xota.vswitch)", paths[1]))
+        R_sw = (level - column(plus, "v(ron)", paths[0])) / SWITCH_CURRENT
+        figures = {
+            "V_cm": level, "Gm": Gm, "I_T": I_T, "I_n": I_n, "I_p": I_T - I_n,
+            # the output current at balance is what the loop cancels: V_os = I_0 / Gm, output high
+            "V_os": balance / Gm,
+            "R_sw": R_sw,
+        }
+
+        poles, outputs, routes = {}, {}, {}
+        for place, number in PLACES.items():
+            path = work / f"gm_{index}_{number}.txt"
+            table = measure.read_table(path)
+            frequency = column(table, "frequency", path)
+            response = complex_column(table, "i(vgm)", path)
+            if place == "mid":
+                figures["C_in"] = capacitance_at(frequency, -complex_column(table, "i(vin)", path))
+                continue
+
+            # The ota's own current from the lag of INN behind AOUT through the feedback gate is
+            # taken back out, so that C_out holds only what AOUT charges.
+            path = work / f"admittance_{index}_{number}.txt"
+            table = measure.read_table(path)
+            if not numpy.allclose(column(table, "frequency", path), frequency):
+                raise BenchError(f"{path}: the frequencies differ from the transconductance run's")
+            lag = 1 - complex_column(table, "v(inn)", path)
+            outputs[place] = capacitance_at(frequency, -complex_column(table, "i(vac)", path) + response * lag)
+            routes[place] = capacitance_at(frequency, -complex_column(table, "i(eout)", path))
+
+            C_total = outputs[place] + routes[place] + C_load
+            crossing = model.loop_band(float(numpy.interp(LEVELS[place](level), level, Gm)), C_total)
+            delay = -phase_at(frequency, response, crossing)
+            # a lag under a hundredth of a degree puts the pole beyond anything that matters here
+            poles[place] = crossing / math.tan(delay) if delay > 2e-4 else 1e10
+        figures.update({"C_out": outputs, "C_route": routes, "f_nd": poles})
+        ranges[speed] = figures
+    return ranges
+
+
+def level_of(figures, place):
+    return LEVELS[place](figures["V_cm"])
+
+
+def at_level(figures, name, place):
+    return float(numpy.interp(level_of(figures, place), figures["V_cm"], figures[name]))
+
+
+def amplifier(figures, place):
+    """The model of one range, with the switch and the non-dominant pole at the step's final level."""
+    return model.Amplifier(
+        V_cm=tuple(figures["V_cm"]), Gm=tuple(figures["Gm"]),
+        I_slew=float(numpy.mean(figures["I_T"])), f_nd=figures["f_nd"][place],
+        C_out=figures["C_out"][place], C_in=figures["C_in"], R_sw=at_level(figures, "R_sw", place),
+        C_route=figures["C_route"][place])
+
+
+def trim_figures(work, Gm_mid):
+    values = measure.read_values(work / "run.log")
+    names = [f"{kind}_{case}" for kind in ("offset", "itrp", "itrn") for case in ("16", "17", "0", "31", "search")]
+    try:
+        found = dict(zip(names, measure.need(values, *names)))
+    except measure.MeasureError as error:
+        raise BenchError(f"model_trim: {error}") from None
+    I_u = found["itrp_17"] - found["itrp_16"]
+    I_half = found["itrp_16"] - found["itrp_search"]
+    if I_u <= 0 or I_half <= 0:
+        raise BenchError(f"model_trim: unit {I_u:g} A and half unit {I_half:g} A must be positive")
+    trim = model.Trim.nominal(I_u, I_half, Gm_mid)
+    return {
+        "I_unit": I_u, "I_half": I_half,
+        "V_step": found["offset_16"] - found["offset_17"],
+        "V_step_model": trim.V_step,
+        "V_range": found["offset_0"] - found["offset_31"],
+        "V_range_model": trim.voltage(0) - trim.voltage(31),
+        "V_os_16": found["offset_16"],
+        "V_half": found["offset_search"] - found["offset_16"],
+    }
+
+
+def noise_figures(work, ranges, C_load):
+    figures = {}
+    for speed, index in RANGES.items():
+        path = work / f"noise_{index}.txt"
+        table = measure.read_table(path)
+        frequency = column(table, "frequency", path)
+        output = column(table, "onoise_spectrum", path)
+        referred = column(table, "inoise_spectrum", path)
+        figures[f"noise_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, output)
+        loop = ranges[speed]
+        band = model.loop_band(at_level(loop, "Gm", "mid"), loop["C_out"]["low"] + loop["C_route"]["low"] + C_load)
+        figures[f"noise_search_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, referred, high=min(band, frequency[-1]))
+        figures[f"loop_band_{speed}_mhz"] = 1e-6 * band
+    return figures
+
+
+# SETTLING
+
+def transistor_settling(work):
+    table = measure.read_table(work / "column.txt")
+    values = measure.read_values(work / "run.log")
+    times, windows = {}, {}
+    for speed in RANGES:
+        for edge in EDGES:
+            name = f"{edge}_{speed}"
+            try:
+                start, end = measure.need(values, name + "_start", name + "_end")
+            except measure.MeasureError as error:
+                raise BenchError(f"model_settle: {error}") from None
+            times[name] = measure.settle_time(table["time"], table["v(col)"], start, end)
+            windows[name] = end - start
+    return times, windows
+
+
+def model_settling(ranges, windows, vdd):
+    times = {}
+    for speed in RANGES:
+        for edge in EDGES:
+            low, high = (0.3, vdd - 0.3) if edge == "up" else (vdd - 0.3, 0.3)
+            place = "high" if edge == "up" else "low"
+            loop = amplifier(ranges[speed], place)
+            times[f"{edge}_{speed}"] = model.settle_time(loop, low, high, windows[f"{edge}_{speed}"])
+    return times
+
+
+def disagreement(model_time, transistor_time):
+    """|t_model - t_transistor| / t_transistor, in percent."""
+    if transistor_time <= 0:
+        raise BenchError("a transistor settling time is not positive")
+    return 100 * abs(model_time - transistor_time) / transistor_time
+
+
+# BENCH
+
+def blocks(folder, header, netlist):
+    probe, cuts = probe_copy(netlist)
+    ota = run_deck(folder, "ota", header, netlist + "\n" + probe)
+    trim = run_deck(folder, "trim", header, netlist)
+    noise = run_deck(folder, "noise", header, netlist)
+    ranges, figures = block_figures(ota, trim, noise)
+    figures["cut_switch"] = cuts["switch"]
+    figures["cut_tail"] = cuts["tail"]
+    return ranges, figures
+
+
+def block_figures(ota, trim, noise):
+    """Model parameters from the folders of the three block decks."""
+    C_load = sum(model.C_col)
+    ranges = ota_figures(ota, C_load)
+    trim = trim_figures(trim, at_level(ranges["fast"], "Gm", "mid"))
+    noise = noise_figures(noise, ranges, C_load)
+
+    figures = {}
+    for speed, loop in ranges.items():
+        I_T = float(numpy.mean(loop["I_T"]))
+        figures[f"i_t_{speed}_ua"] = 1e6 * I_T
+        figures[f"slew_{speed}_v_per_us"] = 1e-6 * model.slew_rate(amplifier(loop, "high"))
+        for place in PLACES:
+            figures[f"gm_{speed}_{place}_us"] = 1e6 * at_level(loop, "Gm", place)
+            figures[f"share_n_{speed}_{place}"] = at_level(loop, "I_n", place) / I_T
+            figures[f"os_{speed}_{place}_mv"] = 1e3 * at_level(loop, "V_os", place)
+        for place in ("low", "high"):
+            figures[f"c_out_{speed}_{place}_pf"] = 1e12 * loop["C_out"][place]
+            figures[f"c_route_{speed}_{place}_pf"] = 1e12 * loop["C_route"][place]
+            figures[f"f_nd_{speed}_{place}_mhz"] = 1e-6 * loop["f_nd"][place]
+        figures[f"c_in_{speed}_pf"] = 1e12 * loop["C_in"]
+    for place in PLACES:
+        figures[f"r_sw_{place}_ohm"] = at_level(ranges["fast"], "R_sw", place)
+
+    # gm/I of each pair alone at its rail, then the weighted offset at VDD/2
+    fast = ranges["fast"]
+    gm_per_amp_p = at_level(fast, "Gm", "low") / at_level(fast, "I_p", "low")
+    gm_per_amp_n = at_level(fast, "Gm", "high") / at_level(fast, "I_n", "high")
+    gm_n, gm_p = model.pair_transconductances(at_level(fast, "I_n", "mid"), at_level(fast, "I_p", "mid"),
+                                              gm_per_amp_n, gm_per_amp_p)
+    figures["gm_over_i_p_per_v"] = gm_per_amp_p
+    figures["gm_over_i_n_per_v"] = gm_per_amp_n
+    figures["weight_n_mid"] = gm_n / (gm_n + gm_p)
+    figures["gm_pairs_mid_us"] = 1e6 * (gm_n + gm_p)
+
+    # the DAC's own share at mid-code scales as 1 / Gm(V_cm), so it is taken out of each pair's offset
+    shares = {}
+    for place in PLACES:
+        dac = model.Trim.nominal(trim["I_unit"], trim["I_half"], at_level(fast, "Gm", place))
+        shares[place] = dac.voltage(model.MID_CODE)
+        figures[f"os_trim_{place}_mv"] = 1e3 * shares[place]
+    V_os_p = at_level(fast, "V_os", "low") - shares["low"]
+    V_os_n = at_level(fast, "V_os", "high") - shares["high"]
+    figures["os_pair_p_mv"] = 1e3 * V_os_p
+    figures["os_pair_n_mv"] = 1e3 * V_os_n
+    figures["os_mid_model_mv"] = 1e3 * (model.offset(V_os_n, V_os_p, gm_n, gm_p) + shares["mid"])
+
+    figures["i_unit_na"] = 1e9 * trim["I_unit"]
+    figures["i_half_na"] = 1e9 * trim["I_half"]
+    figures["v_step_mv"] = 1e3 * trim["V_step"]
+    figures["v_step_model_mv"] = 1e3 * trim["V_step_model"]
+    figures["v_range_mv"] = 1e3 * trim["V_range"]
+    figures["v_range_model_mv"] = 1e3 * trim["V_range_model"]
+    figures["v_half_mv"] = 1e3 * trim["V_half"]
+    figures["os_code16_mv"] = 1e3 * trim["V_os_16"]
+    figures.update(noise)
+    return ranges, figures
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ranges, figures = blocks(folder, header, netlist)
+
+    work = run_deck(folder, "settle", header, netlist, top=True)
+    transistor, windows = transistor_settling(work)
+    modelled = model_settling(ranges, windows, vdd)
+    figures.update(comparison(transistor, modelled))
+    return figures
+
+
+def comparison(transistor, modelled):
+    """Both settling times of each step, their disagreement, and the larger one of each range."""
+    figures = {}
+    for speed in RANGES:
+        errors = []
+        for edge in EDGES:
+            name = f"{edge}_{speed}"
+            figures[f"settle_{name}_us"] = 1e6 * transistor[name]
+            figures[f"model_{name}_us"] = 1e6 * modelled[name]
+            errors.append((name, disagreement(modelled[name], transistor[name])))
+            figures[f"err_{name}_pct"] = errors[-1][1]
+        figures[f"settle_err_{speed}_pct"] = measure.highest(errors)[1]
+    return figures
+
+
+# MISMATCH RECORD
+
+RECORD = pathlib.Path("build/model_record")
+RECORD_SAMPLES = 20
+RECORD_DRAWS = 10000
+RECORD_SEED = 1
+LIMIT = 1.5e-3  # offset after trim, V
+# a signoff run whose trim bench the record compares with; TRIM_RUN names another
+TRIM_RUN = pathlib.Path(os.environ.get("TRIM_RUN", "build/signoff/flushrail"))
+TRIM_FIGURES = {"untrimmed": "untrimmed", "trimmed": "offset", "rail_low": "rail_low", "rail_high": "rail_high"}
+
+
+def signoff_sim(arguments, log):
+    command = ["signoff", "sim"] + arguments
+    with open(log, "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
+    return " ".join(command), result.returncode
+
+
+def sample_figures(folder, corner="tt"):
+    """The values that benches/model_offset.sp printed in each mismatch sample, by seed."""
+    samples = {}
+    paths = folder.glob(f"{corner}_sample_*/run.log")
+    for seed, path in sorted((int(path.parent.name.rsplit("_", 1)[1]), path) for path in paths):
+        values = measure.read_values(path)
+        names = ["low_mv", "mid_mv", "high_mv"] + [f"{side}_{group}_ua" for group in range(model.BITS)
+                                                    for side in ("itrp", "itrn")]
+        samples[seed] = dict(zip(names, measure.need(values, *names)))
+    if not samples:
+        raise BenchError(f"{folder}: no mismatch samples")
+    return samples
+
+
+def unit_spread(samples, I_half_share=0.5):
+    """Relative sigma of one unit and of the bank's common unit current.
+
+    Each group k of 2^k units is compared with its share of its own DAC's total, which takes out
+    the bank's error common to every unit: var(d_k) = sigma_u^2 I_u^2 2^k (1 - 2^k / 31.5).
+    """
+    total_units = (1 << model.BITS) - 1 + I_half_share
+    estimates, commons = [], []
+    for bit in range(model.BITS):
+        share = (1 << bit) / total_units
+        group = numpy.array([sample[f"itrp_{bit}_ua"] for sample in samples.values()])
+        total = group + numpy.array([sample[f"itrn_{bit}_ua"] for sample in samples.values()])
+        unit = numpy.mean(total) / total_units
+        deviation = group - share * total
+        estimates.append(numpy.var(deviation, ddof=1) / (unit ** 2 * (1 << bit) * (1 - share)))
+        commons.append(total / total_units)
+    per_sample = numpy.mean(commons, axis=0)
+    return math.sqrt(float(numpy.mean(estimates))), float(numpy.std(per_sample, ddof=1) / numpy.mean(per_sample)), \
+        1e-6 * float(numpy.mean(per_sample))
+
+
+def trim_samples(run, corner="tt"):
+    """Signed offsets of the transistor trim bench in each mismatch sample of a signoff run, V."""
+    paths = sorted((run / "spec/trim").glob(f"{corner}_sample_*/post.log"))
+    if not paths:
+        raise BenchError(f"{run}: no trim samples at {corner}; set TRIM_RUN to a signoff run")
+    samples = {name: [] for name in TRIM_FIGURES}
+    for path in paths:
+        values = measure.read_values(path)
+        for name, figure in TRIM_FIGURES.items():
+            samples[name].append(1e-3 * measure.need(values, figure + "_signed_mv")[0])
+    return {name: numpy.array(offsets) for name, offsets in samples.items()}
+
+
+def record():
+    RECORD.mkdir(parents=True, exist_ok=True)
+    lines = [f"flushrail behavioural model, mismatch record ({datetime.datetime.now():%Y-%m-%d %H:%M})",
+             "command: make model-record (python3 -m flushrail.model_bench record)", "corner: tt", ""]
+    summary = RECORD / "summary.txt"
+    try:
+        status = record_runs(lines)
+    except (BenchError, model.ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
+        lines += ["", f"FAILED: {error}"]
+        status = 1
+    summary.write_text("\n".join(lines) + "\n")
+    print(summary.read_text(), end="")
+    return status
+
+
+def record_runs(lines):
+    blocks_log = RECORD / "blocks.txt"
+    command, code = signoff_sim(["signoff/flushrail.toml", "model", "--corner", "tt", "--out", str(RECORD / "blocks")],
+                                blocks_log)
+    lines.append(f"block parameters and transistor settling: {command} (extracted ota), exit {code}")
+    if code:
+        raise BenchError(f"the model bench failed, see {blocks_log}")
+    blocks = measure.read_values(RECORD / "blocks/spec/model/tt/command.log")
+    needed = ["gm_fast_low_us", "gm_fast_mid_us", "gm_fast_high_us", "weight_n_mid", "i_unit_na", "i_half_na",
+              "noise_search_fast_uv", "os_trim_low_mv", "os_trim_mid_mv", "os_trim_high_mv",
+              "settle_err_fast_pct", "settle_err_lp_pct"]
+    parameters = dict(zip(needed, measure.need(blocks, *needed)))
+
+    samples_log = RECORD / "samples.txt"
+    command, code = signoff_sim(["records/model.toml", "model_offset", "--samples", str(RECORD_SAMPLES),
+                                 "--corner", "tt", "-j", "2", "--out", str(RECORD / "samples")], samples_log)
+    lines.append(f"mismatch samples: {command} (extracted ota, seeds 1 to {RECORD_SAMPLES}), exit {code}")
+    if code:
+        raise BenchError(f"the mismatch samples failed, see {samples_log}")
+    samples = sample_figures(RECORD / "samples/spec/model_offset")
+    if len(samples) != RECORD_SAMPLES:
+        raise BenchError(f"{len(samples)} mismatch samples, expected {RECORD_SAMPLES}")
+    lines.append("")
+
+    # pair offsets without the DAC's own mid-code share, which scales as 1 / Gm(V_cm)
+    trim_low, trim_mid, trim_high = (1e-3 * parameters[f"os_trim_{place}_mv"] for place in ("low", "mid", "high"))
+    weight_n = parameters["weight_n_mid"]
+    lines.append("| Seed | At 0.3 V (mV) | At VDD/2 (mV) | At VDD - 0.3 V (mV) | VDD/2 from the model (mV) |")
+    lines.append("|---|---|---|---|---|")
+    pairs, errors = [], []
+    for seed, sample in samples.items():
+        V_os_p = 1e-3 * sample["low_mv"] - trim_low
+        V_os_n = 1e-3 * sample["high_mv"] - trim_high
+        predicted = model.offset(V_os_n, V_os_p, weight_n, 1 - weight_n) + trim_mid
+        pairs.append((V_os_n, V_os_p))
+        errors.append(predicted - 1e-3 * sample["mid_mv"])
+        lines.append(f"| {seed} | {sample['low_mv']:+.3f} | {sample['mid_mv']:+.3f} | {sample['high_mv']:+.3f} "
+                     f"| {1e3 * predicted:+.3f} |")
+    pairs = numpy.array(pairs)
+    sigma_unit, sigma_common, I_u = unit_spread(samples)
+    spread = model.Spread(tuple(pairs.mean(axis=0)), tuple(map(tuple, numpy.cov(pairs.T))), sigma_unit, sigma_common)
+
+    Gm = [1e-6 * parameters[f"gm_fast_{place}_us"] for place in ("low", "mid", "high")]
+    I_half = I_u * parameters["i_half_na"] / parameters["i_unit_na"]
+    noise = 1e-6 * parameters["noise_search_fast_uv"]
+    result = model.trim_spread(spread, weight_n, *Gm, I_u, I_half, RECORD_DRAWS, RECORD_SEED, noise)
+
+    lines += ["", "Parameters (block simulations at tt, the extracted ota, and the mismatch samples):", ""]
+    lines.append(f"- Gm at 0.3 V, VDD/2, VDD - 0.3 V: {parameters['gm_fast_low_us']:.1f}, "
+                 f"{parameters['gm_fast_mid_us']:.1f}, {parameters['gm_fast_high_us']:.1f} uS; "
+                 f"gm_n / (gm_n + gm_p) at VDD/2: {weight_n:.4f}")
+    lines.append(f"- DAC unit {1e9 * I_u:.1f} nA (sample mean; {parameters['i_unit_na']:.1f} nA without mismatch), "
+                 f"sigma of a unit {100 * sigma_unit:.2f} %, common to the bank {100 * sigma_common:.2f} %")
+    lines.append(f"- pair offsets: V_os_n {1e3 * spread.V_os_mean[0]:+.3f} mV mean, "
+                 f"{1e3 * math.sqrt(spread.V_os_covariance[0][0]):.3f} mV sigma; V_os_p "
+                 f"{1e3 * spread.V_os_mean[1]:+.3f} mV mean, {1e3 * math.sqrt(spread.V_os_covariance[1][1]):.3f} mV "
+                 f"sigma; correlation {spread.V_os_covariance[0][1] / math.sqrt(spread.V_os_covariance[0][0] * spread.V_os_covariance[1][1]):+.2f}")
+    lines.append(f"- offset at VDD/2, model from the two rails against the samples: rms difference "
+                 f"{1e3 * math.sqrt(float(numpy.mean(numpy.square(errors)))):.3f} mV")
+    lines.append(f"- noise of each decision of the search: {1e6 * noise:.1f} uV rms, an estimate from .noise "
+                 "(ngspice has no periodic noise analysis)")
+    lines.append(f"- settling, model against transistors at tt: {parameters['settle_err_fast_pct']:.2f} % fast, "
+                 f"{parameters['settle_err_lp_pct']:.2f} % low power")
+    lines += ["", f"Model over {RECORD_DRAWS} draws (numpy seed {RECORD_SEED}), offsets in mV:", ""]
+    lines.append("| Offset | Mean | Sigma | Worst | Beyond 1.5 mV |")
+    lines.append("|---|---|---|---|---|")
+    titles = {"untrimmed": "at VDD/2, mid-code", "trimmed": "at VDD/2 after the trim",
+              "rail_low": "at 0.3 V after the trim", "rail_high": "at VDD - 0.3 V after the trim"}
+    figures = {}
+    for name, title in titles.items():
+        values = result[name]
+        worst = float(numpy.max(numpy.abs(values)))
+        beyond = float(numpy.mean(numpy.abs(values) > LIMIT))
+        figures[name] = (float(numpy.mean(values)), float(numpy.std(values)), worst, beyond)
+        lines.append(f"| {title} | {1e3 * figures[name][0]:+.3f} | {1e3 * figures[name][1]:.3f} | {1e3 * worst:.3f} "
+                     f"| {100 * beyond:.2f} % |")
+    codes = result["code"]
+    lines.append("")
+    lines.append(f"Codes found: {int(codes.min())} to {int(codes.max())}; saturated at 0 or 31: "
+                 f"{100 * float(numpy.mean((codes == 0) | (codes == 31))):.2f} %")
+    for name in titles:
+        numpy.savetxt(RECORD / f"{name}_offsets.txt", result[name], fmt="%.6e")
+
+    # the same case on transistors: the trim bench's search in d_cosim over its own seeded samples
+    transistor = trim_samples(TRIM_RUN)
+    lines += ["", f"Transistor trim bench at tt, {len(transistor['trimmed'])} mismatch samples of {TRIM_RUN} "
+              "(signoff run, extracted ota), against the model, offsets in mV:", ""]
+    lines.append("| Offset | Transistor mean | Model mean | Transistor sigma | Model sigma | Transistor worst | Model worst |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for name, title in titles.items():
+        offsets = transistor[name]
+        lines.append(f"| {title} | {1e3 * numpy.mean(offsets):+.3f} | {1e3 * figures[name][0]:+.3f} "
+                     f"| {1e3 * numpy.std(offsets, ddof=1):.3f} | {1e3 * figures[name][1]:.3f} "
+                     f"| {1e3 * numpy.max(numpy.abs(offsets)):.3f} | {1e3 * figures[name][2]:.3f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["record"]:
+        sys.exit(record())
+    try:
+        figures = main()
+    except (BenchError, model.ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, figure in figures.items():
+        if not math.isfinite(figure):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            sys.exit(1)
+        print(f"{name} = {figure:.6g}")
