@@ -28,13 +28,18 @@ VDDD = 1.08 to 1.32 V.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions, every figure over
+the three corners, the calibration timing, the model's offset spread and the main curves.
+
 The ota is drawn (`layout/ota.py`) and every bench of `signoff/flushrail.toml` simulates its
 extraction (capacitance only), with the other cells as hand-written schematics with the kit's
-junction areas and estimated wire loads. Each figure below was made by the bench named in one
-run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on both
-configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V,
-85 C). The result is the worst corner's, and the corner is given beside it. In the Source column,
-extracted means the extracted ota with the other cells as schematics.
+junction areas and estimated wire loads. The transistor figures below were made by the bench
+named in one run of `.ci/run` on a clean clone of commit 44be478 (`make check`, which runs
+`signoff run` on both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and
+fast_hot (ff, 3.6 V, 85 C). The circuits have not changed since. The model, logic and flow
+figures come from `signoff sim signoff/flushrail.toml model` (all three corners), `logic` and
+`flow` on the present sources. The result is the worst corner's, and the corner is given beside
+it. In the Source column, extracted means the extracted ota with the other cells as schematics.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -55,33 +60,45 @@ extracted means the extracted ota with the other cells as schematics.
 | startup | at most 50 us | 10.2 us (fast_hot) | startup | extracted |
 | booster_pm (project) | at least 60 deg | 70.7 deg (slow_cold) | boost | extracted |
 | booster_start (project) | at most 10 mV | 1.14 mV (fast_hot) | boostup | extracted |
+| model_settle_fast | at most 15% | 5.7% (slow_cold) | model | model against extracted |
+| model_settle_lp | at most 15% | 1.6% (fast_hot) | model | model against extracted |
+| logic_bench | 0 failures | 0 (34,681 checks) | logic, Icarus | RTL |
+| logic_reset | 0 unknowns | 0 (25,248 output bits sampled) | logic, Icarus | RTL |
+| flow_violations | 0 | 0 | flow, stock OpenROAD flow | routed cal_sar |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.31 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar |
 | ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 83.6 deg (slow_cold) | loop | extracted, with DRC and LVS clean |
-| model_settle_fast, model_settle_lp | at most 15% | not built | model | model |
 
-`signoff run signoff/ota.toml` ends in SIGNOFF PASS, and `signoff run signoff/flushrail.toml` in
-SIGNOFF OPEN, because the model, the logic's own bench and its flow are not built yet. Both
-planted faults (a booster with its inputs swapped, and the PMOS pair's well tied to VDD in the
-layout) are caught. Every row that is not met, and every part of the specification that is not
-built yet, stands in `signoff/pending`, with its figure and reason. The runs outside CI (the
-crossings, the trim over mismatch at slow_cold, the pair crossover and the DR9 sweep) are in
-`doc/records.md`, and the design notes are in `doc/design.md`.
+Every part of the specification is built. Four planted faults come with the parts that they
+test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
+layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which moves the model's
+tail and slew currents (iq_fast), and a search that keeps a bit on the wrong comparator level
+(logic_bench). `signoff/pending` lists every row that is not met and every part that is not
+built, with its figure and reason, and CI prints it. The runs outside CI (the crossings, the trim
+over mismatch at slow_cold, the pair crossover, the DR9 sweep and the model's offset spread) are
+in `doc/records.md`, and the design notes are in `doc/design.md`.
 
 ## Use
 
-Two commands, from a fresh clone on a machine with ngspice, Icarus Verilog, KLayout's Python
-module, the IHP SG13G2 kit under `$PDK_ROOT` and signoff:
+Two commands, from a fresh clone on a machine with ngspice, Icarus Verilog, Yosys, OpenROAD
+with its flow scripts under `$FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under
+`$PDK_ROOT` and signoff (`.ci/run` installs pytest and numpy from the registry, and
+`make datasheet-plots` needs matplotlib as well):
 
 ```
 bash .ci/run     # installs the packages, builds from source, runs the tests and the sign-off
 make tt          # runs the whole channel at the typical corner, bench by bench, and prints its figures
 ```
 
-The test command is `make check`: the tests of the measurement and layout scripts, the project's
+The test command is `make check`: the tests of the scripts (measurement, model, the logic's and
+the flow's report parsers, layout), the project's
 own reading of LU.b and the wide-metal spacing on the drawn ota (`make kitrules`), then `signoff
 run` whole on `signoff/flushrail.toml` and `signoff/ota.toml`, then the open items.
 
 `make crossings` runs the short benches at the crossing corners of `records/crossings.toml`,
-outside CI. `doc/records.md` keeps what those runs and the other long runs gave.
+and `make model-record` the model's offset spread over mismatch, both outside CI. `doc/records.md`
+keeps what those runs and the other long runs gave. `make logic` and `make flow` run cal_sar's
+testbenches and its OpenROAD flow by hand, and `make datasheet-plots` draws the datasheet's
+curves from a signoff run's tables (PLOT_RUN) and the model's record.
 
 signoff is a tool that the project needs: it runs every bench at every corner and holds each
 figure to the specification's limits, which are locked in `signoff/flushrail.limits.toml` and
@@ -94,10 +111,11 @@ means that everything that failed is on the pending list.
 |---|---|
 | `spice/` | one hand-written subcircuit a leaf cell (ota, biasbank, trimdac, outsw, tgate, interlock, lvlup, sense), the top cell `flushrail.sp` and the logic's d_cosim wrapper `cal_sar_cosim.sp`. `trimdac.sp` is typed out by `trimdac.py`. |
 | `layout/` | `ota.py`, the klayout.db script that draws the ota into `build/gds/ota.gds`, `kitrules.py`, the project's own LU.b and wide-metal check, and `plot.py`, which draws `doc/ota_layout.png` |
-| `rtl/` | `cal_sar.sv`, the calibration search, and `cal_sar_cosim.sv`, its d_cosim top |
+| `rtl/` | `cal_sar.sv`, the calibration search, `cal_sar_cosim.sv`, its d_cosim top, and in `tb/` its self-checking testbench and reset test |
+| `flow/` | the stock OpenROAD flow's design configuration, constraints and hooks for cal_sar |
 | `benches/` | plain ngspice decks, one a bench |
-| `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, and `boost.py`, the command bench of the boosters' loops |
+| `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, the command benches `boost.py` (the boosters' loops), `model_bench.py` (block simulations and the model against a transistor step), `logic.py` (cal_sar's testbenches) and `flow.py` (the OpenROAD flow and its timing), the behavioural model `model.py`, and `plots.py`, which draws the datasheet's curves |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `records/` | the configuration of the runs outside CI (crossings, forced trims) |
 | `tests/` | tests of the scripts, their cases, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, design review, design failures and the records of the long runs |
+| `doc/` | the datasheet with its plots, design notes, design review, design failures and the records of the long runs |

@@ -105,6 +105,66 @@ cal_sar drives sw_out and sw_fb from one flop, and sw_cal and sense_en from anot
 never conducts without SW_OUT. Its fast output is range OR busy, which follows RANGE while reset
 is held and stays at 1 through a search.
 
+CAL_START passes a two-flop synchroniser with busy carried beside it, so an edge sampled while a
+search runs is dropped even when it leaves the synchroniser after busy falls. RST_N is released
+without regard to CLK. In the reset state every flop's next value equals its reset value, so a
+release close to a clock edge cannot move the state. The flow's constraints still time recovery
+and removal for a release 2 to 200 ns after a rising edge.
+
+## Logic verification and flow
+
+`rtl/tb/cal_sar_tb.sv` wraps cal_sar in a comparator model (an offset, a step of 1.06 mV, the
+half step steered by sense_en, and a read-out delay from a trim change to CMP). It sweeps the
+offset over -20 to +20 mV in 173 uV steps and to ±60 mV, each at a read-out delay of 2.3 us and
+at 20 ps either side of a clock edge, and takes each search level 2 uV either side. The expected
+code is found by scanning all 32 levels in the testbench. It checks the step table clock by
+clock, the switch rules at every change of the outputs, FAST against RANGE, CAL_START at 13
+positions through a search, and a reset at 22 positions, each 1/4 period after a falling edge and
+20 ps either side of the next rising edge. `rtl/tb/cal_sar_reset_tb.sv` starts with every input
+unknown and counts unknown output bits after reset over 16 input cases. Neither testbench catches
+a missing reset on start_sync, cmp_sync or trial_bit, because an unknown condition in Verilog
+reads as false and those flops refill within three clocks.
+
+The flow (`flow/config.mk`, `flow/cal_sar.sdc`) follows the corner settings of the kit's stock
+OpenROAD flow for two library corners, with the track pitches and layer adjustment that IHP
+needs, and reads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of sg13g2_stdcell from
+the kit. CLK is 1 MHz, the outputs must settle within 200 ns of a clock edge, CMP and
+CAL_START must reach their first synchroniser stage within 5 ns, and RANGE must reach FAST
+within 10 ns. `flushrail/flow.py` runs the flow in a work folder of its own, then counts the
+router's DRC markers, antenna violations, unrouted nets and nets that the extracted SPEF leaves
+open, and times the routed block in OpenSTA with one library loaded at a time.
+
+## Behavioural model
+
+The model (`flushrail/model.py`) treats the ota as a transconductor whose output current is
+I_slew tanh(Gm(V_cm) v_d / I_slew), lagging by one pole at f_nd. That current drives C_out at
+AOUT, then R_sw, the OUT route C_route and the three-section column, behind R_in = 5 kOhm and
+C_in at the input. The linear part is discretised exactly over 20,000 fixed steps a window, and
+the settling time is read with the same 5 mV band as the settle bench. The offset is
+V_os = (gm_n V_os_n + gm_p V_os_p) / (gm_n + gm_p), with each pair's gm taken as its current times
+the gm/I that it shows alone at its rail. The trim adds (I_ITRN - I_ITRP) / Gm(V_cm), so a step is
+2 I_u / Gm. The search keeps a bit while the comparator reads high, and the half unit moves to
+ITRP in drive.
+
+| Block deck | What it gives the model |
+|---|---|
+| `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at both ends f_nd (from Gm's phase at the loop's crossover), C_out and C_route; C_in at VDD/2 |
+| `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31 | I_u, the half unit, the step and the range |
+| `benches/model_noise.sp`: the loop into the column, the driver kept quiet | output and input-referred noise densities |
+| `benches/model_settle.sp`: the top cell at code 16 | the transistor settling that the model is compared with |
+
+The model bench (`flushrail/model_bench.py`) runs these decks, fits the model at that corner and
+runs it on the settle deck's steps. On the extracted ota (`signoff sim signoff/flushrail.toml
+model`, all three corners) the model's settling times lie within 4.4% (fast) and 1.2% (low power)
+of the transistors' at tt, 5.7% and 1.0% at slow_cold, and 3.3% and 1.6% at fast_hot. The model is
+always slower on the fast up step. A run at slow_cold that saved VBP showed it dipping by 2.8 mV
+for about 0.7 us as the NMOS pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that
+time, and the model holds I_slew at its DC value.
+
+The plan expected Gm to stay within ±10% across the common mode, from the two slope factors
+alone. The same runs give rises of 12% to 22% in the fast range and 29% to 39% in low power from
+the PMOS end to the NMOS end. The settling and stability rows are met with it.
+
 ## Benches
 
 Every bench drives VIN through 5 kOhm with 50 ns edges and models IBIAS as 1 uA with 100 MOhm and

@@ -224,3 +224,42 @@ low-power reading lies within 0.16 mV of the fast one in every run.
   gives the sweep's largest trimmed offset (0.67 mV), within the limit.
 - At slow_cold a code far from mid-code carries 0.5 to 0.8 mV of difference into low power (pair
   crossover), within the limit.
+
+## Model record: offset spread over mismatch
+
+`make model-record` runs the model bench at tt on the extracted ota for the block parameters,
+then 20 seeded mismatch samples (seeds 1 to 20) of `benches/model_offset.sp` through
+`records/model.toml`, which read each pair's offset at the rail where it works alone and the
+DAC's group currents. The model then draws 10,000 cases (numpy seed 1) from those spreads and
+takes each through the search with its half step and the search's noise estimate. The record
+compares the draws with the trim bench's 20 samples of a signoff run, named by TRIM_RUN. It was
+run as
+
+```
+TRIM_RUN=<clean clone of 44be478>/build/signoff/flushrail make model-record
+```
+
+against the clean-clone `.ci/run` of commit 44be478, whose circuits are those of this record.
+The summary is written to `build/model_record/summary.txt`, and the draws beside it.
+
+| Parameter | Value |
+|---|---|
+| Gm at 0.3 V, VDD/2, VDD - 0.3 V (fast range) | 371.9, 372.7, 435.7 uS |
+| NMOS pair's share of Gm at VDD/2 | 0.0017 |
+| DAC unit | 186.0 nA (sample mean), σ 1.48% a unit, 4.67% common to the bank |
+| V_os_n, V_os_p | +0.076 mV and +0.304 mV mean, σ 0.913 mV and 1.072 mV, correlation +0.42 |
+| Offset at VDD/2 rebuilt from the rails, against the 20 samples | 0.018 mV rms |
+| Noise of each decision | 30.0 uV rms, an estimate from .noise |
+
+| Offset (mV) | Model mean | Model σ | Model worst | Model beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
+|---|---|---|---|---|---|---|---|
+| VDD/2, mid-code | -0.438 | 1.070 | 4.953 | 19.55% | -1.160 | 1.092 | 2.567 |
+| VDD/2 after the trim | -0.002 | 0.293 | 0.690 | 0.00% | -0.127 | 0.280 | 0.540 |
+| 0.3 V after the trim | -0.002 | 0.293 | 0.692 | 0.00% | -0.110 | 0.281 | 0.514 |
+| VDD - 0.3 V after the trim | -0.177 | 1.014 | 3.901 | 14.36% | -0.123 | 0.724 | 1.409 |
+
+The codes found run from 11 to 20, and none saturated. No draw misses the 1.5 mV limit after the
+trim at VDD/2. At VDD - 0.3 V, where the NMOS pair's offset is untrimmed, 14.4% of the draws lie
+beyond 1.5 mV. That offset is printed by the specification and has no limit. The model's σ there
+is 40% above the transistors', and the means before the trim differ by 0.72 mV between the two
+sets of samples. Neither difference was traced further.
