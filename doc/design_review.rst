@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation only, and
 again later from a second reading of the plan and the specification. Each finding below held
 for the plan. The table gives the case that failed, how much it mattered, the fix that the first
-cut carries, and the test or run that covers it. Where that test belongs to a part that is not
-built yet, the row says so, and the part stands in ``signoff/pending``.
+cut carries, and the test or run that covers it. The logic bench is cal_sar's self-checking
+testbench in Icarus (``signoff sim signoff/flushrail.toml logic``).
 
 DR8 was found on the first cut. Its fix, the regulated output stack, changed the architecture and
 was reviewed again by reading, which gave DR9 to DR11. The circuit as built departs from that
@@ -30,8 +30,9 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - 16 clocks a bit, calibration in the fast range only, I_u sized from the Gm at VDD/2
        (1.06 mV a step at tt), and a half-step element steered by sense_en that moves the
        drive level half a step beyond the level found.
-     - trim bench over 20 mismatch samples. The model's spread over many draws and the logic
-       testbench belong to later parts.
+     - trim bench over 20 mismatch samples; ``make model-record`` (10,000 draws, worst 0.69 mV
+       after the trim, recorded in doc/records.md); logic bench (half step steered by sense_en,
+       each bit judged on its last clock, CMP changing 20 ps either side of an edge).
    * - DR2
      - Output at 0.3 V at fast_hot: the PMOS pair alone and a bottom device at about 48 uA
        with 0.3 V for two devices. At L = 0.45 um the gain falls to 51 to 55 dB.
@@ -39,8 +40,8 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - Bottom mirror and every cascode at L = 2 um, input pairs at an inversion coefficient
        near 0.1 to 0.15, and the cascode biases VCN and VCP taken from self-cascode stacks at
        the cascodes' own density.
-     - gain bench, five output levels, both ranges, every corner. The crossing run hot at
-       3.0 V is not run yet.
+     - gain bench, five output levels, both ranges, every corner; ``make crossings`` at ss_hot
+       and ff_hot_lo (3.0 V, 85 C), 78.9 dB and 81.0 dB on the ota's schematic.
    * - DR3
      - A 10 MOhm IBIAS source returned to VDD feeds 1.26 uA at tt, and iq_fast reaches
        132 uA.
@@ -54,13 +55,15 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - sw_out and sw_fb come from one flop of cal_sar, so SW_FB never conducts without
        SW_OUT, and release goes straight to drive. The sw_out and sw_fb shifters are the same
        cell.
-     - system bench (column error after calibration). The logic testbench is a later part.
+     - system bench (column error after calibration); logic bench (sw_fb never high while
+       sw_out is low, checked at every change of the outputs).
    * - DR5
      - RANGE falls during a search, I_T drops to 5 uA mid-bit and DONE rises with a wrong
        code.
      - costs margin
      - cal_sar drives the bank's FAST input and holds it at 1 while busy.
-     - system bench, with a RANGE edge during the search.
+     - system bench, with a RANGE edge during the search; logic bench (FAST held at 1 through
+       a search while RANGE toggles).
    * - DR6
      - VDD up before VDDD leaves the level shifters latched by their own imbalance, so SW_FB,
        SW_CAL and SW_OUT can all close. A reset inside a bit swaps sw_cal and sw_fb on one
@@ -69,7 +72,8 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - Each lvlup is skewed by its ``set`` parameter to power up in its control's reset
        state, a break-before-make interlock on VDD keeps SW_FB and SW_CAL apart, and RST_N is
        released once VDDD is in range.
-     - startup bench: supplies together, VDD 20 us ahead of VDDD, and a reset in bit 2.
+     - startup bench: supplies together, VDD 20 us ahead of VDDD, and a reset in bit 2; logic
+       bench (a reset at 22 positions through the sequence) and the Icarus reset test.
    * - DR7
      - ss or sf at -20 C with VDD = 3.6 V and VDDD = 1.08 V: the shifter's input NMOS has
        about 0.23 V of overdrive against a stronger latch, so a shifter sized at slow_cold can

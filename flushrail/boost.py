@@ -41,11 +41,14 @@ def logical_lines(text):
     return lines
 
 
-def break_loop(netlist, sensed, output, name="ota_break"):
-    """A copy of subcircuit ota, named name, whose booster input on sensed is broken."""
+def ota_copy(netlist, name, edit, closing):
+    """A copy of subcircuit ota, named name.
+
+    edit(words, lower) may change each device line's words in place. closing() gives the lines
+    added before .ends, and raises if the edits missed what they were for.
+    """
     body = None
     copy = []
-    cut = 0
     for line in logical_lines(netlist):
         words = line.split()
         lower = [word.lower() for word in words]
@@ -55,23 +58,33 @@ def break_loop(netlist, sensed, output, name="ota_break"):
         if body is None:
             continue
         if lower[:1] == [".ends"]:
-            if not cut:
-                raise BenchError(f"no device with its gate on {sensed} drives {output}")
-            body.append("Vloop brk_in brk_out dc 0 ac 1")
-            body.append(f"Vtap brk_out {sensed} dc 0")
-            body.append(".ends " + name)
-            copy = body
+            copy = body + closing() + [".ends " + name]
             body = None
             continue
-        nodes = lower[1:5]
-        if words and words[0][0] in "XxMm" and len(nodes) == 4 and nodes[1] == sensed \
-                and output in (nodes[0], nodes[2]):
-            words[2] = "brk_in"
-            cut += 1
+        if words and words[0][0] in "XxMm":
+            edit(words, lower)
         body.append(" ".join(words) if words else line)
     if not copy:
         raise BenchError("the netlist holds no complete subcircuit ota")
-    return "\n".join(copy) + "\n", cut
+    return "\n".join(copy) + "\n"
+
+
+def break_loop(netlist, sensed, output, name="ota_break"):
+    """A copy of subcircuit ota, named name, whose booster input on sensed is broken."""
+    cuts = []
+
+    def edit(words, lower):
+        nodes = lower[1:5]
+        if len(nodes) == 4 and nodes[1] == sensed and output in (nodes[0], nodes[2]):
+            words[2] = "brk_in"
+            cuts.append(words[0])
+
+    def closing():
+        if not cuts:
+            raise BenchError(f"no device with its gate on {sensed} drives {output}")
+        return ["Vloop brk_in brk_out dc 0 ac 1", f"Vtap brk_out {sensed} dc 0"]
+
+    return ota_copy(netlist, name, edit, closing), len(cuts)
 
 
 def spiceinit(folder):

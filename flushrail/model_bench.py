@@ -29,8 +29,7 @@ READ_AT = 1e6  # admittances are read here, Hz
 FAILURE = re.compile(r"^.*(Error|simulation\(s\) aborted|is not available).*$", re.MULTILINE)
 
 
-class BenchError(Exception):
-    pass
+BenchError = boost.BenchError
 
 
 # NETLIST
@@ -42,40 +41,27 @@ def probe_copy(netlist, name="ota_probe"):
     between the current switch's drain and the nested mirror (swd). Fingers are found by their
     gate net, so the renumbered devices of an extraction are cut as well as the schematic's.
     """
-    body = None
-    copy = []
     cuts = {"switch": 0, "tail": 0}
-    for line in boost.logical_lines(netlist):
-        words = line.split()
-        lower = [word.lower() for word in words]
-        if lower[:2] == [".subckt", "ota"]:
-            body = [" ".join([".subckt", name] + words[2:])]
-            continue
-        if body is None:
-            continue
-        if lower[:1] == [".ends"]:
-            missing = [cut for cut, count in cuts.items() if not count]
-            if missing:
-                raise BenchError("no device found for " + " and ".join(missing))
-            body.append("Vswitch swd_probe swd dc 0")
-            body.append("Vtail tail_probe tail dc 0")
-            body.append(".ends " + name)
-            copy = body
-            body = None
-            continue
-        if words and words[0][0] in "XxMm" and len(lower) >= 5:
-            drain, gate, source = lower[1:4]
-            ends = {drain, source}
-            if gate == "vsw" and "swd" in ends:
-                words[1 if drain == "swd" else 3] = "swd_probe"
-                cuts["switch"] += 1
-            elif gate == "vcp" and ends == {"tail", "tail_c"}:
-                words[1 if drain == "tail" else 3] = "tail_probe"
-                cuts["tail"] += 1
-        body.append(" ".join(words) if words else line)
-    if not copy:
-        raise BenchError("the netlist holds no complete subcircuit ota")
-    return "\n".join(copy) + "\n", cuts
+
+    def edit(words, lower):
+        if len(lower) < 5:
+            return
+        drain, gate, source = lower[1:4]
+        ends = {drain, source}
+        if gate == "vsw" and "swd" in ends:
+            words[1 if drain == "swd" else 3] = "swd_probe"
+            cuts["switch"] += 1
+        elif gate == "vcp" and ends == {"tail", "tail_c"}:
+            words[1 if drain == "tail" else 3] = "tail_probe"
+            cuts["tail"] += 1
+
+    def closing():
+        missing = [cut for cut, count in cuts.items() if not count]
+        if missing:
+            raise BenchError("no device found for " + " and ".join(missing))
+        return ["Vswitch swd_probe swd dc 0", "Vtail tail_probe tail dc 0"]
+
+    return boost.ota_copy(netlist, name, edit, closing), cuts
 
 
 # RUNS

@@ -40,9 +40,9 @@ def test_route_log_that_stops_early_fails():
         flow.final_route_count(case("route_missing"))
 
 
-# SESSION FIGURES
+# CHECKS ON THE ROUTED BLOCK
 
-def test_checks_session_figures():
+def test_checks_on_the_routed_block():
     figures = flow.read_figures(case("checks_clean"), ("antenna_nets", "unrouted_nets", "routed_nets"))
     assert figures == {"antenna_nets": 0, "unrouted_nets": 0, "routed_nets": 133}
 
