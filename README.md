@@ -33,13 +33,11 @@ the three corners, the calibration timing, the model's offset spread and the mai
 
 The ota is drawn (`layout/ota.py`) and every bench of `signoff/flushrail.toml` simulates its
 extraction (capacitance only), with the other cells as hand-written schematics with the kit's
-junction areas and estimated wire loads. The transistor figures below were made by the bench
-named in one run of `.ci/run` on a clean clone of commit 44be478 (`make check`, which runs
-`signoff run` on both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and
-fast_hot (ff, 3.6 V, 85 C). The circuits have not changed since. The model, logic and flow
-figures come from `signoff sim signoff/flushrail.toml model` (all three corners), `logic` and
-`flow` on the present sources. The result is the worst corner's, and the corner is given beside
-it. In the Source column, extracted means the extracted ota with the other cells as schematics.
+junction areas and estimated wire loads. Every figure below was made by the bench named in one
+run of `.ci/run` on a clean clone of commit 4309764 (`make check`, which runs `signoff run` on
+both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V,
+85 C). The result is the worst corner's, and the corner is given beside it. In the Source column,
+extracted means the extracted ota with the other cells as schematics.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
@@ -68,7 +66,8 @@ it. In the Source column, extracted means the extracted ota with the other cells
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.31 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar |
 | ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 83.6 deg (slow_cold) | loop | extracted, with DRC and LVS clean |
 
-Every part of the specification is built. Four planted faults come with the parts that they
+That run ended in SIGNOFF PASS for both configurations. Every part of the specification is
+built. Four planted faults come with the parts that they
 test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
 layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which moves the model's
 tail and slew currents (iq_fast), and a search that keeps a bit on the wrong comparator level

@@ -82,8 +82,8 @@ with 50 ns edges, and IBIAS is modelled as 1 uA with 100 MOhm and 0.2 pF to VDD.
 
 The figures below hold over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
 -20 C) and fast_hot (ff, 3.6 V, 85 C). Each transistor figure is the worst of the three, from the
-clean-clone `.ci/run` of commit 44be478 (`signoff run signoff/flushrail.toml`, whose circuits
-are those of this datasheet). Extracted means the drawn ota, extracted with capacitance only,
+clean-clone `.ci/run` of commit 4309764 (`signoff run signoff/flushrail.toml`, which ended in
+SIGNOFF PASS, on the circuits of this datasheet). Extracted means the drawn ota, extracted with capacitance only,
 with the other cells as hand-written schematics with the kit's junction areas and estimated
 wire loads. The offsets come from 20 seeded mismatch samples.
 
@@ -108,22 +108,22 @@ wire loads. The offsets come from 20 seeded mismatch samples.
 | Phase margin of the ota alone | 10 pF (`signoff run signoff/ota.toml`, same run) | at least 60 deg | 83.6 deg | slow_cold | extracted, DRC and LVS clean |
 
 The behavioural model's parameters come from block simulations of the extracted ota at each
-corner (`signoff sim signoff/flushrail.toml model --corner tt`, then `--corner slow_cold,fast_hot`,
-on the circuits of this datasheet). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise
+corner, made by the model bench in the same clean-clone run. The symbols are those of the model
+(flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise
 is integrated from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 
 | Parameter | Range | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Tail current I_T | fast | 32.6 uA | 32.2 uA | 33.0 uA | extracted |
+| Tail current I_T, the slew current I_slew | fast | 32.6 uA | 32.2 uA | 33.0 uA | extracted |
 | | low power | 5.60 uA | 5.65 uA | 5.62 uA | extracted |
 | Gm at 0.3 V, VDD/2, VDD - 0.3 V | fast | 372, 373, 436 uS | 423, 467, 476 uS | 320, 321, 391 uS | extracted |
 | | low power | 71, 71, 95 uS | 84, 99, 109 uS | 59, 59, 82 uS | extracted |
-| NMOS pair's share of Gm at VDD/2 | fast | 0.2% | 88% | 0.0% | extracted |
-| Slew rate into the column | fast | 1.04 V/us | 1.03 V/us | 1.05 V/us | extracted |
+| NMOS pair's share gm_n / Gm at VDD/2 | fast | 0.2% | 88% | 0.0% | extracted |
+| Slew rate into the column, I_slew / (C_out + C_route + 30 pF) | fast | 1.04 V/us | 1.03 V/us | 1.05 V/us | extracted |
 | | low power | 0.178 V/us | 0.179 V/us | 0.178 V/us | extracted |
-| Non-dominant pole at 0.3 V, VDD - 0.3 V | fast | 33.3, 17.0 MHz | 35.4, 18.7 MHz | 29.9, 15.0 MHz | extracted |
-| Output switch resistance at 0.3 V, VDD/2, VDD - 0.3 V | | 170, 236, 148 Ohm | 162, 319, 187 Ohm | 181, 201, 124 Ohm | schematic |
-| Trim step | fast | 0.99 mV | 0.78 mV | 1.18 mV | extracted |
+| Non-dominant pole f_nd at 0.3 V, VDD - 0.3 V | fast | 33.3, 17.0 MHz | 35.4, 18.7 MHz | 29.9, 15.0 MHz | extracted |
+| Output switch resistance R_sw at 0.3 V, VDD/2, VDD - 0.3 V | | 170, 236, 148 Ohm | 162, 319, 187 Ohm | 181, 201, 124 Ohm | schematic |
+| Trim step V_step = 2 I_u / Gm | fast | 0.99 mV | 0.78 mV | 1.18 mV | extracted |
 | Output noise, 100 Hz to 100 MHz | fast | 36 uV rms | 30 uV rms | 40 uV rms | extracted, .noise |
 | | low power | 39 uV rms | 30 uV rms | 44 uV rms | extracted, .noise |
 | Noise of each decision of the search | fast | 30 uV rms | 24 uV rms | 33 uV rms | estimate from .noise |
@@ -142,7 +142,7 @@ estimate: the input-referred density from .noise in drive, integrated over the l
 ## Typical characteristics
 
 The curves are drawn by `make datasheet-plots PLOT_RUN=...` (flushrail/plots.py) from the bench
-tables of the clean-clone `.ci/run` of commit 44be478, at the three corners, on the extracted ota.
+tables of the clean-clone `.ci/run` of commit 4309764, at the three corners, on the extracted ota.
 The offset spread below comes from the model's record.
 
 Settling of the rising step at trim code 16 (settle bench). The lower plots show the column's
@@ -210,6 +210,8 @@ the clean-clone `.ci/run` of commit 44be478, with the search in d_cosim.
 | 0.3 V after the trim at VDD/2 | 0.00 | 0.29 | 0.69 | 0.00% | -0.11 | 0.28 | 0.51 |
 | VDD - 0.3 V after the trim at VDD/2 | -0.18 | 1.01 | 3.90 | 14.4% | -0.12 | 0.72 | 1.41 |
 
+The offset before the trim holds the DAC's own share at mid-code. Code 10000 puts 16 units and
+the half unit on ITRP against 15 units on ITRN, which is -0.75 of a step (about -0.75 mV at tt).
 At tt the PMOS pair carries almost the whole tail at VDD/2, so the trim found there holds at 0.3 V
 as well. At VDD - 0.3 V the NMOS pair works alone and its offset is not trimmed, which leaves 14%
 of the draws beyond 1.5 mV there. The specification prints that offset and sets it no limit. The
@@ -250,8 +252,8 @@ slow_cold`, recorded in the same place).
 
 cal_sar is synthesised onto sg13g2_stdcell by the kit's stock OpenROAD flow (`flow/config.mk`),
 with CLK at 1 MHz, timed at the slow and the fast library corners with a 5% derate on cells and
-nets. The figures come from `signoff sim signoff/flushrail.toml logic flow`, run on the RTL of
-this datasheet.
+nets. The figures come from the logic and flow benches of the clean-clone `.ci/run` of commit
+4309764, on the RTL of this datasheet.
 
 | Figure | Limit | Result |
 |---|---|---|
