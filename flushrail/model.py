@@ -137,7 +137,7 @@ def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, s
     units = 1 + spread.sigma_unit * rng.standard_normal((draws, (1 << BITS) - 1))
     halves = 1 + spread.sigma_unit * rng.standard_normal(draws)
     common = 1 + spread.sigma_common * rng.standard_normal(draws)
-    names = ("code", "untrimmed", "trimmed", "rail_low", "rail_high")
+    names = ("code", "untrimmed", "trimmed", "rail_low", "rail_high", "V_os_n", "V_os_p", "I_trim")
     result = {name: numpy.empty(draws) for name in names}
     for index in range(draws):
         V_os_n, V_os_p = pairs[index]
@@ -155,7 +155,25 @@ def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, s
         result["trimmed"][index] = left
         result["rail_low"][index] = V_os_p + Trim(tuple(groups), half, Gm_low).voltage(code)
         result["rail_high"][index] = V_os_n + Trim(tuple(groups), half, Gm_high).voltage(code)
+        result["V_os_n"][index] = V_os_n
+        result["V_os_p"][index] = V_os_p
+        result["I_trim"][index] = mid.voltage(code) * Gm_mid
     return result
+
+
+def offset_across(V_os_n, V_os_p, I_trim, gm_n, gm_p):
+    """Offset after the trim at each common-mode level, one row a draw.
+
+    V_os_n, V_os_p and I_trim (ITRN less ITRP in drive) hold one value a draw; gm_n and gm_p one a
+    level. The trim's current meets the whole Gm at each level, so its share scales as 1 / Gm.
+    """
+    gm_n = numpy.asarray(gm_n, dtype=float)
+    gm_p = numpy.asarray(gm_p, dtype=float)
+    total = gm_n + gm_p
+    if numpy.any(total <= 0):
+        raise ModelError("neither pair conducts at some level")
+    V_os_n, V_os_p, I_trim = (numpy.asarray(x, dtype=float)[:, None] for x in (V_os_n, V_os_p, I_trim))
+    return (gm_n * V_os_n + gm_p * V_os_p + I_trim) / total
 
 
 # SETTLING

@@ -432,6 +432,30 @@ def trim_samples(run, corner="tt"):
     return {name: numpy.array(offsets) for name, offsets in samples.items()}
 
 
+def offset_across_range(result, parameters):
+    """The draws' offset at every level of the block run's common-mode sweep, fast range.
+
+    Each pair's share of Gm follows its current at the gm/I that it shows alone at its rail, and
+    the two shares are scaled to the Gm measured at that level.
+    """
+    fast = ota_figures(RECORD / "blocks/spec/model/tt/ota", sum(model.C_col))["fast"]
+    gm_n = parameters["gm_over_i_n_per_v"] * fast["I_n"]
+    gm_p = parameters["gm_over_i_p_per_v"] * fast["I_p"]
+    weight_n = gm_n / (gm_n + gm_p)
+    across = model.offset_across(result["V_os_n"], result["V_os_p"], result["I_trim"],
+                                 weight_n * fast["Gm"], (1 - weight_n) * fast["Gm"])
+    low, high = numpy.percentile(across, [0.135, 99.865], axis=0)
+    table = numpy.column_stack([fast["V_cm"], numpy.mean(across, axis=0), numpy.std(across, axis=0), low, high,
+                                numpy.max(numpy.abs(across), axis=0), numpy.mean(numpy.abs(across) > LIMIT, axis=0)])
+    numpy.savetxt(RECORD / "offset_across.txt", table, fmt="%.6e",
+                  header="v_cm mean sigma percentile_0.135 percentile_99.865 worst beyond_limit")
+    lines = ["| Input (V) | NMOS share of Gm | Mean | Sigma | Worst | Beyond 1.5 mV |", "|---|---|---|---|---|---|"]
+    for (level, mean, sigma, _, _, worst, beyond), share in zip(table, weight_n):
+        lines.append(f"| {level:.2f} | {share:.3f} | {1e3 * mean:+.3f} | {1e3 * sigma:.3f} | {1e3 * worst:.3f} "
+                     f"| {100 * beyond:.2f} % |")
+    return lines
+
+
 def record():
     RECORD.mkdir(parents=True, exist_ok=True)
     lines = [f"flushrail behavioural model, mismatch record ({datetime.datetime.now():%Y-%m-%d %H:%M})",
@@ -456,6 +480,7 @@ def record_runs(lines):
         raise BenchError(f"the model bench failed, see {blocks_log}")
     blocks = measure.read_values(RECORD / "blocks/spec/model/tt/command.log")
     needed = ["gm_fast_low_us", "gm_fast_mid_us", "gm_fast_high_us", "weight_n_mid", "i_unit_na", "i_half_na",
+              "gm_over_i_n_per_v", "gm_over_i_p_per_v",
               "noise_search_fast_uv", "os_trim_low_mv", "os_trim_mid_mv", "os_trim_high_mv",
               "settle_err_fast_pct", "settle_err_lp_pct"]
     parameters = dict(zip(needed, measure.need(blocks, *needed)))
@@ -529,6 +554,8 @@ def record_runs(lines):
                  f"{100 * float(numpy.mean((codes == 0) | (codes == 31))):.2f} %")
     for name in titles:
         numpy.savetxt(RECORD / f"{name}_offsets.txt", result[name], fmt="%.6e")
+    lines += ["", "Offset after the trim across the input range, model over the same draws, in mV:", ""]
+    lines += offset_across_range(result, parameters)
 
     # the same case on transistors: the trim bench's search in d_cosim over its own seeded samples
     transistor = trim_samples(TRIM_RUN)

@@ -178,6 +178,38 @@ def offset_spread(record, out):
     save(figure, out / "offset_spread.png")
 
 
+def offset_across(run, record, out):
+    path = pathlib.Path(record) / "offset_across.txt"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such record")
+    level, mean, sigma, low, high, worst, _ = numpy.loadtxt(path, ndmin=2).T
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    axis.fill_between(level, 1e3 * low, 1e3 * high, color="tab:blue", alpha=0.25,
+                      label="model, 0.135% to 99.865% of the draws")
+    axis.plot(level, 1e3 * mean, color="tab:blue", linewidth=1, label="model, mean")
+    axis.plot(level, 1e3 * worst, color="tab:blue", linewidth=0.8, linestyle=":", label="model, worst magnitude")
+    axis.plot(level, -1e3 * worst, color="tab:blue", linewidth=0.8, linestyle=":")
+
+    # the trim bench's own samples at its three levels, on transistors
+    places = (("rail_low_signed_mv", 0.3), ("offset_signed_mv", SUPPLY["tt"] / 2),
+              ("rail_high_signed_mv", SUPPLY["tt"] - 0.3))
+    samples = sorted((pathlib.Path(run) / "spec/trim").glob("tt_sample_*/post.log"))
+    if not samples:
+        raise measure.MeasureError(f"{run}: no trim samples at tt")
+    for index, path in enumerate(samples):
+        values = measure.read_values(path)
+        axis.plot([place for _, place in places], [values[name] for name, _ in places], "o", color="tab:red",
+                  markersize=3, label=f"trim bench, {len(samples)} samples" if index == 0 else None)
+    for limit in (-1.5, 1.5):
+        axis.axhline(limit, color="black", linewidth=0.6)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("offset after the trim (mV)")
+    axis.set_title("offset across the input range, tt, fast range, trimmed at vdd/2")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    save(figure, out / "offset_across.png")
+
+
 def main(argv):
     if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
@@ -189,6 +221,7 @@ def main(argv):
     thd_spectrum(run, out)
     if len(argv) == 4:
         offset_spread(argv[3], out)
+        offset_across(run, argv[3], out)
 
 
 if __name__ == "__main__":

@@ -160,6 +160,25 @@ def test_trim_spread_without_mismatch_of_the_dac():
     assert numpy.std(result["untrimmed"]) == pytest.approx(math.sqrt(0.5e-6), rel=0.15)
 
 
+def test_offset_across_the_range_meets_the_spread_at_its_three_levels():
+    spread = model.Spread((0.2e-3, -0.3e-3), ((1e-6, 0.3e-6), (0.3e-6, 1.2e-6)), 0.015, 0.04)
+    Gm = (372e-6, 380e-6, 436e-6)
+    weight_n = 0.3
+    result = model.trim_spread(spread, weight_n, *Gm, 185e-9, 92.5e-9, 200, 5)
+    gm_n = (0.0, weight_n * Gm[1], Gm[2])
+    gm_p = (Gm[0], (1 - weight_n) * Gm[1], 0.0)
+    across = model.offset_across(result["V_os_n"], result["V_os_p"], result["I_trim"], gm_n, gm_p)
+    assert across.shape == (200, 3)
+    assert numpy.allclose(across[:, 0], result["rail_low"], atol=1e-12)
+    assert numpy.allclose(across[:, 1], result["trimmed"], atol=1e-12)
+    assert numpy.allclose(across[:, 2], result["rail_high"], atol=1e-12)
+
+
+def test_offset_across_fails_where_no_pair_conducts():
+    with pytest.raises(model.ModelError):
+        model.offset_across([0.0], [0.0], [0.0], [0.0, 1e-4], [0.0, 1e-4])
+
+
 # NOISE
 
 def test_white_noise_integrates_to_its_band():

@@ -201,7 +201,7 @@ NMOS pair and 1.07 mV for the PMOS pair, correlation +0.42), and the DAC's units
 with 4.67% common to the bank). Each draw goes through the search with the half step and the
 search's noise estimate. The model rebuilds the offset at VDD/2 from the two rails to within
 0.018 mV rms of the 20 samples. The same case on transistors is the trim bench's 20 samples in
-the clean-clone `.ci/run` of commit 44be478, with the search in d_cosim.
+the clean-clone `.ci/run` of commit 4309764, with the search in d_cosim.
 
 | Offset (mV) | Model mean | Model σ | Model worst | Beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
 |---|---|---|---|---|---|---|---|
@@ -224,6 +224,26 @@ means before the trim differ by 0.72 mV. The two runs draw different samples (th
 a σ of about 0.24 mV), and the difference was not traced further.
 
 ![Offset spread](plots/offset_spread.png)
+
+The same draws give the offset across the whole input range. Each pair's share of Gm follows its
+current in the ota's common-mode sweep of the model bench (0.1 V steps), at the gm/I that it shows
+alone at its rail. At tt the PMOS pair carries the tail up to about 1.8 V, and the trim holds
+there (σ 0.29 mV, worst 0.69 mV). The NMOS pair takes over between 1.8 V and 2.1 V, and above it
+the offset is that pair's, untrimmed (σ 1.02 mV, worst 3.99 mV, 14% to 15% of the draws beyond
+1.5 mV). The trim bench's samples at 0.3 V, VDD/2 and VDD - 0.3 V are the transistor points.
+The handover moves with the corner. At slow_cold the NMOS pair carries 88% of Gm at VDD/2, so
+the trim found there holds toward the upper end instead, and at fast_hot its share at VDD/2 is
+under 0.001%. This record was run at tt only.
+
+| Input | NMOS share of Gm | Model σ | Model worst | Beyond 1.5 mV |
+|---|---|---|---|---|
+| 0.3 V to 1.6 V | 0 | 0.29 mV | 0.69 mV | 0% |
+| 1.8 V | 0.04 | 0.29 mV | 0.72 mV | 0% |
+| 1.9 V | 0.31 | 0.38 mV | 1.27 mV | 0% |
+| 2.0 V | 0.81 | 0.83 mV | 3.15 mV | 7.3% |
+| 2.1 V to 3.0 V | 0.98 to 1 | 1.01 to 1.03 mV | 3.99 mV | 14.4% to 15.0% |
+
+![Offset across the input range](plots/offset_across.png)
 
 ## Crossing corners
 

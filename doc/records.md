@@ -236,10 +236,10 @@ compares the draws with the trim bench's 20 samples of a signoff run, named by T
 run as
 
 ```
-TRIM_RUN=<clean clone of 44be478>/build/signoff/flushrail make model-record
+TRIM_RUN=<clean clone of 4309764>/build/signoff/flushrail make model-record
 ```
 
-against the clean-clone `.ci/run` of commit 44be478, whose circuits are those of this record.
+against the clean-clone `.ci/run` of commit 4309764, whose circuits are those of this record.
 The summary is written to `build/model_record/summary.txt`, and the draws beside it.
 
 | Parameter | Value |
@@ -263,3 +263,24 @@ trim at VDD/2. At VDD - 0.3 V, where the NMOS pair's offset is untrimmed, 14.4% 
 beyond 1.5 mV. That offset is printed by the specification and has no limit. The model's σ there
 is 40% above the transistors', and the means before the trim differ by 0.72 mV between the two
 sets of samples. Neither difference was traced further.
+
+The record also takes every draw across the input range, with each pair's share of Gm from the
+ota's common-mode sweep in the same model-bench run (0.1 V steps, fast range). The table keeps
+the levels where the share moves. Below 1.6 V and above 2.1 V the figures stay within the rows
+shown.
+
+| Input (V) | NMOS share of Gm | Mean (mV) | σ (mV) | Worst (mV) | Beyond 1.5 mV |
+|---|---|---|---|---|---|
+| 0.30 | 0.000 | -0.002 | 0.293 | 0.692 | 0.00% |
+| 1.60 | 0.000 | -0.001 | 0.293 | 0.691 | 0.00% |
+| 1.70 | 0.003 | -0.002 | 0.292 | 0.689 | 0.00% |
+| 1.80 | 0.039 | -0.004 | 0.290 | 0.720 | 0.00% |
+| 1.90 | 0.312 | -0.038 | 0.382 | 1.270 | 0.00% |
+| 2.00 | 0.814 | -0.138 | 0.826 | 3.146 | 7.34% |
+| 2.10 | 0.981 | -0.180 | 1.009 | 3.923 | 14.19% |
+| 2.20 | 0.998 | -0.184 | 1.027 | 3.994 | 15.01% |
+| 3.00 | 1.000 | -0.177 | 1.014 | 3.901 | 14.36% |
+
+The trim holds wherever the PMOS pair works, which at tt is the whole range up to about 1.8 V.
+Above 2.1 V the NMOS pair's untrimmed offset sets the figure. This part of the record has only
+the trim bench's three levels to compare with on transistors.
