@@ -10,8 +10,6 @@ $(COSIM_VVP): $(COSIM_SRC)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s cal_sar_cosim -o $@ $(COSIM_SRC)
 
-PYTHON ?= python3
-
 # the calibration logic's testbenches, outside signoff
 .PHONY: logic
 logic:

@@ -171,6 +171,11 @@ def unwrapped_phase(loop):
     return phase
 
 
+def injected_loop(table):
+    """Loop gain -v(fbb)/v(inn) of a loop broken at INN by series injection, point by point."""
+    return [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
+
+
 def phase_margin(frequency, loop):
     """Phase margin in degrees at the first unity crossing of a loop gain T(f)."""
     phase = unwrapped_phase(loop)
@@ -244,7 +249,7 @@ def gain(folder):
     cases = []
     for path in sorted(folder.glob("gain_*.txt")):
         table = read_table(path)
-        loop = -table["v(fbb)"][0] / table["v(inn)"][0]
+        loop = injected_loop(table)[0]
         if loop.real <= 0:
             raise MeasureError(f"{path.name}: the loop gain at 1 Hz is not positive ({loop:.4g})")
         cases.append((path.stem, 20 * math.log10(abs(loop))))
@@ -259,8 +264,7 @@ def stability(folder, expected=18):
     cases = []
     for path in sorted(folder.glob("loop_*.txt")):
         table = read_table(path)
-        loop = [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
-        cases.append((path.stem, phase_margin(table["frequency"], loop)))
+        cases.append((path.stem, phase_margin(table["frequency"], injected_loop(table))))
     if len(cases) != expected:
         raise MeasureError(f"{len(cases)} loop tables, expected {expected}")
     figures = dict(("pm_" + name[len("loop_"):], figure) for name, figure in cases)

@@ -83,7 +83,7 @@ def loop_gain(run, out):
     for corner in CORNERS:
         for load, style in styles.items():
             table = measure.read_table(bench_folder(run, "stability", corner) / f"loop_1_{load}_2.txt")
-            loop = numpy.array([-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])])
+            loop = numpy.array(measure.injected_loop(table))
             frequency = numpy.array(table["frequency"])
             keep = frequency <= INJECTION_VALID
             frequency, loop = frequency[keep], loop[keep]
@@ -116,7 +116,7 @@ def dc_gain(run, out):
             levels, gains = [], []
             for index in range(1, 6):
                 table = measure.read_table(folder / f"gain_{range_key}_{index}.txt")
-                loop = -table["v(fbb)"][0] / table["v(inn)"][0]
+                loop = measure.injected_loop(table)[0]
                 levels.append(0.3 + (index - 1) * (SUPPLY[corner] - 0.6) / 4)
                 gains.append(20 * math.log10(abs(loop)))
             axis.plot(levels, gains, style, color=COLOURS[corner], markersize=3, linewidth=1,
