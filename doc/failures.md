@@ -70,6 +70,15 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
 - **ngspice control language.** `$range_` reads as a variable named `range_`, and a vector set
   in one plot is not seen from the next. Names are now written with braces, and each case is
   written to its own file for the measurement script.
+- **Model bench at slow_cold on reltol 1e-5.** The model's block decks first ran with reltol
+  1e-5. At slow_cold the operating point of `benches/model_ota.sp` failed source stepping
+  ("Warning: source stepping failed") and the run was void. At reltol 1e-4, as in the other
+  benches, every corner converges, and the tt figures were unchanged to four digits.
+- **Output capacitance read inside the pair handover.** The model bench first read C_out with the
+  common mode at VDD/2. At slow_cold that level lies in the handover between the pairs, and the
+  reading (1.7 pF) held a lagging current of the handover as well as the node's capacitance. C_out
+  is now read at 0.3 V and VDD - 0.3 V, with the ota's own current from the feedback gate's lag
+  taken out.
 
 ## Output stack
 
