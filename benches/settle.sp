@@ -84,5 +84,10 @@ let down_lp_start = 94u
 let down_lp_end = 143.9u
 print up_fast_start up_fast_end down_fast_start down_fast_end
 print up_lp_start up_lp_end down_lp_start down_lp_end
+
+* driven levels, which the column must reach within the trim's reach
+let level_low = 0.3
+let level_high = vddc - 0.3
+print level_low level_high
 .endc
 .end

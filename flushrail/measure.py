@@ -10,6 +10,10 @@ import sys
 import numpy
 
 BAND = 5e-3  # settling band, V
+# Codes 0 and 31 move the offset 16.5 steps of at most 1.2 mV (fast_hot) from mid-code, 20 mV,
+# and the systematic offset adds little, so a column further than this from VIN stopped short.
+REACH = 25e-3
+LEAD = 0.9  # share of the step that a settling record must start away from its end
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -106,26 +110,43 @@ def window_mean(time, value, start, end):
     return area / (end - start)
 
 
-def settle_time(time, value, start, end, final=None, band=BAND):
-    """Time from start until value last leaves final +- band before end.
-
-    final defaults to the value at end, the level that the record settles to.
-    """
+def last_outside(time, value, start, end, level, band=BAND):
+    """Time from start until value last leaves level +- band before end."""
     check_span(time, start, end)
-    if final is None:
-        final = sample(time, value, end)
     last = start
     for index, (t, v) in enumerate(zip(time, value)):
-        if start <= t <= end and abs(v - final) > band:
+        if start <= t <= end and abs(v - level) > band:
             # the crossing back into the band lies between this point and the next
             if index + 1 < len(time):
                 t1, v1 = time[index + 1], value[index + 1]
-                edge = final + math.copysign(band, v - final)
+                edge = level + math.copysign(band, v - level)
                 last = t if v1 == v else t + (t1 - t) * (edge - v) / (v1 - v)
                 last = min(max(last, t), t1)
             else:
                 last = t
     return last - start
+
+
+def settle_time(time, value, start, end, driven_from, driven_to, band=BAND, reach=REACH):
+    """Settling of a step driven from one level to another, into the band about its own end.
+
+    The band is taken about the level that the record ends at, because the offset at the trim
+    code moves it, but that level must lie within the trim's reach of the driven level, and the
+    record must start most of the step away from it.
+    """
+    check_span(time, start, end)
+    step = driven_to - driven_from
+    if abs(step) <= 2 * band:
+        raise MeasureError(f"a step of {1e3 * step:.3g} mV lies within the band")
+    final = sample(time, value, end)
+    if abs(final - driven_to) > reach:
+        raise MeasureError(f"the record ends {1e3 * (final - driven_to):+.1f} mV from the driven "
+                           f"level {driven_to:g} V, beyond the trim's reach of {1e3 * reach:g} mV")
+    travel = sample(time, value, start) - final
+    if travel * step > 0 or abs(travel) < LEAD * abs(step):
+        raise MeasureError(f"the record moves {1e3 * -travel:+.1f} mV in a window driven "
+                           f"{1e3 * step:+.1f} mV: it does not start at the step")
+    return last_outside(time, value, start, end, final, band)
 
 
 def spectrum(time, value, frequency, points_per_period=512):
@@ -210,6 +231,7 @@ SETTLE_CODES = (16, 0, 31)
 
 def settle(folder):
     values = read_values(folder / "run.log")
+    low, high = need(values, "level_low", "level_high")
     figures = {}
     cases = {"fast": [], "lp": []}
     for code in SETTLE_CODES:
@@ -219,7 +241,8 @@ def settle(folder):
             for speed in ("fast", "lp"):
                 name = f"{edge}_{speed}"
                 start, end = need(values, name + "_start", name + "_end")
-                figure = 1e6 * settle_time(time, column, start, end)
+                levels = (low, high) if edge == "up" else (high, low)
+                figure = 1e6 * settle_time(time, column, start, end, *levels)
                 figures[f"{name}_{code}_us"] = figure
                 cases[speed].append((name, figure))
     figures["fast_us"] = highest(cases["fast"])[1]
@@ -317,7 +340,7 @@ def startup(folder):
     cases = []
     for name in ("together", "vdd_first", "reset"):
         start, end = need(values, name + "_start", name + "_end")
-        cases.append((name, 1e6 * settle_time(table["time"], table["error"], start, end, final=0.0)))
+        cases.append((name, 1e6 * last_outside(table["time"], table["error"], start, end, 0.0)))
     figures = dict(("settle_" + name + "_us", figure) for name, figure in cases)
     figures["settle_us"] = highest(cases)[1]
     return figures

@@ -22,26 +22,54 @@ def test_settle_time_of_a_rising_exponential():
     time = grid(20e-6, 20001)
     value = [0.3 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
     expected = 1e-6 * math.log(2.7 / measure.BAND)
-    assert measure.settle_time(time, value, 0, 20e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settle_time_of_a_falling_edge_counts_from_its_start():
     time = grid(40e-6, 40001)
     value = [3.0 if t < 10e-6 else 0.3 + 2.7 * math.exp(-(t - 10e-6) / 2e-6) for t in time]
     expected = 2e-6 * math.log(2.7 / measure.BAND)
-    assert measure.settle_time(time, value, 10e-6, 40e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, value, 10e-6, 40e-6, 3.0, 0.3) == pytest.approx(expected, rel=1e-3)
 
 
-def test_settle_time_sees_a_late_excursion():
+def test_settle_time_takes_the_band_about_an_offset_end():
+    time = grid(20e-6, 20001)
+    value = [0.312 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
+    expected = 1e-6 * math.log(2.7 / measure.BAND)
+    assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_refuses_a_flat_record():
+    time = grid(20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [3.0] * len(time), 0, 20e-6, 0.3, 3.0)
+
+
+def test_settle_time_refuses_a_column_that_stops_short():
+    time = grid(20e-6, 20001)
+    for start, driven, stop in ((0.3, 3.0, 2.95), (3.0, 0.3, 0.35)):
+        value = [stop + (start - stop) * math.exp(-t / 1e-6) for t in time]
+        with pytest.raises(measure.MeasureError):
+            measure.settle_time(time, value, 0, 20e-6, start, driven)
+
+
+def test_settle_time_refuses_a_step_the_wrong_way():
+    time = grid(20e-6, 20001)
+    value = [3.0 - 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0)
+
+
+def test_last_outside_sees_a_late_excursion():
     time = grid(10e-6, 10001)
     value = [0.02 if 6e-6 < t < 7e-6 else 0.0 for t in time]
-    assert measure.settle_time(time, value, 0, 10e-6, final=0.0) == pytest.approx(7e-6, abs=2e-9)
+    assert measure.last_outside(time, value, 0, 10e-6, 0.0) == pytest.approx(7e-6, abs=2e-9)
 
 
 def test_window_outside_the_record_fails():
     time = grid(1e-6, 11)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, [0.0] * 11, 0, 2e-6)
+        measure.settle_time(time, [0.0] * 11, 0, 2e-6, 0.3, 3.0)
 
 
 def test_window_mean_and_sample_of_a_ramp():
@@ -261,7 +289,7 @@ def write_settle(folder, taus):
         time, column = settle_record(tau_fast, tau_lp)
         write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column})
     lines = [f"{name}_{edge} = {value}" for name, window in SETTLE_WINDOWS.items()
-             for edge, value in zip(("start", "end"), window)]
+             for edge, value in zip(("start", "end"), window)] + ["level_low = 0.3", "level_high = 3.0"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -272,6 +300,14 @@ def test_settle_takes_the_slowest_code_in_each_range(tmp_path):
     assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["up_fast_0_us"] == pytest.approx(figures["down_fast_0_us"], rel=2e-3)
+
+
+def test_settle_fails_without_the_driven_levels(tmp_path):
+    write_settle(tmp_path, {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)})
+    log = tmp_path / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "level" not in line))
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path)
 
 
 def test_settle_fails_without_a_code(tmp_path):
