@@ -16,13 +16,11 @@ BOOSTERS = [
     ("XB2", "XMN8", "p", 10, 1, 2, "bdiode", "ITRP", "btail"),
     ("XB3", "XMN8", "n", 2, 4, 1, "bdiode", "bdiode", "VSS"),
     ("XB4", "XMN8", "n", 2, 4, 1, "gbn", "bdiode", "VSS"),
-    ("XBU", "XMN8", "n", 0.3, 20, 1, "gbn", "gbn", "ITRN"),
     ("XPT", "XMP6", "n", 4, 4, 1, "ptail", "VBN", "VSS"),
     ("XP1", "XMP6", "n", 10, 1, 2, "gbp", "foldr", "ptail"),
     ("XP2", "XMP6", "n", 10, 1, 2, "pdiode", "foldl", "ptail"),
     ("XP3", "XMP6", "p", 2, 4, 1, "pdiode", "pdiode", "VDD"),
     ("XP4", "XMP6", "p", 2, 4, 1, "gbp", "pdiode", "VDD"),
-    ("XPL", "XMP6", "p", 0.3, 20, 1, "gbp", "gbp", "foldr"),
 ]
 
 PORTS = ["INP", "INN", "AOUT", "ITRP", "ITRN", "VBP", "VCP", "VBN", "VCN", "VSW", "VDD", "VSS"]
@@ -37,6 +35,7 @@ LABEL = 25  # datatype of a metal's net label
 DEVICE_GAP = 1.2  # between PCells in one row
 TRACK = 0.3  # M2 track, M3 spine and M4 jumper width
 LEVEL = 0.6  # M2 track pitch
+MIN_TRACK = 0.5  # M2 track length, 0.144 um2 at TRACK
 SPINE = 0.8  # M3 spine pitch
 ROW_CLEAR = 0.6  # row extent to a tap
 WELL_MARGIN = 1.0  # NWell beyond its taps
@@ -328,7 +327,9 @@ class Column:
             for spine in self.spines:
                 if spine[0] == net:
                     span[0], span[1] = min(span[0], spine[1]), max(span[1], spine[1])
-            DRAW.box(METAL2, span[0] - 0.2, y - TRACK / 2, span[1] + 0.2, y + TRACK / 2)
+            # a track that meets one spine alone is padded to Metal2's least area (M2.d)
+            pad = max(0.2, (MIN_TRACK - (span[1] - span[0])) / 2)
+            DRAW.box(METAL2, span[0] - pad, y - TRACK / 2, span[1] + pad, y + TRACK / 2)
 
         for spine in self.spines:
             net, x = spine[0], spine[1]

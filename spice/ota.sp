@@ -43,7 +43,6 @@ XB1   gbn    ITRN   btail  VDD  sg13_hv_pmos w=10u l=1u ng=2     ; well on VDD, 
 XB2   bdiode ITRP   btail  VDD  sg13_hv_pmos w=10u l=1u ng=2     ; matched to XB1
 XB3   bdiode bdiode VSS    VSS  sg13_hv_nmos w=2u l=4u           ; mirror load
 XB4   gbn    bdiode VSS    VSS  sg13_hv_nmos w=2u l=4u           ; matched to XB3
-XBU   gbn    gbn    ITRN   VSS  sg13_hv_nmos w=0.3u l=20u        ; clamp, a weak twin of XMN8 on the same source
 
 * TOP BOOSTER, FOLDR FOLLOWS FOLDL
 XPT   ptail  VBN    VSS    VSS  sg13_hv_nmos w=4u l=4u           ; 1 uA fast, follows FAST through VBN
@@ -51,6 +50,5 @@ XP1   gbp    foldr  ptail  VSS  sg13_hv_nmos w=10u l=1u ng=2     ; body effect p
 XP2   pdiode foldl  ptail  VSS  sg13_hv_nmos w=10u l=1u ng=2     ; matched to XP1
 XP3   pdiode pdiode VDD    VDD  sg13_hv_pmos w=2u l=4u           ; mirror load
 XP4   gbp    pdiode VDD    VDD  sg13_hv_pmos w=2u l=4u           ; matched to XP3
-XPL   gbp    gbp    foldr  VDD  sg13_hv_pmos w=0.3u l=20u        ; clamp, a weak twin of XMP6 on the same source
 
 .ends ota
