@@ -29,7 +29,11 @@ Xout  aout out on off vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
 
 * LOOP BREAK AT INN
+* Voltage and current injection at the same point, combined by Middlebrook's method. Voltage
+* injection alone reads the margin high, because the feedback gate's on-resistance into INN's
+* gate capacitance is not negligible near crossover.
 Vinj inn fbb dc 0 ac 1
+Iinj 0 fbb dc 0 ac 0
 
 Vin vin 0 {vdd/2}
 Cl out 0 10p
@@ -45,6 +49,12 @@ foreach range 1 0
   end
   ac dec 50 1k 500Meg
   wrdata loop_{$range}_10p_2.txt v(fbb) v(inn)
+  alter vinj ac=0
+  alter iinj ac=1
+  ac dec 50 1k 500Meg
+  wrdata current_{$range}_10p_2.txt i(vinj)
+  alter iinj ac=0
+  alter vinj ac=1
 end
 .endc
 .end

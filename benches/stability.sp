@@ -1,4 +1,4 @@
-flushrail unity-gain loop, broken at INN by series injection, loads 10 to 100 pF, both ranges
+flushrail unity-gain loop, broken at INN by voltage and current injection, loads 10 to 100 pF, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-5
 
@@ -24,10 +24,12 @@ Xcal  vin  inn off on vdd 0 tgate
 Xout  aout out on off vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
 
-* LOOP BREAK
-* Series voltage injection between the feedback gate and INN, whose gate load is far above the
-* gate's on-resistance at crossover.
+* LOOP BREAK AT INN
+* Voltage and current injection at the same point, combined by Middlebrook's method. Voltage
+* injection alone reads the margin high, because the feedback gate's on-resistance into INN's
+* gate capacitance is not negligible near crossover.
 Vinj inn fbb dc 0 ac 1
+Iinj 0 fbb dc 0 ac 0
 
 Vin vin 0 {vdd/2}
 Cl out 0 10p
@@ -36,6 +38,7 @@ Cl out 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let mid = vddc / 2
 foreach range 1 0
   if $range = 0
     alter vfast dc=0
@@ -48,8 +51,24 @@ foreach range 1 0
       alter vin dc=$&level
       ac dec 50 1k 500Meg
       wrdata loop_{$range}_{$load}_{$index}.txt v(fbb) v(inn)
+      alter vinj ac=0
+      alter iinj ac=1
+      ac dec 50 1k 500Meg
+      wrdata current_{$range}_{$load}_{$index}.txt i(vinj)
+      alter iinj ac=0
+      alter vinj ac=1
     end
   end
+
+  * supply rejection to the column, loop closed, 30 pF at vdd/2
+  alter vinj ac=0
+  alter vdd ac=1
+  alter cl 30p
+  alter vin dc=$&mid
+  ac dec 20 100 1Meg
+  wrdata psrr_{$range}.txt v(out)
+  alter vdd ac=0
+  alter vinj ac=1
 end
 .endc
 .end

@@ -193,20 +193,57 @@ def unwrapped_phase(loop):
 
 
 def injected_loop(table):
-    """Loop gain -v(fbb)/v(inn) of a loop broken at INN by series injection, point by point."""
+    """Loop gain -v(fbb)/v(inn) of a loop broken at INN by series voltage injection alone."""
     return [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
+
+
+def double_injected_loop(voltage, current):
+    """Loop gain from voltage and current injection at one break (Middlebrook).
+
+    voltage holds v(fbb) and v(inn) with Vinj driven; current holds i(vinj) with Iinj driving fbb.
+    """
+    if voltage["frequency"] != current["frequency"]:
+        raise MeasureError("the voltage and current injections were swept over different points")
+    loop = []
+    for t_v, i_vinj in zip(injected_loop(voltage), current["i(vinj)"]):
+        if i_vinj == 0:
+            raise MeasureError("no current through the break")
+        # i(vinj) flows from INN back to fbb, so the current into INN is its negative
+        t_i = -1 / i_vinj - 1
+        if t_v + t_i + 2 == 0:
+            raise MeasureError("the two injections cancel: a current of the wrong sign")
+        loop.append((t_v * t_i - 1) / (t_v + t_i + 2))
+    return loop
+
+
+def unity_crossing(loop):
+    """Index just past the first fall of |T| through 1, and the share of the step before it."""
+    for index in range(1, len(loop)):
+        g0, g1 = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
+        if g0 >= 0 > g1:
+            return index, g0 / (g0 - g1)
+    raise MeasureError("the loop gain never falls through 1")
 
 
 def phase_margin(frequency, loop):
     """Phase margin in degrees at the first unity crossing of a loop gain T(f)."""
     phase = unwrapped_phase(loop)
-    for index in range(1, len(loop)):
-        g0, g1 = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
-        if g0 >= 0 > g1:
-            share = g0 / (g0 - g1)
-            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            return 180 + math.degrees(crossing)
-    raise MeasureError("the loop gain never falls through 1")
+    index, share = unity_crossing(loop)
+    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180 + math.degrees(crossing)
+
+
+def gain_margin(frequency, loop):
+    """Gain margin in dB where the phase of T(f) first reaches -180 degrees above unity gain."""
+    phase = unwrapped_phase(loop)
+    start, _ = unity_crossing(loop)
+    for index in range(start, len(loop)):
+        p0, p1 = phase[index - 1], phase[index]
+        if p0 > -math.pi >= p1:
+            share = (p0 + math.pi) / (p0 - p1)
+            g0, g1 = math.log10(abs(loop[index - 1])), math.log10(abs(loop[index]))
+            return -20 * (g0 + share * (g1 - g0))
+    raise MeasureError(f"the phase never reaches -180 degrees below {frequency[-1]:.3g} Hz")
 
 
 def lowest(cases):
@@ -283,15 +320,30 @@ def gain(folder):
     return figures
 
 
-def stability(folder, expected=18):
-    cases = []
+def supply_rejection(table):
+    """Lowest rejection from VDD to the column over the sweep, in dB, with VDD driven by 1."""
+    return min(-20 * math.log10(abs(out)) for out in table["v(out)"])
+
+
+def stability(folder, expected=18, supply=True):
+    margins, gains = [], []
     for path in sorted(folder.glob("loop_*.txt")):
-        table = read_table(path)
-        cases.append((path.stem, phase_margin(table["frequency"], injected_loop(table))))
-    if len(cases) != expected:
-        raise MeasureError(f"{len(cases)} loop tables, expected {expected}")
-    figures = dict(("pm_" + name[len("loop_"):], figure) for name, figure in cases)
-    figures["pm_deg"] = lowest(cases)[1]
+        case = path.stem[len("loop_"):]
+        voltage, current = read_table(path), read_table(folder / f"current_{case}.txt")
+        loop = double_injected_loop(voltage, current)
+        margins.append((case, phase_margin(voltage["frequency"], loop)))
+        gains.append((case, gain_margin(voltage["frequency"], loop)))
+    if len(margins) != expected:
+        raise MeasureError(f"{len(margins)} loop tables, expected {expected}")
+    figures = dict(("pm_" + case, figure) for case, figure in margins)
+    figures.update(("gm_" + case, figure) for case, figure in gains)
+    figures["pm_deg"] = lowest(margins)[1]
+    figures["gm_db"] = lowest(gains)[1]
+    if supply:
+        rejections = [(speed, supply_rejection(read_table(folder / f"psrr_{code}.txt")))
+                      for code, speed in (("1", "fast"), ("0", "lp"))]
+        figures.update((f"psrr_{speed}_db", figure) for speed, figure in rejections)
+        figures["psrr_db"] = lowest(rejections)[1]
     return figures
 
 
@@ -376,7 +428,7 @@ BENCHES = {
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
     "trim": trim, "system": system, "startup": startup, "boostup": boostup,
     "trim_forced": trim_forced,
-    "ota_loop": lambda folder: stability(folder, expected=2),
+    "ota_loop": lambda folder: stability(folder, expected=2, supply=False),
 }
 
 

@@ -24,9 +24,6 @@ RANGES = {"1": "fast", "0": "low power"}
 SUPPLY = {"tt": 3.3, "slow_cold": 3.0, "fast_hot": 3.6}  # V, the corners' vdd
 LARGEST_FILE = 300e3  # bytes
 DPI = 90
-# Series injection at INN needs the gate load there far above the feedback gate's on-resistance;
-# the 0.5 pF at INN is 3.2 kOhm at 100 MHz, so the loop plots stop there.
-INJECTION_VALID = 100e6  # Hz
 
 
 def bench_folder(run, bench, corner):
@@ -82,11 +79,10 @@ def loop_gain(run, out):
     styles = {"10p": "-", "100p": "--"}
     for corner in CORNERS:
         for load, style in styles.items():
-            table = measure.read_table(bench_folder(run, "stability", corner) / f"loop_1_{load}_2.txt")
-            loop = numpy.array(measure.injected_loop(table))
-            frequency = numpy.array(table["frequency"])
-            keep = frequency <= INJECTION_VALID
-            frequency, loop = frequency[keep], loop[keep]
+            folder = bench_folder(run, "stability", corner)
+            voltage = measure.read_table(folder / f"loop_1_{load}_2.txt")
+            loop = numpy.array(measure.double_injected_loop(voltage, measure.read_table(folder / f"current_1_{load}_2.txt")))
+            frequency = numpy.array(voltage["frequency"])
             label = f"{corner}, {load.replace('p', ' pF')}"
             magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(loop)), style,
                                color=COLOURS[corner], label=label, linewidth=1)

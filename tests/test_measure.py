@@ -140,6 +140,100 @@ def test_phase_margin_fails_without_a_crossing():
         measure.phase_margin(frequency, loop)
 
 
+def broken_loop(frequency, forward, z_in, z_out):
+    """The two injections at a break between a source of gain A and impedance Zo and a load Zin.
+
+    The true loop gain is A Zin / (Zin + Zo).
+    """
+    voltage = {"frequency": frequency, "v(fbb)": [], "v(inn)": []}
+    current = {"frequency": frequency, "i(vinj)": []}
+    for a, zi, zo in zip(forward, z_in, z_out):
+        t_v = a + zo / zi
+        voltage["v(inn)"].append(1 / (1 + t_v))
+        voltage["v(fbb)"].append(-t_v / (1 + t_v))
+        node = 1 / (1 / zi + (1 + a) / zo)
+        current["i(vinj)"].append(-node / zi)
+    return voltage, current
+
+
+def three_pole(frequency, gain, pole):
+    return [gain / (1 + 1j * f / pole) ** 3 for f in frequency]
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    frequency = [10 ** (3 + k / 50) for k in range(301)]
+    forward = [1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6)) for f in frequency]
+    z_in = [1 / (2j * math.pi * f * 1e-12) for f in frequency]
+    z_out = [20e3] * len(frequency)
+    voltage, current = broken_loop(frequency, forward, z_in, z_out)
+    found = measure.double_injected_loop(voltage, current)
+    for f, a, zi, zo, t in zip(frequency, forward, z_in, z_out, found):
+        assert t == pytest.approx(a * zi / (zi + zo), rel=1e-9)
+    # voltage injection alone misses the load, so its margin differs
+    alone = measure.phase_margin(frequency, measure.injected_loop(voltage))
+    assert measure.phase_margin(frequency, found) < alone - 1
+
+
+def test_double_injection_catches_a_swapped_current():
+    frequency = [1e3, 1e4, 1e5]
+    forward = [100.0, 50.0, 10.0]
+    voltage, current = broken_loop(frequency, forward, [1e4] * 3, [1e3] * 3)
+    assert measure.double_injected_loop(voltage, current)[0] == pytest.approx(100 / 1.1)
+    current["i(vinj)"] = [-value for value in current["i(vinj)"]]
+    found = measure.double_injected_loop(voltage, current)
+    assert abs(found[0]) != pytest.approx(100 / 1.1, rel=0.1)
+
+
+def test_double_injection_refuses_mismatched_sweeps():
+    voltage, current = broken_loop([1e3, 1e4], [10.0, 5.0], [1e6] * 2, [1e3] * 2)
+    current["frequency"] = [1e3, 2e4]
+    with pytest.raises(measure.MeasureError):
+        measure.double_injected_loop(voltage, current)
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |T| is the gain over 8
+    frequency = [10 ** (2 + k / 200) for k in range(1201)]
+    for gain in (4.0, 2.0):
+        margin = measure.gain_margin(frequency, three_pole(frequency, gain, 1e5))
+        assert margin == pytest.approx(-20 * math.log10(gain / 8), abs=0.01)
+
+
+def test_gain_margin_fails_where_the_phase_stops_short():
+    frequency, loop = two_pole_loop(1e4, 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(frequency, loop)
+
+
+def test_stability_takes_the_lowest_margins(tmp_path):
+    frequency = [10 ** (3 + k / 100) for k in range(601)]
+    cases = {"1_10p_1": (3.0, 1e5), "1_10p_2": (5.0, 1e5)}
+    for case, (gain, pole) in cases.items():
+        voltage, current = broken_loop(frequency, three_pole(frequency, gain, pole),
+                                       [1e12] * len(frequency), [1e-3] * len(frequency))
+        write_table(tmp_path / f"loop_{case}.txt", {
+            "frequency": frequency,
+            "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
+            "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
+        write_table(tmp_path / f"current_{case}.txt", {
+            "frequency": frequency,
+            "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+    for code, rejection in (("1", 0.01), ("0", 0.001)):
+        write_table(tmp_path / f"psrr_{code}.txt", {
+            "frequency": frequency[:3], "v(out)": [rejection / 10, rejection, rejection / 3],
+            "v(out) ": [0.0] * 3})
+    figures = measure.stability(tmp_path, expected=2)
+    assert figures["psrr_fast_db"] == pytest.approx(40.0)
+    assert figures["psrr_lp_db"] == pytest.approx(60.0)
+    assert figures["psrr_db"] == pytest.approx(40.0)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(5 / 8), abs=0.02)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_1_10p_2"])
+    assert figures["pm_1_10p_2"] < figures["pm_1_10p_1"]
+    (tmp_path / "current_1_10p_1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.stability(tmp_path, expected=2)
+
+
 def test_worst_case_in_both_orders():
     assert measure.lowest([("a", 61.0), ("b", 74.0)]) == ("a", 61.0)
     assert measure.lowest([("b", 74.0), ("a", 61.0)]) == ("a", 61.0)
