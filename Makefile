@@ -13,7 +13,7 @@ CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,
 
 include logic.mk model.mk flow.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png crossings datasheet-plots
+.PHONY: all netlists gds tt check test clean kitrules layout-png crossings datasheet-plots datasheet-table
 
 all: netlists cosim gds
 
@@ -60,6 +60,11 @@ PLOT_RUN    ?= build/signoff/flushrail
 PLOT_RECORD ?= build/model_record
 datasheet-plots:
 	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots $(PLOT_RECORD)
+
+# the electrical table of the datasheet from the same run; SHEET_RUN names it in the datasheet
+SHEET_RUN ?= a signoff run in $(PLOT_RUN)
+datasheet-table:
+	$(PYTHON) -m flushrail.sheet $(PLOT_RUN) "$(SHEET_RUN)" doc/datasheet.md
 
 clean:
 	rm -rf build
