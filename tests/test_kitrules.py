@@ -74,10 +74,17 @@ CHECKED = [
     ("m1_two_sides_left", {"M1.e": 1}),
     ("m1_two_sides_right", {"M1.e": 1}),
     ("m3_wide_023", {"M3.e": 1}),
+    ("m3_width_030_023", {}),
+    ("m3_short_run_023", {}),
     ("m1_huge_050", {"M1.f": 1}),
+    ("m1_width_8_050", {}),
+    ("m1_huge_short_run_050", {}),
     ("m5_huge_beside_narrow", {"M5.f": 2}),
+    ("m5_width_8_050", {}),
+    ("m5_huge_short_run_050", {}),
     ("tm2_wide_4", {"TM2.bR": 1}),
     ("tm2_short_run_4", {}),
+    ("tm2_width_4_4", {}),
     ("tm2_inductor_4", {}),
 ]
 
