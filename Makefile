@@ -13,7 +13,7 @@ CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,
 
 include logic.mk model.mk flow.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png crossings datasheet-plots datasheet-table
+.PHONY: all netlists gds tt check test clean kitrules layout-png area matching crossings datasheet-plots datasheet-table
 
 all: netlists cosim gds
 
@@ -54,6 +54,14 @@ kitrules: build/gds/ota.gds
 
 layout-png: build/gds/ota.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
+
+# the drawn ota's outline and an estimate for the undrawn cells, committed beside the script
+area:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/area.py > layout/area.txt
+
+# matching facts of the drawn ota that neither netlist carries
+matching:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/matching.py
 
 # the datasheet's curves from the bench tables of one signoff run and the model's record
 PLOT_RUN    ?= build/signoff/flushrail
