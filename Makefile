@@ -63,14 +63,14 @@ area:
 matching:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/matching.py
 
-# the datasheet's curves from the bench tables of one signoff run and the model's record
+# the datasheet's curves and electrical table from the bench tables of one signoff run and the
+# model's record; SHEET_RUN names that run on every plot and in the datasheet
 PLOT_RUN    ?= build/signoff/flushrail
 PLOT_RECORD ?= build/model_record
+SHEET_RUN   ?= a signoff run in $(PLOT_RUN)
 datasheet-plots:
-	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots $(PLOT_RECORD)
+	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots "$(SHEET_RUN)" $(PLOT_RECORD)
 
-# the electrical table of the datasheet from the same run; SHEET_RUN names it in the datasheet
-SHEET_RUN ?= a signoff run in $(PLOT_RUN)
 datasheet-table:
 	$(PYTHON) -m flushrail.sheet $(PLOT_RUN) "$(SHEET_RUN)" doc/datasheet.md
 

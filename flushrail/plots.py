@@ -1,9 +1,10 @@
 """Datasheet curves, drawn from the bench folders of one signoff run.
 
-    python3 -m flushrail.plots RUN_FOLDER OUT_FOLDER [MODEL_RECORD]
+    python3 -m flushrail.plots RUN_FOLDER OUT_FOLDER RUN_NAME [MODEL_RECORD]
 
 RUN_FOLDER is a signoff out folder (build/signoff/flushrail for `signoff run`), whose spec/BENCH/CORNER
-folders hold the tables that the decks wrote. MODEL_RECORD is the folder of `make model-record`.
+folders hold the tables that the decks wrote. RUN_NAME names that run on every plot. MODEL_RECORD is
+the folder of `make model-record`.
 """
 
 import math
@@ -16,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-from flushrail import measure  # noqa: E402
+from flushrail import measure, sheet  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -33,6 +34,14 @@ def bench_folder(run, bench, corner):
     return folder
 
 
+def caption(figure, text):
+    figure.suptitle(text, fontsize=8, x=0.01, horizontalalignment="left")
+
+
+def bench_caption(figure, run, name, bench):
+    caption(figure, f"{bench} bench, {name}, {sheet.netlist_of(run, bench)} ota")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -45,7 +54,7 @@ def save(figure, path):
 
 # SETTLING
 
-def settling(run, out):
+def settling(run, name, out):
     figure, axes = plt.subplots(2, 2, figsize=(9, 5.6), sharex="col")
     steps = (("fast", 10e-6, 21.9e-6), ("low power", 44e-6, 93.9e-6))
     for corner in CORNERS:
@@ -69,12 +78,13 @@ def settling(run, out):
         for row in range(2):
             axes[row][index].grid(alpha=0.3)
     axes[0][0].legend(fontsize=8)
+    bench_caption(figure, run, name, "settle")
     save(figure, out / "settling.png")
 
 
 # LOOP GAIN
 
-def loop_gain(run, out):
+def loop_gain(run, name, out):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.2), sharex=True)
     styles = {"10p": "-", "100p": "--"}
     for corner in CORNERS:
@@ -99,12 +109,13 @@ def loop_gain(run, out):
     magnitude.axhline(0, color="black", linewidth=0.6)
     phase.axhline(-180, color="black", linewidth=0.6)
     magnitude.legend(fontsize=7, ncol=2)
+    bench_caption(figure, run, name, "stability")
     save(figure, out / "loop_gain.png")
 
 
 # DC GAIN
 
-def dc_gain(run, out):
+def dc_gain(run, name, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         folder = bench_folder(run, "gain", corner)
@@ -122,12 +133,13 @@ def dc_gain(run, out):
     axis.set_ylabel("open-loop DC gain (dB)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
+    bench_caption(figure, run, name, "gain")
     save(figure, out / "dc_gain.png")
 
 
 # THD SPECTRUM
 
-def thd_spectrum(run, out):
+def thd_spectrum(run, name, out):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     width = 0.25
     for offset, corner in zip((-width, 0, width), CORNERS):
@@ -147,6 +159,7 @@ def thd_spectrum(run, out):
     axis.set_title("2.4 Vpp about vdd/2, fast range, 30 pF column")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
+    bench_caption(figure, run, name, "thd")
     save(figure, out / "thd_spectrum.png")
 
 
@@ -171,10 +184,11 @@ def offset_spread(record, out):
     axis.set_title(f"model, {len(offsets)} mismatch draws, tt, fast range")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
+    caption(figure, f"model, make model-record into {record}")
     save(figure, out / "offset_spread.png")
 
 
-def offset_across(run, record, out):
+def offset_across(run, name, record, out):
     path = pathlib.Path(record) / "offset_across.txt"
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such record")
@@ -203,21 +217,23 @@ def offset_across(run, record, out):
     axis.set_title("offset across the input range, tt, fast range, trimmed at vdd/2")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
+    caption(figure, f"model, make model-record into {record}; trim bench, {name}, {sheet.netlist_of(run, 'trim')} ota")
     save(figure, out / "offset_across.png")
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (4, 5):
         raise SystemExit(__doc__)
-    run, out = pathlib.Path(argv[1]), pathlib.Path(argv[2])
+    run, out, name = pathlib.Path(argv[1]), pathlib.Path(argv[2]), argv[3]
     out.mkdir(parents=True, exist_ok=True)
-    settling(run, out)
-    loop_gain(run, out)
-    dc_gain(run, out)
-    thd_spectrum(run, out)
-    if len(argv) == 4:
-        offset_spread(argv[3], out)
-        offset_across(run, argv[3], out)
+    settling(run, name, out)
+    loop_gain(run, name, out)
+    dc_gain(run, name, out)
+    thd_spectrum(run, name, out)
+    if len(argv) == 5:
+        record = argv[4]
+        offset_spread(record, out)
+        offset_across(run, name, record, out)
 
 
 if __name__ == "__main__":

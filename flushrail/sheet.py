@@ -13,6 +13,7 @@ LOGS = ("run.log", "post.log", "command.log")
 AREA = pathlib.Path(__file__).resolve().parent.parent / "layout" / "area.txt"
 BEGIN = "<!-- electrical table: typed out by `make datasheet-table` from {run} -->"
 END = "<!-- end of the electrical table -->"
+RUN_NAME = re.compile(r"(<!-- run -->).*?(<!-- /run -->)", re.S)
 
 
 def corner_of(folder):
@@ -256,13 +257,20 @@ def splice(document, run, text):
     return pattern.sub(lambda match: block, document)
 
 
+def name_run(document, run):
+    """Write the run's name into every run marker of the captions."""
+    if not RUN_NAME.search(document):
+        raise measure.MeasureError("the datasheet holds no run marker for its captions")
+    return RUN_NAME.sub(lambda match: match.group(1) + run + match.group(2), document)
+
+
 def main(argv):
     if len(argv) != 4:
         print("usage: python3 -m flushrail.sheet RUN_FOLDER RUN_NAME DATASHEET", file=sys.stderr)
         return 2
     run, name, path = pathlib.Path(argv[1]), argv[2], pathlib.Path(argv[3])
     try:
-        path.write_text(splice(path.read_text(), name, table(run)))
+        path.write_text(name_run(splice(path.read_text(), name, table(run)), name))
     except (measure.MeasureError, OSError) as error:
         print(f"sheet: {error}", file=sys.stderr)
         return 1

@@ -188,3 +188,11 @@ def test_splice_needs_its_markers_once():
     assert "| new |" in spliced and "| old |" not in spliced and "commit abc" in spliced
     with pytest.raises(measure.MeasureError):
         sheet.splice("no markers", "x", "| new |")
+
+
+def test_captions_name_the_run():
+    document = "Settling (settle bench, <!-- run -->old<!-- /run -->).\nGain (<!-- run --><!-- /run -->).\n"
+    named = sheet.name_run(document, "run of abc")
+    assert named.count("<!-- run -->run of abc<!-- /run -->") == 2 and "old" not in named
+    with pytest.raises(measure.MeasureError):
+        sheet.name_run("no marker", "x")

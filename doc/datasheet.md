@@ -8,10 +8,10 @@ runs open loop as its own comparator. The analog part uses the thick-oxide sg13_
 SG13G2 on VDD, and the logic runs on the kit's 1.2 V standard cells on VDDD.
 
 - Single-stage folded cascode with complementary input pairs and current splitting
-- The column is the compensation, stable from 10 pF to 100 pF with 76 degrees or more
-- Regulated output cascodes, 80 dB open-loop gain or more from 0.3 V to VDD - 0.3 V
+- The column is the compensation, with at least 60 degrees of phase margin from 10 pF to 100 pF
+- Regulated output cascodes, at least 60 dB of open-loop gain from 0.3 V to VDD - 0.3 V
 - Offset after trim within 1.5 mV at mid-supply, in both ranges
-- Calibration in 101 clocks of a 1 MHz clock, from one CAL_START pulse
+- Calibration in 100 to 101 clocks of a 1 MHz clock, from one CAL_START pulse
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ The analog cell `flushrail` (spice/flushrail.sp) has the pins below. The logic `
 |---|---|---|---|
 | VDD, VSS | supply | | 3.0 to 3.6 V and ground |
 | VDDD | supply | | logic supply, 1.08 to 1.32 V |
-| IBIAS | in | VDD | 1 uA sunk from the IP by a cascoded reference mirror |
+| IBIAS | in | VDD | 1 uA bias current, sourced into the pin from the VDD side and sunk by an NMOS diode in the bias bank |
 | VIN | in | VDD | buffer input, 0.3 V to VDD - 0.3 V |
 | OUT | out | VDD | column |
 | FAST | in | VDDD | bias range, 1 for fast and 0 for low power |
@@ -56,11 +56,11 @@ The analog cell `flushrail` (spice/flushrail.sp) has the pins below. The logic `
 |---|---|---|
 | clk | in | 1 MHz, 2 ns edges |
 | rst_n | in | asynchronous reset, low active, released once VDDD is in range |
-| cal_start | in | a rising edge starts a calibration, synchronised on two flops |
+| cal_start | in | a rising edge starts a calibration, through a two-flop synchroniser and an edge detector |
 | range | in | 1 selects the fast range outside calibration |
 | cmp | in | from CMP, synchronised on two flops |
 | trim[4:0], fast, sw_out, sw_fb, sw_cal, sense_en | out | to the analog cell's pins of those names |
-| busy, done | out | busy from CAL_START to the end of release, done from then to the next CAL_START |
+| busy, done | out | busy from the third rising CLK edge after CAL_START to the end of release, done from then until busy rises again |
 
 ## Operating conditions
 
@@ -75,40 +75,42 @@ The analog cell `flushrail` (spice/flushrail.sp) has the pins below. The logic `
 | Load for stability | 10 | | 100 | pF |
 | CLK | | 1 | | MHz |
 
-The column in every bench is three sections of 333 Ohm and 10 pF. VIN is driven through 5 kOhm
-with 50 ns edges, and IBIAS is modelled as 1 uA with 100 MOhm and 0.2 pF to VDD.
+The column is three sections of 333 Ohm and 10 pF in the settle, thd, trim, system, startup and
+iq benches. The stability bench loads OUT with 10, 30 and 100 pF lumped, and the gain, boost and
+boostup benches with 30 pF lumped, so the phase margin, the gain and the boosters' figures hold
+for lumped loads. VIN is driven through 5 kOhm with 50 ns edges, and IBIAS is modelled as 1 uA
+with 100 MOhm and 0.2 pF to VDD.
 
 ## Electrical characteristics
 
-The figures below hold over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
--20 C) and fast_hot (ff, 3.6 V, 85 C). Each transistor figure is the worst of the three, from the
-clean-clone `.ci/run` of commit 4309764 (`signoff run signoff/flushrail.toml`, which ended in
-SIGNOFF PASS, on the circuits of this datasheet). Extracted means the drawn ota, extracted with capacitance only,
-with the other cells as hand-written schematics with the kit's junction areas and estimated
-wire loads. The offsets come from 20 seeded mismatch samples.
+The table below is typed out by `make datasheet-table PLOT_RUN=... SHEET_RUN=...`
+(`flushrail/sheet.py`) from the bench logs of one run of `signoff/flushrail.toml`, and the marker
+above it names that run. It gives the figure at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C)
+and fast_hot (ff, 3.6 V, 85 C), and the worst of the three with its corner. Where a bench ran
+more than once at a corner (mismatch samples or swept points), the cell holds the worst of those
+runs and their count. The trim bench runs its 20 seeded mismatch samples at tt and fast_hot only,
+so its slow_cold cells read "not run", and the slow_cold samples are given under Calibration. The
+Source column is read from the netlist that the run simulated. Extracted means the drawn ota,
+extracted with capacitance only, with the other cells as hand-written schematics with the kit's
+junction areas and estimated wire loads.
 
-| Parameter | Condition | Limit | Worst | Corner | Source |
-|---|---|---|---|---|---|
-| Settling time, fast range | 0.3 V to VDD - 0.3 V and back, to within 5 mV, trim codes 0, 16 and 31 | at most 6 us | 3.70 us | fast_hot | extracted |
-| Settling time, low-power range | as above | at most 40 us | 21.4 us | fast_hot | extracted |
-| Phase margin | 10 pF to 100 pF, both ranges, output 0.3 V to VDD - 0.3 V | at least 60 deg | 76.8 deg | fast_hot | extracted |
-| Open-loop DC gain | output 0.3 V to VDD - 0.3 V, both ranges | at least 60 dB (66 dB stretch) | 80.7 dB | fast_hot | extracted |
-| THD | 10 kHz, 2.4 Vpp about VDD/2, fast range, 30 pF | at most -50 dBc | -69.7 dBc | fast_hot | extracted |
-| Offset after trim, fast range | VDD/2, search by cal_sar in d_cosim | at most 1.5 mV | 0.54 mV | tt | extracted |
-| Offset after trim, low-power range | VDD/2, trimmed in the fast range | at most 1.5 mV | 0.87 mV | tt and fast_hot | extracted |
-| Offset before trim | VDD/2, mid-code | printed | 2.57 mV | tt | extracted |
-| Offset at 0.3 V after trim | PMOS pair alone | printed | 0.51 mV | tt | extracted |
-| Offset at VDD - 0.3 V after trim | NMOS pair alone | printed | 1.41 mV | tt | extracted |
-| Quiescent current, fast range | VDD current plus IBIAS, tt, 3.3 V | at most 130 uA | 115.2 uA | tt | extracted |
-| Quiescent current, low-power range | as above | at most 25 uA | 21.7 uA | tt | extracted |
-| Column error after calibration | calibration with a RANGE edge, then three steps in each range | at most 5 mV | 0.35 mV | fast_hot | extracted |
-| Start-up | supply ramp with the logic in reset to the column within 5 mV of VIN | at most 50 us | 10.2 us | fast_hot | extracted |
-| Booster phase margin | each booster's own loop, both ranges, three output levels | at least 60 deg | 70.7 deg | slow_cold | extracted |
-| Booster start-up | regulated node against its twin 45 us after a 10 us supply ramp | at most 10 mV | 1.14 mV | fast_hot | extracted |
-| Phase margin of the ota alone | 10 pF (`signoff run signoff/ota.toml`, same run) | at least 60 deg | 83.6 deg | slow_cold | extracted, DRC and LVS clean |
+The noise densities are input-referred, read at 1 kHz and 100 kHz from the model bench's .noise
+run of the closed loop into the column (`benches/model_noise.sp`, the driver's 5 kOhm kept
+quiet). The output swing is 0.3 V to VDD - 0.3 V, the range over which the gain and settle
+benches drive the output, and its row gives the lowest open-loop gain at the two ends. The areas
+come from `layout/area.txt` (`make area`). The ota's is its drawn outline. The undrawn cells'
+is each cell's sum of W x L, scaled by the drawn ota's ratio of outline to W x L.
+
+<!-- electrical table: typed out by `make datasheet-table` from no run yet -->
+The table has not been typed out from a run yet.
+<!-- end of the electrical table -->
+
+The following are not characterised: the output's short-circuit current, settling into loads
+other than the column, rejection from VDDD, common-mode rejection, noise outside 100 Hz to
+100 MHz, and the area of the wiring between the cells.
 
 The behavioural model's parameters come from block simulations of the extracted ota at each
-corner, made by the model bench in the same clean-clone run. The symbols are those of the model
+corner, made by the model bench in the clean-clone `.ci/run` of commit 4309764. The symbols are those of the model
 (flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise
 is integrated from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 
@@ -141,27 +143,31 @@ estimate: the input-referred density from .noise in drive, integrated over the l
 
 ## Typical characteristics
 
-The curves are drawn by `make datasheet-plots PLOT_RUN=...` (flushrail/plots.py) from the bench
-tables of the clean-clone `.ci/run` of commit 4309764, at the three corners, on the extracted ota.
-The offset spread below comes from the model's record.
+The curves are drawn by `make datasheet-plots PLOT_RUN=... SHEET_RUN=...` (`flushrail/plots.py`)
+from the bench tables of one signoff run at the three corners, and each plot names its bench, its
+run and the netlist that the run simulated. `make datasheet-table` writes the same run's name
+into the captions below.
 
-Settling of the rising step at trim code 16 (settle bench). The lower plots show the column's
-far end against its final level, with the 5 mV band.
+Settling of the rising step at trim code 16 (settle bench, <!-- run -->the clean-clone `.ci/run`
+of commit 4309764<!-- /run -->, extracted ota, three-section column). The lower plots show the
+column's far end against its final level, with the 5 mV band.
 
 ![Settling in both ranges](plots/settling.png)
 
 Loop gain and phase of the unity-gain loop in the fast range, output at VDD/2, with 10 pF and
-100 pF on OUT (stability bench, loop broken at INN by series injection). Series injection needs
-the gate load at INN far above the feedback gate's on-resistance. The 0.5 pF at INN is 3.2 kOhm
-at 100 MHz, so the curves stop there.
+100 pF lumped on OUT (stability bench, <!-- run -->the clean-clone `.ci/run` of commit
+4309764<!-- /run -->, extracted ota, loop broken at INN). The 0.5 pF at INN is 3.2 kOhm at
+100 MHz, which is no longer far above the feedback gate's on-resistance, so the curves stop there.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
-Open-loop DC gain against the output level in both ranges (gain bench, 1 Hz).
+Open-loop DC gain against the output level in both ranges, 30 pF lumped, at 1 Hz (gain bench,
+<!-- run -->the clean-clone `.ci/run` of commit 4309764<!-- /run -->, extracted ota).
 
 ![DC gain against output level](plots/dc_gain.png)
 
-Harmonics of a 10 kHz, 2.4 Vpp tone about VDD/2 at the column's far end, fast range (thd bench).
+Harmonics of a 10 kHz, 2.4 Vpp tone about VDD/2 at the column's far end, fast range (thd bench,
+<!-- run -->the clean-clone `.ci/run` of commit 4309764<!-- /run -->, extracted ota).
 
 ![THD spectrum](plots/thd_spectrum.png)
 
@@ -181,16 +187,55 @@ clock. A CAL_START edge that arrives while busy is high is ignored.
 | release | 1 | 0 | 0 | 0 | 0 | 1 | code found |
 | drive | DONE high | 1 | 1 | 0 | 0 | RANGE | code found, half step to ITRP |
 
-busy rises on the third rising edge of CLK after CAL_START rises, and falls 98 clocks later as DONE
-rises, so a calibration takes 101 clocks, or 101 us at 1 MHz. The column is away from AOUT for the
-whole of it, and SW_FB never closes without SW_OUT. A search keeps the last level that it judged
+CAL_START is sampled on rising edges of CLK. busy rises, and sw_out and sw_fb fall, on the third
+rising edge after CAL_START rises: two edges fill the synchroniser and the third acts on the
+detected edge. busy falls 98 clocks later, on the edge where DONE rises and the switches return to
+drive. From CAL_START to DONE a calibration takes 100 to 101 clocks, depending on where CAL_START
+falls within the clock period. In the trim bench (rising edges at 0.5 us + n us) CAL_START rises
+at 25 us, busy at 27.5 us and DONE at 125.5 us. The column is away from AOUT from busy rising to
+DONE, and SW_FB never closes without SW_OUT. A search keeps the last level that it judged
 under-trimmed, and the half step moves the drive level half a step beyond it, which leaves a residue
 within half a step.
 
-One step is 2 I_u / Gm, where I_u is one DAC unit (185 nA at tt in the fast range). It is 0.99 mV
-at tt, 0.78 mV at slow_cold and 1.18 mV at fast_hot, so the 31 steps cover ±15.5 mV at tt and
-±12.1 mV at slow_cold (`signoff sim signoff/flushrail.toml model`, extracted ota, the trim
-block's own run at codes 16, 17, 0 and 31).
+### Trim range
+
+One step is 2 I_u / Gm, where I_u is one DAC unit. The specification describes steps of about
+1 mV over ±16 mV. The figures below come from the trim block of the model bench
+(`benches/model_trim.sp`, the unity-gain loop at VDD/2 at codes 16, 17, 0 and 31, fast range),
+run on the extracted ota with `signoff sim signoff/flushrail.toml model --corner
+tt,slow_cold,fast_hot -j 2` at commit 842ea1e. That run stopped with an error in its settling
+comparison after every block deck had run, and the trim figures were read from the trim deck's
+log with the bench's own reader (`block_figures` in `flushrail/model_bench.py`). The rows Trim
+step and Trim span of the electrical table give the same figures from the run named there.
+
+| Corner | I_u | Step | Code 0 from code 16 | Code 31 from code 16 | Span | ±16 mV |
+|---|---|---|---|---|---|---|
+| tt | 185 nA | 0.99 mV | +16.0 mV | -15.1 mV | 31.1 mV | missed by 0.9 mV toward code 31 |
+| slow_cold | 181 nA | 0.78 mV | +12.6 mV | -11.7 mV | 24.3 mV | missed by 3.4 mV and 4.3 mV |
+| fast_hot | 189 nA | 1.18 mV | +19.1 mV | -17.9 mV | 37.0 mV | met |
+
+The range of ±16 mV is met at fast_hot only. At slow_cold the NMOS pair carries 87% of the tail
+at VDD/2 and Gm is highest (467 uS against 373 uS at tt), while I_u barely moves, so the step
+and the span shrink with 1 / Gm.
+
+The range is still enough, because the offset that it must cancel is small. An offset V_u before
+the trim (read at mid-code, so the DAC's own share is in it) can be trimmed when it lies between
+minus the shift to code 0 and the shift to code 31. For samples with mean μ and standard
+deviation σ, the nearer end of that range lies n = (V_end - |μ|) / σ away, where V_end is the
+shift on the side of the mean (code 0 for a negative mean). The trim bench's untrimmed offsets
+give:
+
+| Corner | Samples (seeds 1 to 20) | μ | σ | Worst | n |
+|---|---|---|---|---|---|
+| tt | clean-clone `.ci/run` of commit 4309764 | -1.16 mV | 1.09 mV | 2.57 mV | 13.7 |
+| slow_cold | records of the long runs, commit 44be478 | -0.95 mV | 0.74 mV | 2.40 mV | 15.7 |
+| fast_hot | records of the long runs, commit 44be478 | -1.32 mV | 1.14 mV | 2.82 mV | 15.6 |
+
+Each n takes V_end from the table above (16.0, 12.6 and 19.1 mV) and μ and σ from the 20
+samples, all on the extracted ota. The samples ran before commit 7429d88 took out the booster clamps,
+which never conducted. A 20-sample σ is known to about ±16%, which
+still leaves more than 11 σ at every corner. The model's 10,000 draws at tt found codes 11 to 20
+only (see Offset spread).
 
 ## Offset spread
 
@@ -249,9 +294,14 @@ under 0.001%. This record was run at tt only.
 
 Ten more corners pair process, supply and temperature in the ways that the three sign-off
 corners leave out (ss and ff at the other supply end, sf and fs, and the passives at their far
-corners). They were run outside CI with `make crossings JOBS=3 SCHEMATIC=--schematic`, on the
-ota's schematic without wire estimates, and are recorded with their settings in the records of
-the long runs (doc/records.md). Every figure met its limit.
+corners). They were run outside CI with `make crossings JOBS=3 SCHEMATIC=--schematic` at commit
+44be478, and the records of the long runs keep them with their settings. The run covered seven
+benches (gain, stability, boost, boostup, settle, iq and system) on the ota's schematic, which
+carries no wire estimates now that the ota is drawn. The thd, trim, startup and model benches
+were not run at these corners, and the extracted ota was not simulated there. The run came
+before the booster clamps were removed (commit 7429d88) and before the stability bench broke the
+loop by double injection (commit 9cc4417), so its phase margins were read by voltage injection
+alone, which read 4 degrees high at tt in the design review (R4.3). Every figure met its limit.
 
 | Figure | Limit | Worst over the crossings | Corner |
 |---|---|---|---|
@@ -266,7 +316,7 @@ the long runs (doc/records.md). Every figure met its limit.
 
 The trim over 20 mismatch samples at slow_cold, on the extracted ota, gave 0.33 mV in the fast
 range and 0.51 mV in low power at worst (`signoff sim signoff/flushrail.toml trim --corner
-slow_cold`, recorded in the same place).
+slow_cold`, recorded in the same place, at commit 44be478).
 
 ## Logic
 
@@ -294,10 +344,16 @@ RANGE edges, CAL_START while busy, and a reset in every step of the sequence.
 
 The ota is drawn by `layout/ota.py` (klayout.db with the kit's PCells) into 145.5 x 196.8 um.
 Both input pairs are common-centroid with dummies, the bottom mirror and the top sources are
-interdigitated, and the PMOS pair's well is tied to its common source. DRC and LVS are clean
-(`signoff run signoff/ota.toml`, in the same clean-clone run), and the project's own check of
-LU.b and the wide-metal spaces passes (`make kitrules`). The other cells are simulated as
-schematics.
+interdigitated, and the PMOS pair's well is tied to its common source. DRC and LVS were clean in
+the clean-clone run of commit 4309764 (`signoff run signoff/ota.toml`), and the project's own
+check of LU.b and the wide-metal spaces passed (`make kitrules`). Commit 7429d88 took the booster
+clamps out of the drawing and pads short Metal2 tracks to Metal2's least area (the design
+failures note M2.d). The other cells are simulated as schematics.
+
+The ota's outline is 28,645 um2. The other analog cells are not drawn, and their area is
+estimated at 3,907 um2 from their devices' W x L, scaled by the ota's ratio of outline to W x L
+(2.66). The channel's analog part is then about 32,550 um2, without the wiring between the cells
+(`make area` at commit 842ea1e, `layout/area.txt`).
 
 ![ota layout](ota_layout.png)
 
