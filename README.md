@@ -4,12 +4,13 @@ flushrail is one channel of the column driver of a segment and micro-LCD panel f
 patch. A rail-to-rail unity-gain buffer copies the gamma voltage VIN onto a 30 pF column and
 settles it within 6 us from 130 uA. The amplifier is a single-stage folded cascode with
 complementary NMOS and PMOS input pairs, and the column capacitance is its compensation. A
-current switch hands the share of the tail current that the PMOS pair does not take to the
-NMOS pair through a nested mirror, so Gm stays flat across the common mode. The offset is
-trimmed once by a 5-bit current DAC that a successive-approximation search (SystemVerilog, run
-in ngspice through d_cosim) sets while the amplifier runs open loop as a comparator. The analog
-part uses the sg13_hv devices of IHP SG13G2 on VDD = 3.0 to 3.6 V, and the logic runs on
-VDDD = 1.08 to 1.32 V.
+current switch hands the share of the tail current that the PMOS pair does not take to the NMOS
+pair through a nested mirror, so the two pairs share one tail current at every common mode. Gm
+still rises from the PMOS end of the input range to the NMOS end, as the design notes give. The
+offset is trimmed once by a 5-bit current DAC that a successive-approximation search
+(SystemVerilog, run in ngspice through d_cosim) sets while the amplifier runs open loop as a
+comparator. The analog part uses the sg13_hv devices of IHP SG13G2 on VDD = 3.0 to 3.6 V, and
+the logic runs on VDDD = 1.08 to 1.32 V.
 
 ```
           VDDD                        |  VDD
@@ -66,7 +67,10 @@ extracted means the extracted ota with the other cells as schematics.
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.31 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar |
 | ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 83.6 deg (slow_cold) | loop | extracted, with DRC and LVS clean |
 
-That run ended in SIGNOFF PASS for both configurations. Every part of the specification is
+That run ended in SIGNOFF PASS for both configurations. Its stability bench broke the loop by
+voltage injection alone, which overstated the phase margin by about 4 degrees (design review
+R4.3), and its ota still held the booster clamps that commit 7429d88 took out. The datasheet's
+electrical table is typed out from a later run by `make datasheet-table`. Every part of the specification is
 built. Four planted faults come with the parts that they
 test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
 layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which moves the model's
@@ -79,9 +83,16 @@ in `doc/records.md`, and the design notes are in `doc/design.md`.
 ## Use
 
 Two commands, from a fresh clone on a machine with ngspice, Icarus Verilog, Yosys, OpenROAD
-with its flow scripts under `$FLOW_HOME`, KLayout's Python module, the IHP SG13G2 kit under
-`$PDK_ROOT` and signoff (`.ci/run` installs pytest and numpy from the registry, and
-`make datasheet-plots` needs matplotlib as well):
+with its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and signoff.
+`.ci/run` also needs the following, and stops with a message if one is missing:
+
+- root, because it installs make, git and python3 with apt-get, and then pytest and numpy (and
+  klayout where python3 lacks it) with pip
+- the EDA Python with the klayout module, named in `PYTHON_EXE` (`/opt/eda/bin/python3` by
+  default), which draws the ota with the kit's PCells and runs the kit-rule check
+- ngspice's Icarus bridge `/usr/local/lib/ngspice/ivlng.so`, through which d_cosim runs cal_sar
+
+`make datasheet-plots` needs matplotlib as well.
 
 ```
 bash .ci/run     # installs the packages, builds from source, runs the tests and the sign-off
@@ -96,8 +107,10 @@ run` whole on `signoff/flushrail.toml` and `signoff/ota.toml`, then the open ite
 `make crossings` runs the short benches at the crossing corners of `records/crossings.toml`,
 and `make model-record` the model's offset spread over mismatch, both outside CI. `doc/records.md`
 keeps what those runs and the other long runs gave. `make logic` and `make flow` run cal_sar's
-testbenches and its OpenROAD flow by hand, and `make datasheet-plots` draws the datasheet's
-curves from a signoff run's tables (PLOT_RUN) and the model's record.
+testbenches and its OpenROAD flow by hand. `make datasheet-plots` draws the datasheet's curves
+from a signoff run's tables (PLOT_RUN) and the model's record, and `make datasheet-table` types
+out its electrical table from the same run's logs. SHEET_RUN names that run on the plots, in the
+captions and above the table.
 
 signoff is a tool that the project needs: it runs every bench at every corner and holds each
 figure to the specification's limits, which are locked in `signoff/flushrail.limits.toml` and
@@ -109,11 +122,11 @@ means that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a leaf cell (ota, biasbank, trimdac, outsw, tgate, interlock, lvlup, sense), the top cell `flushrail.sp` and the logic's d_cosim wrapper `cal_sar_cosim.sp`. `trimdac.sp` is typed out by `trimdac.py`. |
-| `layout/` | `ota.py`, the klayout.db script that draws the ota into `build/gds/ota.gds`, `kitrules.py`, the project's own LU.b and wide-metal check, and `plot.py`, which draws `doc/ota_layout.png` |
+| `layout/` | `ota.py`, the klayout.db script that draws the ota into `build/gds/ota.gds`, `kitrules.py`, the project's own LU.b and wide-metal check, `plot.py`, which draws `doc/ota_layout.png`, `area.py`, which writes the channel's area into `area.txt` (`make area`), and `matching.py`, which prints the drawing's matching facts (`make matching`) |
 | `rtl/` | `cal_sar.sv`, the calibration search, `cal_sar_cosim.sv`, its d_cosim top, and in `tb/` its self-checking testbench and reset test |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and hooks for cal_sar |
 | `benches/` | plain ngspice decks, one a bench |
-| `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, the command benches `boost.py` (the boosters' loops), `model_bench.py` (block simulations and the model against a transistor step), `logic.py` (cal_sar's testbenches) and `flow.py` (the OpenROAD flow and its timing), the behavioural model `model.py`, and `plots.py`, which draws the datasheet's curves |
+| `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, the command benches `boost.py` (the boosters' loops), `model_bench.py` (block simulations and the model against a transistor step), `logic.py` (cal_sar's testbenches) and `flow.py` (the OpenROAD flow and its timing), the behavioural model `model.py`, `plots.py`, which draws the datasheet's curves, and `sheet.py`, which types out its electrical table |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `records/` | the configuration of the runs outside CI (crossings, forced trims) |
 | `tests/` | tests of the scripts, their cases, and the planted faults in `tests/faults/` |

@@ -6,8 +6,13 @@ The ota is a single-stage folded cascode. A PMOS tail source gives I_T = 32 uA i
 range. The PMOS pair (480/0.5 um a side) sits in its own n-well tied to its common source. A
 current-switch PMOS beside it, with its gate at VSW, takes the share of I_T that the pair leaves,
 and a 1:1 NMOS mirror hands that share back as the tail of the NMOS pair (200/1 um a side). So
-I_n + I_p = I_T at every common mode, and with both pairs near weak inversion Gm moves only with
-the two slope factors.
+I_n + I_p = I_T at every common mode. Gm is not flat, though. From 0.3 V, where the PMOS pair
+works alone, to VDD - 0.3 V, where the NMOS pair does, it rises by 12% to 22% in the fast range
+and by 29% to 39% in low power over the three corners. These figures, and the others below that
+name the model bench's block decks, come from `signoff sim signoff/flushrail.toml model --corner
+tt,slow_cold,fast_hot -j 2` at commit 842ea1e on the extracted ota. That run stopped with an
+error in its settling comparison after every block deck had run, and the figures were read from
+the decks' logs with the bench's own reader (`block_figures` in `flushrail/model_bench.py`).
 
 The NMOS pair folds into two fixed cascoded PMOS sources of I_F = I_T. The PMOS pair folds into a
 wide-swing cascoded NMOS mirror that makes the single-ended output, so the whole tail current
@@ -15,8 +20,10 @@ reaches AOUT in slew. The trim currents enter the two bottom folding nodes: ITRP
 input side lowers AOUT, ITRN on the output side raises it. The bottom mirror and every cascode
 but the two regulated output cascodes are at L = 2 um.
 
-At VDD/2 the PMOS pair carries nearly all of I_T at tt (VSW is near VDD - 1.42 V), and the NMOS
-pair carries most of it at slow_cold (87% at VIN = 1.5 V).
+At VDD/2 the PMOS pair carries nearly all of I_T at tt (the NMOS share I_n / I_T is 0.15%), and
+the NMOS pair carries most of it at slow_cold (87% in the fast range and 91% in low power at
+VIN = 1.5 V), in the model bench's block decks. VSW sits near VDD - 1.42 V at tt (not recorded:
+from an operating point that no deck or record keeps).
 
 ### Output stack
 
@@ -25,21 +32,25 @@ Each output stack is a regulated cascode with a drain guard above it.
 - The bottom booster makes ITRN follow ITRP by driving the gate of XMN8 (gbn). Its PMOS input
   pair (10/1 um, wells on VDD) works at 0.1 to 0.25 V and loads into an NMOS mirror. The body
   effect of the wells puts its tail btail about 0.65 V above gbn, which leaves the output room to
-  regulate at every corner.
+  regulate at every corner (not recorded: both figures are from operating points that no deck or
+  record keeps).
 - The top booster makes foldr follow foldl by driving the gate of XMP6 (gbp). Its NMOS input pair
-  sits in the substrate at VDD - 0.25 to VDD - 0.1 V and loads into a PMOS mirror.
+  sits in the substrate at VDD - 0.25 to VDD - 0.1 V (not recorded, as above) and loads into a
+  PMOS mirror.
 - Each booster's tail is 1 uA in the fast range, from VBP at the bottom and VBN at the top, so it
   follows FAST (0.17 uA in low power).
-- The clamp on each booster's output is a weak twin of the cascode that it drives (0.3/20 um, the
-  same source). It conducts once the gate passes the cascode's own VGS by about 0.2 V, which
-  limits how far the gate runs while the cascode is in triode, as in calibration with AOUT at a
-  rail. The twin leaks 1 to 10 nA at the working point and tracks the cascode over the corners.
+- The boosters have no clamps. The weak twins first drawn on each booster's output (0.3/20 um,
+  about 1/13,000 of their cascodes' W/L) never clamped and were taken out at commit 7429d88.
+  While a cascode is in triode, as in calibration with AOUT at a rail, its booster's tail
+  headroom alone limits how far the gate runs: gbn cannot rise above btail, and gbp cannot fall
+  below ptail.
 - XMN8 and XMP6 are short (160/0.8 um and 240/0.6 um) at the first cut's W/L, so their gates load
   the boosters lightly. They need no length for gain, because the booster gives it.
 - The drain guards XMN11 (gate on VCP) and XMP11 (gate on VCN) each take about half of the supply
   from the cascode at the far end of the swing. Without them the impact-ionisation current from
   XMN8's drain to the substrate, which bypasses the regulation, held the gain near 58 dB at
-  fast_hot with the output at VDD - 0.3 V. At its own end of the swing each guard is fully on.
+  fast_hot with the output at VDD - 0.3 V (not recorded: a gain bench run on the circuit before
+  the guards, which no record keeps). At its own end of the swing each guard is fully on.
 
 ### Layout
 
@@ -59,6 +70,22 @@ time and draws the wiring as rectangles on hand-chosen tracks. The cell is 145.5
   each column's axis. Every row has substrate or well ties above and below it.
 - Every port is labelled on its Metal3 spine in the top cell.
 
+The drawing leaves three things that the benches do not see. `make matching` prints them from
+the placement of `layout/ota.py` (`layout/matching.py`, in the EDA Python), and the figures below
+are its output at commit 842ea1e.
+
+- The bottom mirror's two rows are not a common centroid vertically. The upper row holds 16
+  fingers on ITRP and 14 on ITRN, the lower row the reverse, so the ITRP and ITRN halves share
+  one horizontal centroid but lie 1.67 um apart vertically (rows 25.04 um apart).
+- Each booster's input pair is two separate two-finger devices side by side, with their
+  centroids 4.26 um apart and no dummy fingers. XB1 and XB2 sit beside the booster's tail
+  source, and XP1 and XP2 likewise.
+- The PMOS pair's n-well is tied to `tail` and covers 2,196 um2 with a perimeter of 192 um. Its
+  junction to the substrate is in neither netlist. The schematic ties the pair's bodies to
+  `tail` without a well element, and the extracted ota (Magic, capacitance only, as every bench
+  of the sign-off configuration simulates it) holds no element between `tail` and VSS. That
+  junction capacitance has not been estimated.
+
 ![ota layout](ota_layout.png)
 
 ## Bias bank
@@ -72,8 +99,10 @@ that the protected device keeps. Each stack also carries a share of 0.25 uA from
 it the drop fell with the sixth of the current in low power, the ota's bottom mirror and top
 sources sat in triode there (ITRP at 0.105 V at fast_hot against 0.124 V of saturation), and
 the boosters' offsets moved the trim between the ranges. With it ITRP sits at 0.161 V in low
-power and 0.199 V in the fast range at fast_hot. VSW comes from two PMOS diodes on a current taken from IBIAS alone, so it does not move with
-FAST and the code found in the fast range holds in low power.
+power and 0.199 V in the fast range at fast_hot. These ITRP levels are not recorded: they come
+from operating points that no deck or record keeps. VSW comes from two PMOS diodes on a current
+taken from IBIAS alone, so it does not move with FAST and the code found in the fast range holds
+in low power.
 
 VBN biases the bank's own VCP and VBD sinks and the tail of the ota's top booster. The ota's
 bottom mirror biases itself.
@@ -84,9 +113,11 @@ The DAC has 31 unit PMOS sources (1/5 um, 0.19 uA in the fast range), each its o
 its own mismatch draw, grouped as 1, 2, 4, 8 and 16 under cascodes of equal width a unit. D high
 steers a group to ITRP. A half unit (two units in series) sits on ITRN while S (sense_en) is high
 and on ITRP in drive, which moves the drive level half a step beyond the level found. One step is
-1.06 mV at tt in the fast range, 0.82 mV at slow_cold and 1.27 mV at fast_hot (operating points
-of the first cut's schematic). The DR9 sweep in `doc/records.md` gives 1.18 mV at fast_hot on the
-extracted ota.
+1.06 mV at tt in the fast range, 0.82 mV at slow_cold and 1.27 mV at fast_hot on the first cut's
+schematic (not recorded: from operating points that no deck or record keeps). On the extracted
+ota the model bench's trim deck gives 0.99 mV, 0.78 mV and 1.18 mV in the run named under
+Amplifier, and the DR9 sweep in the records of the long runs gives 1.18 mV at fast_hot. The
+datasheet compares the trim range at each corner with the ±16 mV of the specification.
 
 ## Switches and control
 
@@ -168,9 +199,14 @@ the PMOS end to the NMOS end. The settling and stability rows are met with it.
 ## Benches
 
 Every bench drives VIN through 5 kOhm with 50 ns edges and models IBIAS as 1 uA with 100 MOhm and
-0.2 pF returned to VDD. The transient benches load OUT with the three-section column (1 kOhm,
-30 pF). The stability and gain benches open the loop at INN by series voltage injection, which
-the top cell cannot expose, so they instance the analog cells directly and set the switch gates
-with DC sources on VDD. The trim, system and startup benches run cal_sar in d_cosim. The trim
-and system benches ramp the supplies from zero, because the operating point of the ten latching
-shifters with the logic around them does not converge.
+0.2 pF returned to VDD. The settle, thd, trim, system, startup and iq benches load OUT with the
+three-section column (1 kOhm, 30 pF), as do the model bench's settling and noise decks. The
+stability bench loads OUT with 10, 30 and 100 pF lumped, and the gain, boost and boostup benches
+with 30 pF lumped. The stability and gain benches break the loop at INN, which the top cell
+cannot expose, so they instance the analog cells directly and set the switch gates with DC
+sources on VDD. The gain bench reads the loop gain at 1 Hz by series voltage injection. The
+stability bench injects a voltage and then a current at the same break and combines the two
+(Middlebrook's double injection), because voltage injection alone overstated the phase margin
+by 4 degrees (design review R4.3). The trim, system and startup benches run cal_sar in d_cosim.
+The trim and system benches ramp the supplies from zero, because the operating point of the ten
+latching shifters with the logic around them does not converge.
