@@ -10,7 +10,8 @@ testbench in Icarus (``signoff sim signoff/flushrail.toml logic``).
 DR8 was found on the first cut. Its fix, the regulated output stack, changed the architecture and
 was reviewed again by reading, which gave DR9 to DR11. The circuit as built departs from that
 plan with drain guards and differently referenced clamps, and that change was reviewed once more
-in the same way (R3.1 and R3.2). Figures marked extracted come from ``signoff run
+in the same way (R3.1 and R3.2). The built circuit, its benches, their measurements and the
+datasheet were then reviewed a fourth time, which gave the R4 findings. Figures marked extracted come from ``signoff run
 signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the extracted ota with the other cells as schematics.
 
 .. list-table::
@@ -82,17 +83,22 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - The input NMOS of lvlup is sized for twice the latch current at that point.
      - Crossing run of lvlup and sense at that point on the schematic, outside CI: the input
        NMOS gives 2.17 (sf) and 2.22 (ss) times the latch current, the shifter flips within
-       4.2 ns and sense resolves 50 mV within 12 ns.
+       4.2 ns and sense resolves 50 mV within 12 ns. These figures are not recorded, because
+       no deck or record keeps that run. The crossings in the records run the system bench at
+       ss_cold_hi and sf_cold (ota's schematic, commit 44be478), where calibration through
+       every shifter and sense held the column error within 0.25 mV.
    * - R2.1
      - slow_cold, VIN = 1.5 V. If the VSW diodes carried a bank current that follows FAST,
        VSW would rise by about 0.12 V in low power, the NMOS share of I_T would fall from 86%
        to 14%, and a code found on the NMOS pair would be used on the PMOS pair.
      - blocks offset_trimmed in low power
      - The VSW diodes are fed from IBIAS alone, so VSW does not move with FAST. An operating
-       point at slow_cold, VIN = 1.5 V, gave VSW = 1.374 V in both ranges and an NMOS share
-       of 87% (fast) and 91% (low power).
-     - That operating-point run, outside CI, and the pair-crossover runs of ``trim_forced`` at
-       slow_cold in the records (``doc/records.md``).
+       point at slow_cold, VIN = 1.5 V, gave VSW = 1.374 V in both ranges (not recorded,
+       because no deck or record keeps that run).
+     - The model bench's block decks at slow_cold (``signoff sim signoff/flushrail.toml model
+       --corner slow_cold``, commit 842ea1e, extracted) give the NMOS share of I_T at VDD/2
+       as 87% in the fast range and 91% in low power. The pair-crossover runs of
+       ``trim_forced`` at slow_cold in the records of the long runs.
    * - DR8
      - fast_hot, fast range, output at 0.3 V: XMN8 has 0.125 V against a saturation voltage of
        0.138 V and XMN6 0.174 V, so the plain stack gives 52.9 dB, and 54.3 dB at VDD - 0.3 V.
@@ -155,3 +161,57 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
        offset_trimmed_lp of the trim bench, 20 samples at tt and at fast_hot: at most 0.87 mV.
        The offset that moved between the ranges after this fix came from the bank and is
        entered in ``doc/failures.md``.
+   * - R4.2
+     - Calibration at fast_hot with AOUT at a rail. The booster clamps XBU and XPL, twins of
+       XMN8 and XMP6 at about 1/13,000 of their W/L, carry far too little current to hold gbn
+       or gbp, so they never clamped and DR9's fix did not rest on them.
+     - costs margin
+     - XBU and XPL removed (commit 7429d88). gbn can rise no higher than btail and gbp fall no
+       lower than ptail, so each booster's tail headroom limits its gate.
+     - The stretch rows on gbn's highest level in the trim_forced bench and on gbp's lowest in
+       the settle bench, and ``trim_forced``'s row at fast_hot, where the last bit is entered
+       from each rail.
+   * - R4.3
+     - Schematic, tt, fast range, output at VDD/2, 10 pF: series voltage injection alone gave
+       87.8 deg of phase margin, against 83.8 deg from Middlebrook's double injection at the
+       same break, so phase_margin read about 4 deg high.
+     - risks phase_margin
+     - Double injection in the stability and ota loop benches (commit 9cc4417), with the gain
+       margin printed beside the phase margin.
+     - stability bench at every corner and the ota's own loop row. On the extracted ota at tt
+       (``signoff sim signoff/flushrail.toml stability --corner tt``, commit a26f808) the
+       lowest phase margin is 73.5 deg (fast range, 10 pF, output at VDD - 0.3 V) and the
+       lowest gain margin 33.5 dB.
+   * - R4.4
+     - Settle bench: a flat record read 0 us, so a column that never moved, or stopped 50 mV
+       short of VIN, passed settle_fast and settle_lp.
+     - hides a failure of settle_fast and settle_lp
+     - measure.settle_time now needs the record to start most of the step away from its end,
+       and to end within the trim's reach (25 mV) of the driven level (commit 66fd858).
+     - tests/test_measure.py: a flat record, a column that stops short and a step the wrong
+       way each fail.
+   * - R4.5
+     - Kit-rule check (``make kitrules``): halving any of six width and run thresholds of the
+       wide-metal spaces still passed every test case, so a wrong threshold went unseen.
+     - hides a kit-rule violation
+     - A just-clean case under each of those thresholds (commit fbc9a94).
+     - tests/test_kitrules.py.
+   * - R4.6
+     - The datasheet gave tt's offsets under a title of the worst of three corners, showed
+       plots older than the run that its table named, and had IBIAS sunk from the IP.
+     - misleads the user
+     - The electrical table is typed out from one run's logs by ``make datasheet-table``,
+       with every corner, the worst with its corner and every sample. The plots are drawn from
+       the same run, and each plot and caption names it. The pin table has 1 uA sourced into
+       IBIAS and sunk by an NMOS diode in the bank.
+     - tests/test_sheet.py, on a run folder of the test cases; ``make datasheet-plots`` and
+       ``make datasheet-table`` on the run that signs the design off.
+   * - R4.7
+     - A clone under a path with capitals: ngspice lowercases the deck, quoted paths included,
+       so d_cosim could not open cal_sar's compiled model, and the trim, system and startup
+       benches failed there.
+     - blocks offset_trimmed, function and startup in such a clone
+     - The benches copy the compiled model into their run folder and open it from there
+       (commit 7629619).
+     - tests/test_cosim.py, which runs cal_sar in d_cosim from a project under a path with
+       capitals.

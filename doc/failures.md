@@ -25,6 +25,9 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
 
 ## Switches, shifters and read-out
 
+The figures in this part are not recorded. They come from schematic runs of the cells alone that
+no deck or record keeps.
+
 - **Floating latch node in lvlup.** With VDDD off, the low side of the latch had no pull-down,
   floated to 1.46 V and let the output inverter draw 65 uA. Weak cross-coupled NMOS keepers
   (0.3/2 um) now hold it.
@@ -132,3 +135,11 @@ bench named) at the corner given.
   The VCN and VCP stacks now carry a share of 0.25 uA from IBIAS alone, which lifts ITRP to
   0.161 V in low power at fast_hot. The same shifts then move the low-power reading by under
   0.02 mV.
+
+## Layout
+
+- **Metal2 track under its least area (M2.d).** Taking the booster clamps XBU and XPL out of the
+  drawing (commit 7429d88) left a Metal2 track on gbp that met one spine alone. It was 0.47 um
+  long at the 0.3 um track width, which is under Metal2's least area of 0.144 um2, and failed
+  M2.d in DRC. `layout/ota.py` now pads every short Metal2 track to MIN_TRACK = 0.5 um, in the
+  same commit.
