@@ -84,15 +84,15 @@ with 100 MOhm and 0.2 pF to VDD.
 ## Electrical characteristics
 
 The table below is typed out by `make datasheet-table PLOT_RUN=... SHEET_RUN=...`
-(`flushrail/sheet.py`) from the bench logs of one run of `signoff/flushrail.toml`, and the marker
-above it names that run. It gives the figure at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C)
-and fast_hot (ff, 3.6 V, 85 C), and the worst of the three with its corner. Where a bench ran
-more than once at a corner (mismatch samples or swept points), the cell holds the worst of those
-runs and their count. The trim bench runs its 20 seeded mismatch samples at tt and fast_hot only,
-so its slow_cold cells read "not run", and the slow_cold samples are given under Calibration. The
-Source column is read from the netlist that the run simulated. Extracted means the drawn ota,
-extracted with capacitance only, with the other cells as hand-written schematics with the kit's
-junction areas and estimated wire loads.
+(`flushrail/sheet.py`) from the bench logs of one run of `signoff/flushrail.toml`, and the
+marker above it names that run. It gives the figure at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-20 C) and fast_hot (ff, 3.6 V, 85 C), and the worst of the three with its corner. Where a bench
+ran more than once at a corner (mismatch samples or swept points), the cell holds the worst of
+those runs and their count. The trim bench runs its 20 seeded mismatch samples at tt and
+fast_hot, and 20 samples at slow_cold from the records are given under Calibration. A corner
+where a bench did not run reads "not run". The Source column is read from the netlist that the
+run simulated. Extracted means the drawn ota, extracted with capacitance only, with the other
+cells as hand-written schematics with the kit's junction areas and estimated wire loads.
 
 The noise densities are input-referred, read at 1 kHz and 100 kHz from the model bench's .noise
 run of the closed loop into the column (`benches/model_noise.sp`, the driver's 5 kOhm kept
@@ -110,9 +110,9 @@ other than the column, rejection from VDDD, common-mode rejection, noise outside
 100 MHz, and the area of the wiring between the cells.
 
 The behavioural model's parameters come from block simulations of the extracted ota at each
-corner, made by the model bench in the clean-clone `.ci/run` of commit 4309764. The symbols are those of the model
-(flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise
-is integrated from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
+corner, made by the model bench in the clean-clone `.ci/run` of commit 4309764. The symbols are
+those of the model (flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output
+noise is integrated from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 
 | Parameter | Range | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
