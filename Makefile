@@ -13,7 +13,7 @@ CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,
 
 include logic.mk model.mk flow.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png crossings datasheet-plots datasheet-table
+.PHONY: all netlists gds tt check test clean kitrules layout-png area matching crossings datasheet-plots datasheet-table
 
 all: netlists cosim gds
 
@@ -55,14 +55,22 @@ kitrules: build/gds/ota.gds
 layout-png: build/gds/ota.gds
 	$(PYTHON_EXE) layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
-# the datasheet's curves from the bench tables of one signoff run and the model's record
+# the drawn ota's outline and an estimate for the undrawn cells, committed beside the script
+area:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/area.py > layout/area.txt
+
+# matching facts of the drawn ota that neither netlist carries
+matching:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/matching.py
+
+# the datasheet's curves and electrical table from the bench tables of one signoff run and the
+# model's record; SHEET_RUN names that run on every plot and in the datasheet
 PLOT_RUN    ?= build/signoff/flushrail
 PLOT_RECORD ?= build/model_record
+SHEET_RUN   ?= a signoff run in $(PLOT_RUN)
 datasheet-plots:
-	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots $(PLOT_RECORD)
+	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots "$(SHEET_RUN)" $(PLOT_RECORD)
 
-# the electrical table of the datasheet from the same run; SHEET_RUN names it in the datasheet
-SHEET_RUN ?= a signoff run in $(PLOT_RUN)
 datasheet-table:
 	$(PYTHON) -m flushrail.sheet $(PLOT_RUN) "$(SHEET_RUN)" doc/datasheet.md
 
