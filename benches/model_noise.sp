@@ -26,13 +26,13 @@ Xsense aout off cmp vdd vddd 0 sense
 * SOURCE AND COLUMN
 * The driver's own resistance is kept quiet, so that the figure is the channel's.
 Vin vin_s 0 dc {vdd/2} ac 1
-Rin vin_s vin 5k noisy=0
-Rc1 out c1 333
-Cc1 c1 0 10p
-Rc2 c1 c2 333
-Cc2 c2 0 10p
-Rc3 c2 col 334
-Cc3 col 0 10p
+Rin vin_s vin {r_in} noisy=0
+Rc1 out c1 {r_col1}
+Cc1 c1 0 {c_col1}
+Rc2 c1 c2 {r_col2}
+Cc2 c2 0 {c_col2}
+Rc3 c2 col {r_col3}
+Cc3 col 0 {c_col3}
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 flushrail model blocks: Gm, pair currents, output admittance of the ota and switch resistance, both ranges
 .csparam vddc={vdd}
-.csparam high={vdd-0.3}
+.csparam low={margin}
+.csparam high={vdd-margin}
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
@@ -52,26 +53,24 @@ foreach range 1 0
 
 * DC across the common mode, the input 1 mV above and below
   alter vin dc=1m
-  dc vcm 0.3 $&high 0.1
+  dc vcm $&low $&high 0.1
   wrdata dc_{$range}_1.txt i(vgm) i(v.xota.vtail) i(v.xota.vswitch) v(ron)
   alter vin dc=-1m
-  dc vcm 0.3 $&high 0.1
+  dc vcm $&low $&high 0.1
   wrdata dc_{$range}_2.txt i(vgm) i(v.xota.vtail) i(v.xota.vswitch) v(ron)
 
 * transconductance against frequency at 0.3 V, VDD/2 and VDD - 0.3 V, then the admittances of
-* AOUT and OUT at the two ends, with the input and the output moving together
+* AOUT and OUT there, with the input and the output moving together
   alter vin dc=0
   foreach place 1 2 3
-    let level = 0.3 + ($place - 1) * (vddc - 0.6) / 2
+    let level = low + ($place - 1) * (high - low) / 2
     alter vcm dc=$&level
     ac dec 10 10k 100Meg
     wrdata gm_{$range}_{$place}.txt i(vgm) i(vin)
-    if $place <> 2
-      alter vac acmag=1
-      ac dec 10 10k 100Meg
-      wrdata admittance_{$range}_{$place}.txt i(vac) i(eout) v(inn)
-      alter vac acmag=0
-    end
+    alter vac acmag=1
+    ac dec 10 10k 100Meg
+    wrdata admittance_{$range}_{$place}.txt i(vac) i(eout) v(inn)
+    alter vac acmag=0
   end
 end
 .endc

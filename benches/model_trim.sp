@@ -1,4 +1,4 @@
-flushrail model blocks: trim step, unit currents and range at VDD/2, unity-gain loop, fast range
+flushrail model blocks: trim step, unit currents and range at VDD/2, unity-gain loop, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 
@@ -41,47 +41,61 @@ Xout  aout out on off vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
 
 Vin vin 0 {vdd/2}
-Cl out 0 30p
+Rc1 out c1 {r_col1}
+Cc1 c1 0 {c_col1}
+Rc2 c1 c2 {r_col2}
+Cc2 c2 0 {c_col2}
+Rc3 c2 col {r_col3}
+Cc3 col 0 {c_col3}
 
 .control
 set num_threads=1
 
-* drive at mid-code and one above, then the two ends of the range
-foreach code 16 17 0 31
-  let bits = $code
-  foreach bit 4 3 2 1 0
-    let weight = 2 ^ $bit
-    let high = floor(bits / weight)
-    let bits = bits - weight * high
-    let level = vddc * high
-    let inverse = vddc - level
-    alter vd{$bit} dc=$&level
-    alter vdb{$bit} dc=$&inverse
+foreach range 1 0
+  if $range = 0
+    alter vfast dc=0
+    alter vfastb dc=$&vddc
   end
+
+* drive at mid-code and one above, then the two ends of the range
+  foreach code 16 17 0 31
+    let bits = $code
+    foreach bit 4 3 2 1 0
+      let weight = 2 ^ $bit
+      let high = floor(bits / weight)
+      let bits = bits - weight * high
+      let level = vddc * high
+      let inverse = vddc - level
+      alter vd{$bit} dc=$&level
+      alter vdb{$bit} dc=$&inverse
+    end
+    alter vs dc=0
+    alter vsb dc=$&vddc
+    op
+    let offset = v(aout) - v(vin)
+    let to_itrp = i(vitrp)
+    let to_itrn = i(vitrn)
+    echo "offset_{$code}_{$range} = $&offset"
+    echo "itrp_{$code}_{$range} = $&to_itrp"
+    echo "itrn_{$code}_{$range} = $&to_itrn"
+  end
+
+* mid-code in the search, half unit on ITRN
+  foreach bit 4 3 2 1 0
+    alter vd{$bit} dc=0
+    alter vdb{$bit} dc=$&vddc
+  end
+  alter vd4 dc=$&vddc
+  alter vdb4 dc=0
+  alter vs dc=$&vddc
+  alter vsb dc=0
   op
   let offset = v(aout) - v(vin)
   let to_itrp = i(vitrp)
   let to_itrn = i(vitrn)
-  echo "offset_{$code} = $&offset"
-  echo "itrp_{$code} = $&to_itrp"
-  echo "itrn_{$code} = $&to_itrn"
+  echo "offset_search_{$range} = $&offset"
+  echo "itrp_search_{$range} = $&to_itrp"
+  echo "itrn_search_{$range} = $&to_itrn"
 end
-
-* mid-code in the search, half unit on ITRN
-foreach bit 4 3 2 1 0
-  alter vd{$bit} dc=0
-  alter vdb{$bit} dc=$&vddc
-end
-alter vd4 dc=$&vddc
-alter vdb4 dc=0
-alter vs dc=$&vddc
-alter vsb dc=0
-op
-let offset = v(aout) - v(vin)
-let to_itrp = i(vitrp)
-let to_itrn = i(vitrn)
-echo "offset_search = $&offset"
-echo "itrp_search = $&to_itrp"
-echo "itrn_search = $&to_itrn"
 .endc
 .end

@@ -6,15 +6,37 @@ import numpy
 from flushrail import measure
 
 BAND = measure.BAND  # settling band, V
+SMALL_BAND = 0.5e-3  # settling band of the small step, V
 STEPS = 20000        # time steps a settling window
 BITS = 5
 MID_CODE = 16
 
-# BENCH LOAD
+# BENCH LOAD AND LEVELS
+# The block decks and the transistor steps take these as parameters, so the model and the decks
+# drive the same source, column and levels.
 R_in = 5e3                   # source resistance of VIN, Ohm
 t_edge = 50e-9               # input edge, s
 R_col = (333.0, 333.0, 334.0)
 C_col = (10e-12, 10e-12, 10e-12)
+MARGIN = 0.3                 # full step from MARGIN to VDD - MARGIN, V
+SMALL_STEP = 40e-3           # small step, centred on VDD/2, V
+
+
+def full_levels(vdd):
+    return MARGIN, vdd - MARGIN
+
+
+def small_levels(vdd):
+    return 0.5 * vdd - 0.5 * SMALL_STEP, 0.5 * vdd + 0.5 * SMALL_STEP
+
+
+def deck_parameters():
+    """The .param line that gives a deck the source, column and levels above."""
+    names = {"r_in": R_in, "margin": MARGIN, "small": SMALL_STEP}
+    for index, (resistance, capacitance) in enumerate(zip(R_col, C_col), start=1):
+        names[f"r_col{index}"] = resistance
+        names[f"c_col{index}"] = capacitance
+    return ".param " + " ".join(f"{name}={value:.6g}" for name, value in names.items())
 
 
 class ModelError(Exception):
@@ -25,24 +47,48 @@ class ModelError(Exception):
 
 @dataclasses.dataclass
 class Amplifier:
-    """One range of the buffer, as the block simulations at one corner give it."""
+    """One range of the buffer at one trim code, as the block simulations at one corner give it."""
 
     V_cm: tuple           # common-mode levels of the Gm table, V
     Gm: tuple             # transconductance at each level, S
-    I_slew: float         # output current in slew, A
+    share_n: tuple        # NMOS pair's share of I_T at each level
+    I_T: float            # tail current, A
+    difference: float     # the trim's ITRP - ITRN in drive, A
     f_nd: float           # non-dominant pole, Hz
     C_out: float          # AOUT node, F
     C_in: float = 0.0     # input node behind R_in, F
     R_sw: float = 0.0     # output switch, Ohm
     C_route: float = 0.0  # OUT node ahead of the column, F
+    Q_trn: float = 0.0    # charge that ITRN takes while XMN8 is off, C
 
     def transconductance(self, v_cm):
         return float(numpy.interp(v_cm, self.V_cm, self.Gm))
 
-    def output_current(self, v_d, v_cm):
-        """Large-signal output current: Gm near balance, limited to I_slew."""
-        gm = self.transconductance(v_cm)
-        return self.I_slew * math.tanh(gm * v_d / self.I_slew)
+    def currents(self, v_d, v_cm):
+        """Output current that the pairs and the trim ask for, and what XMP6 gives alone.
+
+        The pairs steer I_T tanh(Gm v_d / I_T) to the output and the trim takes its difference
+        off it, so the output sources I_T less the difference and sinks I_T plus it. XMP6 carries
+        I_F less the NMOS pair's current on its side, with I_F equal to I_T by sizing.
+        """
+        x = math.tanh(self.transconductance(v_cm) * v_d / self.I_T)
+        share = float(numpy.interp(v_cm, self.V_cm, self.share_n))
+        return self.I_T * x - self.difference, self.I_T * (1 - share * (1 - x) / 2)
+
+    def balance(self, v_cm):
+        """Input less output where the output current is zero, V."""
+        ratio = self.difference / self.I_T
+        if abs(ratio) >= 1:
+            raise ModelError(f"the trim's difference {self.difference:g} A exceeds I_T {self.I_T:g} A")
+        return self.I_T / self.transconductance(v_cm) * math.atanh(ratio)
+
+    @property
+    def I_source(self):
+        return self.I_T - max(self.difference, 0.0)
+
+    @property
+    def I_sink(self):
+        return self.I_T + self.difference
 
 
 @dataclasses.dataclass
@@ -252,38 +298,49 @@ def step_response(amplifier, low, high, window, start=0.0, steps=STEPS, load=(R_
 
     The linear part is integrated exactly over each step, and the transconductor's target
     current is held over the step, so the column's short time constants need no small steps.
+    The loop starts settled at low, with the trim's offset.
     """
+    if amplifier.I_source <= 0 or amplifier.I_sink <= 0:
+        raise ModelError(f"the trim's difference {amplifier.difference:g} A leaves no slew current")
     a, b = network(amplifier, load)
     time = numpy.linspace(0.0, start + window, steps + 1)
     dt = time[1] - time[0]
     a_d, b_d = discrete(a, b, dt)
-    state = numpy.full(len(a), low)
+    state = numpy.full(len(a), low - amplifier.balance(low))
+    state[0] = low
     state[1] = 0.0
     v_source = source(time, start, low, high)
     column = numpy.empty(len(time))
+    charge = 0.0
     for index in range(len(time)):
         column[index] = state[-1]
         v_inp = state[0] if amplifier.C_in > 0 else v_source[index]
         v_aout = state[2]
-        target = amplifier.output_current(v_inp - v_aout, 0.5 * (v_inp + v_aout))
+        wanted, top = amplifier.currents(v_inp - v_aout, 0.5 * (v_inp + v_aout))
+
+        # XMN8 carries top - wanted, and codes up to 15 ask it to carry that backwards late in a
+        # rising step. It turns off instead, so the output gets XMP6's current alone and ITRN
+        # takes the rest, up to Q_trn. XMN8 conducts again only once ITRN has given that back.
+        shortfall = top - wanted
+        if charge > 0 or shortfall < 0:
+            target = top
+            charge = min(max(charge - shortfall * dt, 0.0), amplifier.Q_trn)
+        else:
+            target = wanted
         state = a_d @ state + b_d @ numpy.array([v_source[index], target])
     return time, column
 
 
-def settle_time(amplifier, low, high, window, start=0.0, steps=STEPS, load=(R_col, C_col)):
+def settle_time(amplifier, low, high, window, start=0.0, steps=STEPS, load=(R_col, C_col), band=BAND):
     """Time from the step until the column last leaves the band about its level at window end."""
     time, column = step_response(amplifier, low, high, window, start, steps, load)
-    return measure.settle_time(list(time), list(column), start, start + window)
+    return measure.settle_time(list(time), list(column), start, start + window, low, high, band=band)
 
 
-def slew_rate(amplifier):
-    """Slew rate of the loaded output, V/s."""
-    return amplifier.I_slew / (amplifier.C_out + amplifier.C_route + sum(C_col))
-
-
-def single_pole(gm, capacitance, swing, band=BAND):
-    """Closed form for a linear loop with one pole: tau ln(swing / band)."""
-    return capacitance / gm * math.log(abs(swing) / band)
+def slew_rates(amplifier):
+    """Rising and falling slew rates of the loaded output, V/s."""
+    capacitance = amplifier.C_out + amplifier.C_route + sum(C_col)
+    return amplifier.I_source / capacitance, amplifier.I_sink / capacitance
 
 
 # NOISE

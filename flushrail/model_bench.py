@@ -14,6 +14,7 @@ BENCHES = pathlib.Path("benches")
 TOP = pathlib.Path("spice/flushrail.sp")
 RANGES = {"fast": 1, "lp": 0}
 EDGES = ("up", "down")
+CODES = (0, 31, model.MID_CODE)  # full steps at each, small steps at mid-code
 PLACES = {"low": 1, "mid": 2, "high": 3}  # 0.3 V, VDD/2, VDD - 0.3 V
 LEVELS = {
     "low": lambda level: level[0],
@@ -23,6 +24,7 @@ LEVELS = {
 DIFFERENTIAL = 1e-3  # input either side of the common mode in the DC sweeps, V
 SWITCH_CURRENT = 10e-6  # through the second output switch, A
 READ_AT = 1e6  # admittances are read here, Hz
+TURN = 0.3  # left out at each end of the ITRN ramp, V
 
 # ngspice reports that void a run. An operating point that falls back on a transient one is
 # accepted, since these decks hold no latch, and an op that fails there reports an Error.
@@ -73,7 +75,7 @@ def run_deck(folder, name, header, cells, top=False):
     boost.spiceinit(work)
     title, rest = (BENCHES / f"model_{name}.sp").read_text().split("\n", 1)
     (work / "cells.spice").write_text(cells)
-    includes = [f".include {header}", ".include cells.spice"]
+    includes = [f".include {header}", ".include cells.spice", model.deck_parameters()]
     if top:
         includes.append(f".include {TOP.resolve()}")
     (work / "run.sp").write_text("\n".join([title] + includes + [rest]))
@@ -116,7 +118,7 @@ def phase_at(frequency, response, at):
 
 def ota_figures(work, C_load):
     """Per range: Gm, pair currents, offset and switch resistance across the common mode, and at
-    the two ends the non-dominant pole and the node capacitances."""
+    the two ends and VDD/2 the non-dominant pole and the node capacitances."""
     ranges = {}
     for speed, index in RANGES.items():
         paths = [work / f"dc_{index}_{side}.txt" for side in (1, 2)]
@@ -150,7 +152,6 @@ def ota_figures(work, C_load):
             response = complex_column(table, "i(vgm)", path)
             if place == "mid":
                 figures["C_in"] = capacitance_at(frequency, -complex_column(table, "i(vin)", path))
-                continue
 
             # The ota's own current from the lag of INN behind AOUT through the feedback gate is
             # taken back out, so that C_out holds only what AOUT charges.
@@ -180,22 +181,30 @@ def at_level(figures, name, place):
     return float(numpy.interp(level_of(figures, place), figures["V_cm"], figures[name]))
 
 
-def amplifier(figures, place):
-    """The model of one range, with the switch and the non-dominant pole at the step's final level."""
+def amplifier(figures, place, code=model.MID_CODE):
+    """The model of one range at a trim code, with the switch and the non-dominant pole at the
+    step's final level."""
+    I_T = float(numpy.mean(figures["I_T"]))
     return model.Amplifier(
-        V_cm=tuple(figures["V_cm"]), Gm=tuple(figures["Gm"]),
-        I_slew=float(numpy.mean(figures["I_T"])), f_nd=figures["f_nd"][place],
+        V_cm=tuple(figures["V_cm"]), Gm=tuple(figures["Gm"]), share_n=tuple(figures["I_n"] / I_T),
+        I_T=I_T, difference=figures["difference"][code], f_nd=figures["f_nd"][place],
         C_out=figures["C_out"][place], C_in=figures["C_in"], R_sw=at_level(figures, "R_sw", place),
-        C_route=figures["C_route"][place])
+        C_route=figures["C_route"][place], Q_trn=figures["Q_trn"])
 
 
 def trim_figures(work, Gm_mid):
+    """Unit, half unit, step and range of the fast range, and ITRP - ITRN in drive at codes 0, 16
+    and 31 in both ranges."""
     values = measure.read_values(work / "run.log")
-    names = [f"{kind}_{case}" for kind in ("offset", "itrp", "itrn") for case in ("16", "17", "0", "31", "search")]
+    fast = RANGES["fast"]
+    names = [f"offset_{case}_{fast}" for case in ("16", "17", "0", "31", "search")]
+    names += [f"itrp_{case}_{fast}" for case in ("16", "17", "search")]
+    names += [f"{kind}_{code}_{index}" for kind in ("itrp", "itrn") for code in CODES for index in RANGES.values()]
     try:
         found = dict(zip(names, measure.need(values, *names)))
     except measure.MeasureError as error:
         raise BenchError(f"model_trim: {error}") from None
+    found.update({name[:-len(f"_{fast}")]: value for name, value in found.items() if name.endswith(f"_{fast}")})
     I_u = found["itrp_17"] - found["itrp_16"]
     I_half = found["itrp_16"] - found["itrp_search"]
     if I_u <= 0 or I_half <= 0:
@@ -209,10 +218,49 @@ def trim_figures(work, Gm_mid):
         "V_range_model": trim.voltage(0) - trim.voltage(31),
         "V_os_16": found["offset_16"],
         "V_half": found["offset_search"] - found["offset_16"],
+        "difference": {speed: {code: found[f"itrp_{code}_{index}"] - found[f"itrn_{code}_{index}"] for code in CODES}
+                       for speed, index in RANGES.items()},
     }
 
 
-def noise_figures(work, ranges, C_load):
+def charge_figures(work):
+    """Charge that ITRN takes while XMN8 is off, from ITRP's level up to its own free level.
+
+    The node's capacitance is the difference of the falling and rising ramp currents at each
+    level over twice the ramp's rate, and it is held at its end values outside the ramp.
+    """
+    values = measure.read_values(work / "run.log")
+    charges = {}
+    for speed, index in RANGES.items():
+        try:
+            itrn, itrp = measure.need(values, f"itrn_free_{index}", f"itrp_free_{index}")
+        except measure.MeasureError as error:
+            raise BenchError(f"model_charge: {error}") from None
+        if itrn <= itrp:
+            raise BenchError(f"model_charge: ITRN settles at {itrn:g} V, not above ITRP at {itrp:g} V")
+        path = work / f"ramp_{index}.txt"
+        table = measure.read_table(path)
+        time = column(table, "time", path)
+        force = column(table, "v(force)", path)
+        current = column(table, "i(vforce)", path)
+        turn = int(numpy.argmin(force))
+        down = slice(numpy.searchsorted(time, 0.1e-6), turn + 1)
+        up = slice(turn, len(time))
+        # the ramp's turns are left out, where the node still lags the source
+        grid = numpy.linspace(force[turn] + TURN, min(force[down][0], force[up][-1]) - TURN, 200)
+        falling = numpy.interp(grid, force[down][::-1], current[down][::-1])
+        rising = numpy.interp(grid, force[up], current[up])
+        rate = (force[down][0] - force[turn]) / (time[turn] - time[down][0])
+        capacitance = (falling - rising) / (2 * rate)
+        if rate <= 0 or numpy.any(capacitance <= 0):
+            raise BenchError(f"{path}: the ramp gives no positive capacitance at ITRN")
+        levels = numpy.linspace(itrp, itrn, 200)
+        density = numpy.interp(levels, grid, capacitance)
+        charges[speed] = float(numpy.sum(0.5 * (density[1:] + density[:-1]) * numpy.diff(levels)))
+    return charges
+
+
+def noise_figures(work, ranges):
     figures = {}
     for speed, index in RANGES.items():
         path = work / f"noise_{index}.txt"
@@ -221,8 +269,9 @@ def noise_figures(work, ranges, C_load):
         output = column(table, "onoise_spectrum", path)
         referred = column(table, "inoise_spectrum", path)
         figures[f"noise_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, output)
+        # SW_OUT is open in the search, so AOUT's own pole sets the band
         loop = ranges[speed]
-        band = model.loop_band(at_level(loop, "Gm", "mid"), loop["C_out"]["low"] + loop["C_route"]["low"] + C_load)
+        band = model.loop_band(at_level(loop, "Gm", "mid"), loop["C_out"]["mid"])
         figures[f"noise_search_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, referred, high=min(band, frequency[-1]))
         figures[f"loop_band_{speed}_mhz"] = 1e-6 * band
     return figures
@@ -230,30 +279,62 @@ def noise_figures(work, ranges, C_load):
 
 # SETTLING
 
-def transistor_settling(work):
-    table = measure.read_table(work / "column.txt")
+def steps():
+    """Names of the compared steps: full steps at every code, small steps at mid-code."""
+    names = [f"{edge}_{speed}_{code}" for code in CODES for speed in RANGES for edge in EDGES]
+    return names + [f"small_{edge}_{speed}" for speed in RANGES for edge in EDGES]
+
+
+def step_case(name):
+    """Code, range, edge and whether the step is small, from its name."""
+    parts = name.split("_")
+    if parts[0] == "small":
+        return model.MID_CODE, parts[2], parts[1], True
+    return int(parts[2]), parts[1], parts[0], False
+
+
+def driven_levels(name, vdd):
+    low, high = (model.small_levels if step_case(name)[3] else model.full_levels)(vdd)
+    return (low, high) if step_case(name)[2] == "up" else (high, low)
+
+
+def transistor_settling(work, vdd):
+    """Settling of each step of benches/model_settle.sp, and the length of its window."""
     values = measure.read_values(work / "run.log")
+    levels = {"full_low": model.full_levels(vdd)[0], "full_high": model.full_levels(vdd)[1],
+              "small_low": model.small_levels(vdd)[0], "small_high": model.small_levels(vdd)[1]}
+    try:
+        for name, level in levels.items():
+            if abs(measure.need(values, name)[0] - level) > 1e-6:
+                raise BenchError(f"model_settle: {name} is {values[name]:g} V, the model's is {level:g} V")
+    except measure.MeasureError as error:
+        raise BenchError(f"model_settle: {error}") from None
+    tables = {code: measure.read_table(work / f"column_{code}.txt") for code in CODES}
     times, windows = {}, {}
-    for speed in RANGES:
-        for edge in EDGES:
-            name = f"{edge}_{speed}"
-            try:
-                start, end = measure.need(values, name + "_start", name + "_end")
-            except measure.MeasureError as error:
-                raise BenchError(f"model_settle: {error}") from None
-            times[name] = measure.settle_time(table["time"], table["v(col)"], start, end)
-            windows[name] = end - start
+    for name in steps():
+        code, speed, edge, small = step_case(name)
+        window = f"small_{edge}_{speed}" if small else f"{edge}_{speed}"
+        try:
+            start, end = measure.need(values, window + "_start", window + "_end")
+        except measure.MeasureError as error:
+            raise BenchError(f"model_settle: {error}") from None
+        table = tables[code]
+        band = model.SMALL_BAND if small else model.BAND
+        times[name] = measure.settle_time(table["time"], table["v(col)"], start, end, *driven_levels(name, vdd),
+                                          band=band)
+        windows[name] = end - start
     return times, windows
 
 
 def model_settling(ranges, windows, vdd):
+    """The model's settling of the same steps, each at its range's own trim difference."""
     times = {}
-    for speed in RANGES:
-        for edge in EDGES:
-            low, high = (0.3, vdd - 0.3) if edge == "up" else (vdd - 0.3, 0.3)
-            place = "high" if edge == "up" else "low"
-            loop = amplifier(ranges[speed], place)
-            times[f"{edge}_{speed}"] = model.settle_time(loop, low, high, windows[f"{edge}_{speed}"])
+    for name, window in windows.items():
+        code, speed, edge, small = step_case(name)
+        place = "mid" if small else "high" if edge == "up" else "low"
+        loop = amplifier(ranges[speed], place, code)
+        band = model.SMALL_BAND if small else model.BAND
+        times[name] = model.settle_time(loop, *driven_levels(name, vdd), window, band=band)
     return times
 
 
@@ -271,29 +352,37 @@ def blocks(folder, header, netlist):
     ota = run_deck(folder, "ota", header, netlist + "\n" + probe)
     trim = run_deck(folder, "trim", header, netlist)
     noise = run_deck(folder, "noise", header, netlist)
-    ranges, figures = block_figures(ota, trim, noise)
+    charge = run_deck(folder, "charge", header, netlist)
+    ranges, figures = block_figures(ota, trim, noise, charge)
     figures["cut_switch"] = cuts["switch"]
     figures["cut_tail"] = cuts["tail"]
     return ranges, figures
 
 
-def block_figures(ota, trim, noise):
-    """Model parameters from the folders of the three block decks."""
-    C_load = sum(model.C_col)
-    ranges = ota_figures(ota, C_load)
+def block_figures(ota, trim, noise, charge):
+    """Model parameters from the folders of the four block decks."""
+    ranges = ota_figures(ota, sum(model.C_col))
     trim = trim_figures(trim, at_level(ranges["fast"], "Gm", "mid"))
-    noise = noise_figures(noise, ranges, C_load)
+    charges = charge_figures(charge)
+    for speed, loop in ranges.items():
+        loop["difference"] = trim["difference"][speed]
+        loop["Q_trn"] = charges[speed]
+    noise = noise_figures(noise, ranges)
 
     figures = {}
     for speed, loop in ranges.items():
         I_T = float(numpy.mean(loop["I_T"]))
         figures[f"i_t_{speed}_ua"] = 1e6 * I_T
-        figures[f"slew_{speed}_v_per_us"] = 1e-6 * model.slew_rate(amplifier(loop, "high"))
+        figures[f"q_trn_{speed}_pc"] = 1e12 * loop["Q_trn"]
+        for code in CODES:
+            rising, falling = model.slew_rates(amplifier(loop, "mid", code))
+            figures[f"trim_difference_{speed}_{code}_ua"] = 1e6 * loop["difference"][code]
+            figures[f"slew_up_{speed}_{code}_v_per_us"] = 1e-6 * rising
+            figures[f"slew_down_{speed}_{code}_v_per_us"] = 1e-6 * falling
         for place in PLACES:
             figures[f"gm_{speed}_{place}_us"] = 1e6 * at_level(loop, "Gm", place)
             figures[f"share_n_{speed}_{place}"] = at_level(loop, "I_n", place) / I_T
             figures[f"os_{speed}_{place}_mv"] = 1e3 * at_level(loop, "V_os", place)
-        for place in ("low", "high"):
             figures[f"c_out_{speed}_{place}_pf"] = 1e12 * loop["C_out"][place]
             figures[f"c_route_{speed}_{place}_pf"] = 1e12 * loop["C_route"][place]
             figures[f"f_nd_{speed}_{place}_mhz"] = 1e-6 * loop["f_nd"][place]
@@ -336,6 +425,20 @@ def block_figures(ota, trim, noise):
     return ranges, figures
 
 
+def bias():
+    """Tail current of each range alone, from benches/model_bias.sp, for a fault in the bank."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    probe, _ = probe_copy(netlist)
+    work = run_deck(folder, "bias", os.environ["SIGNOFF_HEADER"], netlist + "\n" + probe)
+    figures = {}
+    for speed, index in RANGES.items():
+        path = work / f"tail_{index}.txt"
+        tail = column(measure.read_table(path), "i(v.xota.vtail)", path)
+        figures[f"i_t_{speed}_ua"] = 1e6 * float(numpy.mean(tail))
+    return figures
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -344,24 +447,25 @@ def main():
     ranges, figures = blocks(folder, header, netlist)
 
     work = run_deck(folder, "settle", header, netlist, top=True)
-    transistor, windows = transistor_settling(work)
+    transistor, windows = transistor_settling(work, vdd)
     modelled = model_settling(ranges, windows, vdd)
     figures.update(comparison(transistor, modelled))
     return figures
 
 
 def comparison(transistor, modelled):
-    """Both settling times of each step, their disagreement, and the larger one of each range."""
+    """Both settling times of each step and their disagreement, then the largest disagreement of
+    each range over codes and edges, full and small steps apart."""
     figures = {}
-    for speed in RANGES:
-        errors = []
-        for edge in EDGES:
-            name = f"{edge}_{speed}"
-            figures[f"settle_{name}_us"] = 1e6 * transistor[name]
-            figures[f"model_{name}_us"] = 1e6 * modelled[name]
-            errors.append((name, disagreement(modelled[name], transistor[name])))
-            figures[f"err_{name}_pct"] = errors[-1][1]
-        figures[f"settle_err_{speed}_pct"] = measure.highest(errors)[1]
+    cases = {}
+    for name in transistor:
+        _, speed, _, small = step_case(name)
+        figures[f"settle_{name}_us"] = 1e6 * transistor[name]
+        figures[f"model_{name}_us"] = 1e6 * modelled[name]
+        figures[f"err_{name}_pct"] = disagreement(modelled[name], transistor[name])
+        cases.setdefault(("small_err" if small else "settle_err", speed), []).append((name, figures[f"err_{name}_pct"]))
+    for (kind, speed), errors in sorted(cases.items()):
+        figures[f"{kind}_{speed}_pct"] = measure.highest(errors)[1]
     return figures
 
 
@@ -575,7 +679,7 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["record"]:
         sys.exit(record())
     try:
-        figures = main()
+        figures = bias() if sys.argv[1:] == ["bias"] else main()
     except (BenchError, model.ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,14 +11,28 @@ SMALL = 20e-15  # route and section together, F
 
 
 def linear(gm=100e-6, C_out=10e-12, f_nd=1e12):
-    return model.Amplifier(V_cm=(0.0, 3.3), Gm=(gm, gm), I_slew=1.0, f_nd=f_nd, C_out=C_out, R_sw=100.0,
-                           C_route=10e-15)
+    return model.Amplifier(V_cm=(0.0, 3.3), Gm=(gm, gm), share_n=(0.0, 0.0), I_T=1.0, difference=0.0,
+                           f_nd=f_nd, C_out=C_out, R_sw=100.0, C_route=10e-15)
+
+
+def slewing(I_T, difference=0.0, share_n=0.0, Q_trn=0.0, gm=1e-3):
+    return model.Amplifier(V_cm=(0.0, 3.3), Gm=(gm, gm), share_n=(share_n, share_n), I_T=I_T,
+                           difference=difference, f_nd=1e12, C_out=10e-12, R_sw=100.0, C_route=10e-15, Q_trn=Q_trn)
 
 
 def ramp_settling(tau, swing, band=model.BAND, edge=model.t_edge):
     """Closed form for one pole after a ramp input of length edge."""
     error = swing * tau / edge * (math.exp(edge / tau) - 1)
     return tau * math.log(error / band)
+
+
+def ramp_rate(time, column, low, high):
+    """Slope between 20% and 80% of a step."""
+    swing = high - low
+    order = numpy.argsort(column) if swing > 0 else numpy.argsort(-column)
+    early = numpy.interp(0.2, (column[order] - low) / swing, time[order])
+    late = numpy.interp(0.8, (column[order] - low) / swing, time[order])
+    return 0.6 * abs(swing) / (late - early)
 
 
 # SETTLING
@@ -38,36 +52,88 @@ def test_single_pole_falls_as_it_rises():
     assert rise == pytest.approx(ramp_settling((10e-12 + SMALL) / 50e-6, 2.7), rel=0.01)
 
 
-def test_closed_form_helper():
-    assert model.single_pole(100e-6, 10e-12, 2.7) == pytest.approx(1e-7 * math.log(540))
+def test_small_step_settles_into_its_own_band():
+    amplifier = linear()
+    tau = (10e-12 + SMALL) / 100e-6
+    found = model.settle_time(amplifier, 1.63, 1.67, 1e-6, load=BARE, band=model.SMALL_BAND)
+    assert found == pytest.approx(ramp_settling(tau, 0.04, band=model.SMALL_BAND), rel=0.01)
 
 
 def test_slew_limited_ramp():
-    amplifier = model.Amplifier(V_cm=(0.0, 3.3), Gm=(1e-3, 1e-3), I_slew=10e-6, f_nd=1e12, C_out=10e-12,
-                                R_sw=100.0, C_route=10e-15)
+    amplifier = slewing(10e-6)
     time, column = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
-    rate = amplifier.I_slew / (amplifier.C_out + SMALL)
-    early = numpy.interp(0.3 + 0.2 * 2.7, column, time)
-    late = numpy.interp(0.3 + 0.8 * 2.7, column, time)
-    assert 0.6 * 2.7 / (late - early) == pytest.approx(rate, rel=0.01)
+    assert ramp_rate(time, column, 0.3, 3.0) == pytest.approx(10e-6 / (10e-12 + SMALL), rel=0.01)
 
 
 def test_slew_falls_as_fast_as_it_rises():
-    amplifier = model.Amplifier(V_cm=(0.0, 3.3), Gm=(1e-3, 1e-3), I_slew=20e-6, f_nd=1e12, C_out=10e-12,
-                                R_sw=100.0, C_route=10e-15)
+    amplifier = slewing(20e-6)
     time, rising = model.step_response(amplifier, 0.3, 3.0, 3e-6, load=BARE)
     _, falling = model.step_response(amplifier, 3.0, 0.3, 3e-6, load=BARE)
     assert numpy.allclose(rising - 0.3, 3.0 - falling, atol=1e-6)
 
 
-def test_column_slows_the_settling_and_slew_rate_counts_it():
-    amplifier = model.Amplifier(V_cm=(0.0, 3.3), Gm=(400e-6, 400e-6), I_slew=32e-6, f_nd=30e6,
-                                C_out=1e-12, R_sw=200.0, C_route=0.2e-12)
+def test_trim_difference_moves_the_slew_rates():
+    # ITRP 4 uA above ITRN: the output sources I_T less it and sinks I_T plus it
+    amplifier = slewing(20e-6, difference=4e-6)
+    capacitance = 10e-12 + SMALL
+    time, rising = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
+    _, falling = model.step_response(amplifier, 3.0, 0.3, 4e-6, load=BARE)
+    assert ramp_rate(time, rising, 0.3, 3.0) == pytest.approx(16e-6 / capacitance, rel=0.01)
+    assert ramp_rate(time, falling, 3.0, 0.3) == pytest.approx(24e-6 / capacitance, rel=0.01)
+    assert amplifier.I_source == pytest.approx(16e-6) and amplifier.I_sink == pytest.approx(24e-6)
+
+
+def test_negative_difference_leaves_the_source_at_xmp6():
+    # ITRN 4 uA above ITRP: XMP6 gives I_T at most, so only the sink current falls
+    amplifier = slewing(20e-6, difference=-4e-6)
+    capacitance = 10e-12 + SMALL
+    time, rising = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
+    _, falling = model.step_response(amplifier, 3.0, 0.3, 4e-6, load=BARE)
+    assert ramp_rate(time, rising, 0.3, 3.0) == pytest.approx(20e-6 / capacitance, rel=0.01)
+    assert ramp_rate(time, falling, 3.0, 0.3) == pytest.approx(16e-6 / capacitance, rel=0.01)
+    assert amplifier.I_source == pytest.approx(20e-6) and amplifier.I_sink == pytest.approx(16e-6)
+
+
+def test_difference_beyond_the_tail_fails():
+    with pytest.raises(model.ModelError):
+        model.step_response(slewing(20e-6, difference=21e-6), 0.3, 3.0, 1e-6, load=BARE)
+    with pytest.raises(model.ModelError):
+        slewing(20e-6, difference=-21e-6).balance(1.0)
+
+
+def test_balance_is_the_trim_offset():
+    amplifier = slewing(32e-6, difference=3.2e-6, gm=400e-6)
+    assert amplifier.balance(1.0) == pytest.approx(32e-6 / 400e-6 * math.atanh(0.1))
+    assert slewing(32e-6, difference=-3.2e-6, gm=400e-6).balance(1.0) == pytest.approx(-amplifier.balance(1.0))
+    # the loop starts settled at that offset, output below the input for more on ITRP
+    time, column = model.step_response(amplifier, 1.0, 1.0 + 0.1, 1e-6, start=0.5e-6, load=BARE)
+    assert column[0] == pytest.approx(1.0 - amplifier.balance(1.0), abs=1e-9)
+    assert column[-1] == pytest.approx(1.1 - amplifier.balance(1.1), abs=1e-4)
+
+
+def test_itrn_charge_delays_only_the_rising_step():
+    # the NMOS pair carries the whole tail, so XMN8 must turn off late in a rising step
+    plain = slewing(20e-6, difference=-4e-6, share_n=1.0)
+    charged = slewing(20e-6, difference=-4e-6, share_n=1.0, Q_trn=2e-12)
+    rise = model.settle_time(plain, 0.3, 3.0, 4e-6, load=BARE)
+    late = model.settle_time(charged, 0.3, 3.0, 4e-6, load=BARE)
+    # ITRN gives its charge back at I_T less the difference, and no faster
+    assert late - rise > 2e-12 / 16e-6
+    assert late - rise < 3 * 2e-12 / 16e-6
+    fall = model.settle_time(plain, 3.0, 0.3, 4e-6, load=BARE)
+    assert model.settle_time(charged, 3.0, 0.3, 4e-6, load=BARE) == pytest.approx(fall, rel=1e-9)
+
+
+def test_column_slows_the_settling_and_slew_rates_count_it():
+    amplifier = model.Amplifier(V_cm=(0.0, 3.3), Gm=(400e-6, 400e-6), share_n=(0.0, 0.0), I_T=32e-6,
+                                difference=4e-6, f_nd=30e6, C_out=1e-12, R_sw=200.0, C_route=0.2e-12)
     bare = model.settle_time(amplifier, 0.3, 3.0, 8e-6, load=BARE)
     loaded = model.settle_time(amplifier, 0.3, 3.0, 8e-6)
     assert loaded > 10 * bare
-    assert model.slew_rate(amplifier) == pytest.approx(32e-6 / 31.2e-12)
-    assert loaded == pytest.approx(2.7 / model.slew_rate(amplifier), rel=0.15)
+    rising, falling = model.slew_rates(amplifier)
+    assert rising == pytest.approx(28e-6 / 31.2e-12)
+    assert falling == pytest.approx(36e-6 / 31.2e-12)
+    assert loaded == pytest.approx(2.7 / rising, rel=0.15)
 
 
 def test_bad_column_fails():
@@ -77,12 +143,28 @@ def test_bad_column_fails():
         model.network(linear(), ((333.0,), (0.0,)))
 
 
-def test_output_current_limits_at_the_slew_current():
-    amplifier = linear(gm=400e-6)
-    amplifier.I_slew = 30e-6
-    assert amplifier.output_current(1e-6, 1.0) == pytest.approx(400e-12, rel=1e-6)
-    assert amplifier.output_current(1.0, 1.0) == pytest.approx(30e-6)
-    assert amplifier.output_current(-1.0, 1.0) == pytest.approx(-30e-6)
+def test_currents_limit_at_the_tail_less_the_difference():
+    amplifier = slewing(30e-6, difference=2e-6, share_n=0.5, gm=400e-6)
+    wanted, top = amplifier.currents(1e-6, 1.0)
+    assert wanted == pytest.approx(400e-12 - 2e-6, rel=1e-6)
+    assert amplifier.currents(1.0, 1.0)[0] == pytest.approx(28e-6)
+    wanted, top = amplifier.currents(-1.0, 1.0)
+    assert wanted == pytest.approx(-32e-6)
+    # XMP6 carries I_F less the NMOS pair's current on its side
+    assert top == pytest.approx(15e-6)
+    assert amplifier.currents(1.0, 1.0)[1] == pytest.approx(30e-6)
+
+
+def test_deck_parameters_carry_the_bench_load():
+    line = model.deck_parameters()
+    assert line.startswith(".param ")
+    values = dict(word.split("=") for word in line.split()[1:])
+    assert float(values["r_in"]) == pytest.approx(model.R_in)
+    assert float(values["c_col2"]) == pytest.approx(model.C_col[1])
+    assert float(values["r_col3"]) == pytest.approx(model.R_col[2])
+    assert float(values["margin"]) == pytest.approx(0.3) and float(values["small"]) == pytest.approx(0.04)
+    assert model.full_levels(3.3) == pytest.approx((0.3, 3.0))
+    assert model.small_levels(3.3) == pytest.approx((1.63, 1.67))
 
 
 # OFFSET AND TRIM
@@ -261,7 +343,7 @@ def test_failure_lines():
 LEVELS = numpy.round(numpy.arange(0.3, 3.0 + 1e-9, 0.1), 6)
 FREQUENCY = numpy.logspace(4, 8, 41)
 KNOWN = {"Gm_low": 400e-6, "Gm_high": 450e-6, "V_os": -0.7e-3, "I_T": 32e-6, "R_sw": 200.0,
-         "f_nd": {1: 20e6, 2: 25e6, 3: 15e6}, "C_out": {1: 0.8e-12, 3: 1.2e-12}, "C_route": 0.25e-12,
+         "f_nd": {1: 20e6, 2: 25e6, 3: 15e6}, "C_out": {1: 0.8e-12, 2: 1.0e-12, 3: 1.2e-12}, "C_route": 0.25e-12,
          "C_in": 0.5e-12, "feedback": 2e-9}
 
 
@@ -293,8 +375,6 @@ def write_ota(folder):
             response = float(known_gm(numpy.array(level))) / (1 + FREQUENCY / KNOWN["f_nd"][place] * 1j)
             write_table(folder / f"gm_{index}_{place}.txt", ["frequency", "i(vgm)", "i(vgm)", "i(vin)", "i(vin)"],
                         [FREQUENCY] + complex_columns(response) + complex_columns(-omega * KNOWN["C_in"]))
-            if place == 2:
-                continue
             inn = 1 - omega * KNOWN["feedback"]
             output = -omega * KNOWN["C_out"][place] + response * (1 - inn)
             write_table(folder / f"admittance_{index}_{place}.txt",
@@ -317,11 +397,16 @@ def test_ota_figures_of_a_known_ota(tmp_path):
     assert fast["f_nd"]["high"] == pytest.approx(15e6, rel=0.02)
     assert fast["C_out"]["low"] == pytest.approx(0.8e-12, rel=1e-3)
     assert fast["C_out"]["high"] == pytest.approx(1.2e-12, rel=1e-3)
+    assert fast["C_out"]["mid"] == pytest.approx(1.0e-12, rel=1e-3)
     assert fast["C_route"]["high"] == pytest.approx(0.25e-12, rel=1e-3)
     assert fast["C_in"] == pytest.approx(0.5e-12, rel=1e-3)
-    loop = model_bench.amplifier(fast, "high")
+    fast.update({"difference": {0: -6e-6, 16: 0.3e-6, 31: 6e-6}, "Q_trn": 2e-12})
+    loop = model_bench.amplifier(fast, "high", 31)
     assert loop.R_sw == pytest.approx(200.0) and loop.C_out == pytest.approx(1.2e-12, rel=1e-3)
     assert loop.transconductance(3.0) == pytest.approx(450e-6)
+    assert loop.I_T == pytest.approx(32e-6) and loop.difference == pytest.approx(6e-6)
+    assert loop.share_n == pytest.approx(tuple(numpy.where(LEVELS > 1.8, 1.0, 0.0)))
+    assert loop.Q_trn == pytest.approx(2e-12)
 
 
 def test_ota_figures_fail_on_missing_or_garbled_tables(tmp_path):
@@ -342,15 +427,19 @@ def test_ota_figures_fail_on_missing_or_garbled_tables(tmp_path):
         model_bench.ota_figures(tmp_path, 30e-12)
 
 
-def write_trim(folder, unit=185e-9, half=92.5e-9, step=1e-3):
+def write_trim(folder, unit=185e-9, half=92.5e-9, step=1e-3, lp_share=1 / 6):
+    """The trim deck's values in both ranges; in drive a code sends code units and the half unit
+    to ITRP and the rest to ITRN."""
     offsets = {"16": -0.75 * step, "17": -1.75 * step, "0": 15.25 * step, "31": -15.75 * step,
                "search": -0.25 * step}
     lines = []
-    for case, offset in offsets.items():
-        code = 16 if case == "search" else int(case)
-        to_itrp = code * unit + (0.0 if case == "search" else half)
-        lines += [f"offset_{case} = {offset:.6e}", f"itrp_{case} = {to_itrp:.6e}",
-                  f"itrn_{case} = {31 * unit + half - to_itrp:.6e}"]
+    for index, scale in ((1, 1.0), (0, lp_share)):
+        for case, offset in offsets.items():
+            code = 16 if case == "search" else int(case)
+            to_itrp = scale * (code * unit + (0.0 if case == "search" else half))
+            to_itrn = scale * (31 * unit + half) - to_itrp
+            lines += [f"offset_{case}_{index} = {offset:.6e}", f"itrp_{case}_{index} = {to_itrp:.6e}",
+                      f"itrn_{case}_{index} = {to_itrn:.6e}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -363,61 +452,145 @@ def test_trim_figures_of_a_known_dac(tmp_path):
     assert figures["V_half"] == pytest.approx(0.5e-3)
     assert figures["V_step_model"] == pytest.approx(2 * 185e-9 / 370e-6)
     assert figures["V_range"] == pytest.approx(31e-3)
+    # code 0 leaves the half unit on ITRP and 31 units on ITRN, code 31 the reverse
+    assert figures["difference"]["fast"][0] == pytest.approx(-30.5 * 185e-9)
+    assert figures["difference"]["fast"][31] == pytest.approx(31.5 * 185e-9)
+    assert figures["difference"]["fast"][16] == pytest.approx(1.5 * 185e-9)
+    assert figures["difference"]["lp"][31] == pytest.approx(31.5 * 185e-9 / 6)
 
 
 def test_trim_figures_fail_on_a_missing_value(tmp_path):
     write_trim(tmp_path)
     path = tmp_path / "run.log"
-    path.write_text(path.read_text().replace("itrp_17", "itrp_18"))
+    path.write_text(path.read_text().replace("itrp_17_1", "itrp_18_1"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trim_figures(tmp_path, 370e-6)
+    write_trim(tmp_path)
+    path.write_text(path.read_text().replace("itrn_31_0", "itrn_30_0"))
     with pytest.raises(model_bench.BenchError):
         model_bench.trim_figures(tmp_path, 370e-6)
 
 
-WINDOWS = {"up_fast": (4e-6, 13.9e-6), "down_fast": (14e-6, 23.9e-6), "up_lp": (32e-6, 61.9e-6),
-           "down_lp": (62e-6, 91.9e-6)}
+WINDOWS = {"up_fast": (4e-6, 11.9e-6), "down_fast": (12e-6, 19.9e-6), "up_lp": (28e-6, 67.9e-6),
+           "down_lp": (68e-6, 107.9e-6), "small_up_lp": (123e-6, 132.9e-6), "small_down_lp": (133e-6, 142.9e-6),
+           "small_up_fast": (148e-6, 150.9e-6), "small_down_fast": (151e-6, 154e-6)}
+VDD = 3.3
 
 
 def write_settling(folder, taus):
-    time = numpy.arange(0, 92e-6, 5e-9)
-    column = numpy.full(len(time), 0.3)
-    for name, (start, end) in WINDOWS.items():
-        low, high = (0.3, 3.0) if name.startswith("up") else (3.0, 0.3)
-        inside = (time >= start) & (time <= end + 0.1e-6)
-        column[inside] = high + (low - high) * numpy.exp(-(time[inside] - start) / taus[name])
-    write_table(folder / "column.txt", ["time", "v(col)"], [time, column])
+    """One column table a code with exponential steps of known time constants."""
+    time = numpy.arange(0, 154e-6 + 1e-12, 5e-9)
+    low, high = model.full_levels(VDD)
+    small_low, small_high = model.small_levels(VDD)
+    for code in model_bench.CODES:
+        column = numpy.full(len(time), low)
+        for window, (start, end) in WINDOWS.items():
+            if window.startswith("small") and code != model.MID_CODE:
+                continue
+            first, last = (small_low, small_high) if window.startswith("small") else (low, high)
+            if "down" in window:
+                first, last = last, first
+            name = window + ("" if window.startswith("small") else f"_{code}")
+            inside = time >= start
+            column[inside] = last + (first - last) * numpy.exp(-(time[inside] - start) / taus[name])
+        write_table(folder / f"column_{code}.txt", ["time", "v(col)"], [time, column])
     lines = [f"{name}_{edge} = {value:.6e}" for name, window in WINDOWS.items()
              for edge, value in zip(("start", "end"), window)]
+    lines += [f"full_low = {low}", f"full_high = {high}", f"small_low = {small_low}", f"small_high = {small_high}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
+def known_taus():
+    taus = {}
+    for index, name in enumerate(model_bench.steps()):
+        taus[name] = (0.1e-6 if "fast" in name else 0.5e-6) * (1 + 0.05 * index)
+    return taus
+
+
 def test_transistor_settling_of_known_steps(tmp_path):
-    taus = {"up_fast": 0.4e-6, "down_fast": 0.5e-6, "up_lp": 2e-6, "down_lp": 2.5e-6}
+    taus = known_taus()
     write_settling(tmp_path, taus)
-    times, windows = model_bench.transistor_settling(tmp_path)
+    times, windows = model_bench.transistor_settling(tmp_path, VDD)
+    assert sorted(times) == sorted(model_bench.steps())
     for name, tau in taus.items():
-        assert times[name] == pytest.approx(tau * math.log(2.7 / model.BAND), rel=2e-3)
-    assert windows["up_lp"] == pytest.approx(29.9e-6)
+        band, swing = (model.SMALL_BAND, 0.04) if name.startswith("small") else (model.BAND, 2.7)
+        assert times[name] == pytest.approx(tau * math.log(swing / band), rel=2e-3), name
+    assert windows["up_lp_31"] == pytest.approx(39.9e-6)
+    assert windows["small_down_fast"] == pytest.approx(3e-6)
 
 
-def test_transistor_settling_fails_without_its_windows(tmp_path):
-    write_settling(tmp_path, {"up_fast": 0.4e-6, "down_fast": 0.5e-6, "up_lp": 2e-6, "down_lp": 2.5e-6})
+def test_transistor_settling_fails_without_its_windows_or_levels(tmp_path):
+    write_settling(tmp_path, known_taus())
     path = tmp_path / "run.log"
-    path.write_text(path.read_text().replace("down_lp_end", "down_lp_stop"))
+    text = path.read_text()
+    path.write_text(text.replace("down_lp_end", "down_lp_stop"))
     with pytest.raises(model_bench.BenchError):
-        model_bench.transistor_settling(tmp_path)
+        model_bench.transistor_settling(tmp_path, VDD)
+    path.write_text(text.replace("full_high = 3.0", "full_high = 2.9"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_settling(tmp_path, VDD)
+    path.write_text(text)
+    (tmp_path / "column_31.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        model_bench.transistor_settling(tmp_path, VDD)
 
 
-def test_comparison_takes_the_larger_error_in_both_orders():
-    transistor = {"up_fast": 2e-6, "down_fast": 2e-6, "up_lp": 15e-6, "down_lp": 16e-6}
-    modelled = {"up_fast": 2.2e-6, "down_fast": 1.9e-6, "up_lp": 15e-6, "down_lp": 15.2e-6}
-    figures = model_bench.comparison(transistor, modelled)
-    assert figures["settle_err_fast_pct"] == pytest.approx(10.0)
-    assert figures["settle_err_lp_pct"] == pytest.approx(5.0)
-    modelled.update({"up_fast": 1.9e-6, "down_fast": 2.2e-6, "up_lp": 16.2e-6, "down_lp": 16e-6})
+def known_ranges(I_T=32e-6, gm=2e-3):
+    """Both ranges of a fast, slew-limited ota with a known trim difference at each code."""
+    ranges = {}
+    for speed, scale in (("fast", 1.0), ("lp", 1 / 6)):
+        places = {place: 1e-12 for place in model_bench.PLACES}
+        ranges[speed] = {
+            "V_cm": LEVELS, "Gm": numpy.full(len(LEVELS), gm * scale), "I_T": numpy.full(len(LEVELS), I_T * scale),
+            "I_n": numpy.zeros(len(LEVELS)), "R_sw": numpy.full(len(LEVELS), 200.0), "C_in": 0.1e-12,
+            "C_out": places, "C_route": {place: 0.2e-12 for place in places}, "f_nd": {place: 1e9 for place in places},
+            "difference": {0: -6e-6 * scale, 16: 0.0, 31: 6e-6 * scale}, "Q_trn": 0.0}
+    return ranges
+
+
+def test_model_settling_follows_the_slew_rate_at_each_code():
+    windows = {name: (8e-6 if "fast" in name else 40e-6) for name in model_bench.steps() if "small" not in name}
+    times = model_bench.model_settling(known_ranges(), windows, VDD)
+    capacitance = 1.2e-12 + sum(model.C_col)
+    for name, found in times.items():
+        code, speed, edge, _ = model_bench.step_case(name)
+        scale = 1.0 if speed == "fast" else 1 / 6
+        difference = {0: -6e-6, 16: 0.0, 31: 6e-6}[code] * scale
+        current = 32e-6 * scale - max(difference, 0.0) if edge == "up" else 32e-6 * scale + difference
+        assert found == pytest.approx(2.7 * capacitance / current, rel=0.08), name
+    # more on ITRP slows the rise and speeds the fall
+    assert times["up_fast_31"] > times["up_fast_16"] == pytest.approx(times["up_fast_0"], rel=0.01)
+    assert times["down_fast_31"] < times["down_fast_16"] < times["down_fast_0"]
+
+
+def test_model_settling_of_a_small_step_follows_gm():
+    ranges = known_ranges(I_T=1e-3, gm=200e-6)
+    windows = {"small_up_fast": 3e-6, "small_down_fast": 3e-6}
+    times = model_bench.model_settling(ranges, windows, VDD)
+    # one pole at Gm over the whole load, with the column's own delay and the input edge on top
+    tau = (1.2e-12 + sum(model.C_col)) / 200e-6
+    for found in times.values():
+        assert tau * math.log(0.04 / model.SMALL_BAND) < found < 1.25 * tau * math.log(0.04 / model.SMALL_BAND)
+    loop = model_bench.amplifier(ranges["fast"], "mid")
+    assert times["small_up_fast"] == pytest.approx(model.settle_time(loop, 1.63, 1.67, 3e-6, band=model.SMALL_BAND))
+
+
+def test_comparison_takes_the_larger_error_over_codes_and_edges():
+    transistor = {"up_fast_0": 2e-6, "down_fast_0": 2e-6, "up_fast_31": 2e-6, "down_fast_31": 2e-6,
+                  "up_lp_0": 15e-6, "down_lp_0": 16e-6, "up_lp_31": 15e-6, "down_lp_31": 16e-6,
+                  "small_up_fast": 1e-6, "small_down_fast": 1e-6}
+    modelled = {"up_fast_0": 2.1e-6, "down_fast_0": 1.9e-6, "up_fast_31": 2e-6, "down_fast_31": 2.2e-6,
+                "up_lp_0": 15e-6, "down_lp_0": 15.2e-6, "up_lp_31": 16.2e-6, "down_lp_31": 16e-6,
+                "small_up_fast": 0.7e-6, "small_down_fast": 1.1e-6}
     figures = model_bench.comparison(transistor, modelled)
     assert figures["settle_err_fast_pct"] == pytest.approx(10.0)
     assert figures["settle_err_lp_pct"] == pytest.approx(8.0)
-    assert figures["err_down_fast_pct"] == pytest.approx(10.0)
+    assert figures["small_err_fast_pct"] == pytest.approx(30.0)
+    assert figures["err_down_fast_31_pct"] == pytest.approx(10.0)
+    assert figures["settle_up_lp_31_us"] == pytest.approx(15.0)
+    assert figures["model_up_lp_31_us"] == pytest.approx(16.2)
+    modelled["up_fast_0"] = 1.5e-6
+    assert model_bench.comparison(transistor, modelled)["settle_err_fast_pct"] == pytest.approx(25.0)
 
 
 def test_disagreement_is_a_magnitude():
@@ -462,3 +635,130 @@ def test_samples_fail_on_a_missing_value(tmp_path):
         model_bench.sample_figures(tmp_path)
     with pytest.raises(model_bench.BenchError):
         model_bench.sample_figures(tmp_path / "none")
+
+
+# BLOCK FIGURES
+
+def write_noise(folder, output=20e-9, referred=10e-9, corner=1e6):
+    """A white output density and a one-pole input-referred one, as the noise deck writes them."""
+    frequency = numpy.logspace(2, 8, 61)
+    for index in (1, 0):
+        write_table(folder / f"noise_{index}.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                    [frequency, numpy.full(len(frequency), output),
+                     referred / numpy.sqrt(1 + (frequency / corner) ** 2)])
+
+
+def test_noise_figures_of_known_spectra(tmp_path):
+    write_noise(tmp_path)
+    ranges = known_ranges(gm=2 * math.pi * 1e-12 * 5e6)
+    figures = model_bench.noise_figures(tmp_path, ranges)
+    # the search's band is AOUT's own pole, Gm / (2 pi C_out) = 5 MHz, without the column
+    assert figures["loop_band_fast_mhz"] == pytest.approx(5.0)
+    assert figures["noise_fast_uv"] == pytest.approx(20e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
+    expected = 10e-9 * math.sqrt(1e6 * (math.atan(5.0) - math.atan(1e-4)))
+    assert figures["noise_search_fast_uv"] == pytest.approx(1e6 * expected, rel=0.01)
+    assert figures["loop_band_lp_mhz"] == pytest.approx(5.0 / 6)
+
+
+def write_charge(folder, capacitance=0.6e-12, rate=2.75e6, itrp=0.35, itrn=3.1):
+    """The ITRN ramp of the charge deck: a static current plus C dV/dt, down then up."""
+    time = numpy.linspace(0, 2.1e-6, 2101)
+    top, bottom = 3.2, 3.2 - rate * 1e-6
+    force = numpy.where(time < 0.1e-6, top, numpy.where(time < 1.1e-6, top - rate * (time - 0.1e-6),
+                                                         bottom + rate * (time - 1.1e-6)))
+    static = 5e-6 - 1e-6 * force
+    slope = numpy.where(time < 0.1e-6, 0.0, numpy.where(time < 1.1e-6, -rate, rate))
+    lines = []
+    for index in (1, 0):
+        write_table(folder / f"ramp_{index}.txt", ["time", "v(force)", "i(vforce)"],
+                    [time, force, static - capacitance * slope])
+        lines += [f"itrn_free_{index} = {itrn}", f"itrp_free_{index} = {itrp}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_charge_of_a_known_node(tmp_path):
+    write_charge(tmp_path)
+    charges = model_bench.charge_figures(tmp_path)
+    assert charges["fast"] == pytest.approx(0.6e-12 * (3.1 - 0.35), rel=0.01)
+    write_charge(tmp_path, itrp=3.2, itrn=3.1)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_figures(tmp_path)
+    write_charge(tmp_path, capacitance=-0.6e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_figures(tmp_path)
+
+
+def test_block_figures_of_known_blocks(tmp_path):
+    folders = {name: tmp_path / name for name in ("ota", "trim", "noise", "charge")}
+    for folder in folders.values():
+        folder.mkdir()
+    write_ota(folders["ota"])
+    write_trim(folders["trim"])
+    write_noise(folders["noise"])
+    write_charge(folders["charge"])
+    ranges, figures = model_bench.block_figures(*folders.values())
+    assert figures["i_t_fast_ua"] == pytest.approx(32.0)
+    assert figures["q_trn_fast_pc"] == pytest.approx(0.6 * 2.75, rel=0.01)
+    assert figures["trim_difference_fast_0_ua"] == pytest.approx(-30.5 * 0.185)
+    assert figures["trim_difference_lp_31_ua"] == pytest.approx(31.5 * 0.185 / 6)
+    load = 1.0e-12 + 0.25e-12 + sum(model.C_col)
+    assert figures["slew_up_fast_31_v_per_us"] == pytest.approx(1e-6 * (32e-6 - 31.5 * 185e-9) / load, rel=1e-3)
+    assert figures["slew_down_fast_31_v_per_us"] == pytest.approx(1e-6 * (32e-6 + 31.5 * 185e-9) / load, rel=1e-3)
+    assert figures["slew_up_fast_0_v_per_us"] == pytest.approx(1e-6 * 32e-6 / load, rel=1e-3)
+    assert figures["slew_down_fast_0_v_per_us"] == pytest.approx(1e-6 * (32e-6 - 30.5 * 185e-9) / load, rel=1e-3)
+    assert figures["gm_fast_low_us"] == pytest.approx(400.0)
+    assert figures["gm_fast_high_us"] == pytest.approx(450.0)
+    assert figures["c_out_fast_mid_pf"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["loop_band_fast_mhz"] == pytest.approx(1e-6 * 400e-6 / (2 * math.pi * 1e-12), rel=1e-3)
+    # the DAC's mid-code share, 1.5 units more on ITRP, is taken out of each rail's offset
+    assert figures["os_trim_low_mv"] == pytest.approx(-1e3 * 1.5 * 185e-9 / 400e-6)
+    assert figures["os_pair_p_mv"] == pytest.approx(-0.7 + 1e3 * 1.5 * 185e-9 / 400e-6)
+    assert figures["os_pair_n_mv"] == pytest.approx(-0.7 + 1e3 * 1.5 * 185e-9 / 450e-6)
+    assert figures["v_step_mv"] == pytest.approx(1.0)
+    assert ranges["lp"]["difference"][16] == pytest.approx(1.5 * 185e-9 / 6)
+
+
+# MISMATCH RECORD AND TRIM SAMPLES
+
+def test_offset_across_range_of_known_draws(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "RECORD", tmp_path)
+    folder = tmp_path / "blocks/spec/model/tt/ota"
+    folder.mkdir(parents=True)
+    write_ota(folder)
+    result = {"V_os_n": numpy.array([1e-3, -1e-3]), "V_os_p": numpy.array([-2e-3, 0.5e-3]),
+              "I_trim": numpy.array([0.0, 80e-9])}
+    lines = model_bench.offset_across_range(result, {"gm_over_i_n_per_v": 14.0, "gm_over_i_p_per_v": 12.5})
+    table = numpy.loadtxt(tmp_path / "offset_across.txt")
+    assert len(lines) == 2 + len(LEVELS) and len(table) == len(LEVELS)
+    # PMOS pair alone up to 1.8 V, NMOS pair alone above, and the trim current over the whole Gm
+    low, high = table[0], table[-1]
+    assert low[0] == pytest.approx(0.3)
+    assert low[1] == pytest.approx(numpy.mean([-2e-3, 0.5e-3 + 80e-9 / 400e-6]))
+    assert high[1] == pytest.approx(numpy.mean([1e-3, -1e-3 + 80e-9 / 450e-6]))
+    assert high[5] == pytest.approx(1e-3)
+    assert "| 0.30 | 0.000 |" in lines[2] and "| 3.00 | 1.000 |" in lines[-1]
+
+
+def write_trim_samples(run, offsets):
+    for seed, values in enumerate(offsets, start=1):
+        folder = run / "spec/trim" / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        lines = [f"{figure}_signed_mv = {value}" for figure, value in zip(model_bench.TRIM_FIGURES.values(), values)]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_trim_samples_keep_their_signs(tmp_path):
+    write_trim_samples(tmp_path, [(4.0, -0.5, 0.25, -1.0), (-3.0, 0.5, -0.75, 1.25)])
+    samples = model_bench.trim_samples(tmp_path)
+    assert numpy.allclose(samples["untrimmed"], [4e-3, -3e-3])
+    assert numpy.allclose(samples["trimmed"], [-0.5e-3, 0.5e-3])
+    assert numpy.allclose(samples["rail_low"], [0.25e-3, -0.75e-3])
+    assert numpy.allclose(samples["rail_high"], [-1e-3, 1.25e-3])
+
+
+def test_trim_samples_fail_when_missing(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.trim_samples(tmp_path)
+    write_trim_samples(tmp_path, [(4.0, -0.5, 0.25)])
+    with pytest.raises(measure.MeasureError):
+        model_bench.trim_samples(tmp_path)
