@@ -1,6 +1,8 @@
-flushrail model blocks: charge that ITRN takes while XMN8 is off at the end of a rising step, trim code 0, both ranges
+flushrail model blocks: charge that ITRN takes while XMN8 is off at the end of a rising step, and the time its gate takes to return, trim code 0, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
+.param hold=10u
+.csparam holdc={hold}
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 {vdd}
@@ -31,6 +33,13 @@ Vinp  inp 0 {vdd-margin+0.2}
 Vforce force 0 pwl(0 {vdd-0.1} 0.1u {vdd-0.1} 1.1u {margin+0.15} 2.1u {vdd-0.1})
 Rforce itrn force 1
 
+* GATE RECOVERY
+* ITRN is held high long enough for the booster to pull XMN8's gate to VSS, then dropped to VSS,
+* where it lands at the end of a rising step, and the booster lifts the gate again with its tail.
+Vshape step_s 0 pwl(0 {vdd-0.1} {hold} {vdd-0.1} {hold+10n} 0)
+Vstep step_s step 0
+Rstep itrn step 1e15
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,6 +58,13 @@ foreach range 1 0
   alter rforce = 1
   tran 5n 2.1u
   wrdata ramp_{$range}.txt v(force) i(vforce)
+  alter rforce = 1e15
+  alter rstep = 1
+  let stop = holdc + 5u
+  tran 10n $&stop
+  wrdata gate_{$range}.txt i(vstep)
+  alter rstep = 1e15
 end
+echo "hold = $&holdc"
 .endc
 .end

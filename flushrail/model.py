@@ -60,6 +60,7 @@ class Amplifier:
     R_sw: float = 0.0     # output switch, Ohm
     C_route: float = 0.0  # OUT node ahead of the column, F
     Q_trn: float = 0.0    # charge that ITRN takes while XMN8 is off, C
+    t_gate: float = 0.0   # time for the bottom booster to bring XMN8's gate back, s
 
     def transconductance(self, v_cm):
         return float(numpy.interp(v_cm, self.V_cm, self.Gm))
@@ -312,6 +313,7 @@ def step_response(amplifier, low, high, window, start=0.0, steps=STEPS, load=(R_
     v_source = source(time, start, low, high)
     column = numpy.empty(len(time))
     charge = 0.0
+    waited = None
     for index in range(len(time)):
         column[index] = state[-1]
         v_inp = state[0] if amplifier.C_in > 0 else v_source[index]
@@ -320,13 +322,19 @@ def step_response(amplifier, low, high, window, start=0.0, steps=STEPS, load=(R_
 
         # XMN8 carries top - wanted, and codes up to 15 ask it to carry that backwards late in a
         # rising step. It turns off instead, so the output gets XMP6's current alone and ITRN
-        # takes the rest, up to Q_trn. XMN8 conducts again only once ITRN has given that back.
+        # takes the rest, up to Q_trn. Once ITRN has given that back, the bottom booster still
+        # needs t_gate to lift XMN8's gate from VSS, and the output keeps XMP6's current until then.
         shortfall = top - wanted
         if charge > 0 or shortfall < 0:
             target = top
             charge = min(max(charge - shortfall * dt, 0.0), amplifier.Q_trn)
+            waited = 0.0
+        elif waited is not None and waited < amplifier.t_gate:
+            target = top
+            waited += dt
         else:
             target = wanted
+            waited = None
         state = a_d @ state + b_d @ numpy.array([v_source[index], target])
     return time, column
 

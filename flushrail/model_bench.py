@@ -25,6 +25,8 @@ DIFFERENTIAL = 1e-3  # input either side of the common mode in the DC sweeps, V
 SWITCH_CURRENT = 10e-6  # through the second output switch, A
 READ_AT = 1e6  # admittances are read here, Hz
 TURN = 0.3  # left out at each end of the ITRN ramp, V
+SETTLED = 50e-9  # after ITRN's drop, where the current before XMN8 conducts is read, s
+CONDUCTS = 0.25  # share of I_T in XMN8 that marks its gate back
 
 # ngspice reports that void a run. An operating point that falls back on a transient one is
 # accepted, since these decks hold no latch, and an op that fails there reports an Error.
@@ -189,7 +191,7 @@ def amplifier(figures, place, code=model.MID_CODE):
         V_cm=tuple(figures["V_cm"]), Gm=tuple(figures["Gm"]), share_n=tuple(figures["I_n"] / I_T),
         I_T=I_T, difference=figures["difference"][code], f_nd=figures["f_nd"][place],
         C_out=figures["C_out"][place], C_in=figures["C_in"], R_sw=at_level(figures, "R_sw", place),
-        C_route=figures["C_route"][place], Q_trn=figures["Q_trn"])
+        C_route=figures["C_route"][place], Q_trn=figures["Q_trn"], t_gate=figures["t_gate"])
 
 
 def trim_figures(work, Gm_mid):
@@ -223,14 +225,20 @@ def trim_figures(work, Gm_mid):
     }
 
 
-def charge_figures(work):
-    """Charge that ITRN takes while XMN8 is off, from ITRP's level up to its own free level.
+def charge_figures(work, tails):
+    """Per range: the charge that ITRN takes while XMN8 is off, from ITRP's level up to its own
+    free level, and the time that XMN8's gate takes to return once ITRN has dropped.
 
     The node's capacitance is the difference of the falling and rising ramp currents at each
-    level over twice the ramp's rate, and it is held at its end values outside the ramp.
+    level over twice the ramp's rate, and it is held at its end values outside the ramp. The gate
+    is back once XMN8 carries a quarter of that range's I_T (tails) more than just after the drop.
     """
     values = measure.read_values(work / "run.log")
-    charges = {}
+    try:
+        hold = measure.need(values, "hold")[0]
+    except measure.MeasureError as error:
+        raise BenchError(f"model_charge: {error}") from None
+    charges, gates = {}, {}
     for speed, index in RANGES.items():
         try:
             itrn, itrp = measure.need(values, f"itrn_free_{index}", f"itrp_free_{index}")
@@ -257,7 +265,17 @@ def charge_figures(work):
         levels = numpy.linspace(itrp, itrn, 200)
         density = numpy.interp(levels, grid, capacitance)
         charges[speed] = float(numpy.sum(0.5 * (density[1:] + density[:-1]) * numpy.diff(levels)))
-    return charges
+
+        path = work / f"gate_{index}.txt"
+        table = measure.read_table(path)
+        time = column(table, "time", path)
+        current = column(table, "i(vstep)", path)
+        before = numpy.interp(hold + SETTLED, time, current)
+        conducting = (time > hold + SETTLED) & (numpy.abs(current - before) > CONDUCTS * tails[speed])
+        if not numpy.any(conducting):
+            raise BenchError(f"{path}: XMN8 does not conduct again after ITRN drops")
+        gates[speed] = float(time[numpy.argmax(conducting)] - hold)
+    return charges, gates
 
 
 def noise_figures(work, ranges):
@@ -363,10 +381,11 @@ def block_figures(ota, trim, noise, charge):
     """Model parameters from the folders of the four block decks."""
     ranges = ota_figures(ota, sum(model.C_col))
     trim = trim_figures(trim, at_level(ranges["fast"], "Gm", "mid"))
-    charges = charge_figures(charge)
+    charges, gates = charge_figures(charge, {speed: float(numpy.mean(loop["I_T"])) for speed, loop in ranges.items()})
     for speed, loop in ranges.items():
         loop["difference"] = trim["difference"][speed]
         loop["Q_trn"] = charges[speed]
+        loop["t_gate"] = gates[speed]
     noise = noise_figures(noise, ranges)
 
     figures = {}
@@ -374,6 +393,7 @@ def block_figures(ota, trim, noise, charge):
         I_T = float(numpy.mean(loop["I_T"]))
         figures[f"i_t_{speed}_ua"] = 1e6 * I_T
         figures[f"q_trn_{speed}_pc"] = 1e12 * loop["Q_trn"]
+        figures[f"t_gate_{speed}_us"] = 1e6 * loop["t_gate"]
         for code in CODES:
             rising, falling = model.slew_rates(amplifier(loop, "mid", code))
             figures[f"trim_difference_{speed}_{code}_ua"] = 1e6 * loop["difference"][code]

@@ -15,9 +15,10 @@ def linear(gm=100e-6, C_out=10e-12, f_nd=1e12):
                            f_nd=f_nd, C_out=C_out, R_sw=100.0, C_route=10e-15)
 
 
-def slewing(I_T, difference=0.0, share_n=0.0, Q_trn=0.0, gm=1e-3):
+def slewing(I_T, difference=0.0, share_n=0.0, Q_trn=0.0, gm=1e-3, t_gate=0.0):
     return model.Amplifier(V_cm=(0.0, 3.3), Gm=(gm, gm), share_n=(share_n, share_n), I_T=I_T,
-                           difference=difference, f_nd=1e12, C_out=10e-12, R_sw=100.0, C_route=10e-15, Q_trn=Q_trn)
+                           difference=difference, f_nd=1e12, C_out=10e-12, R_sw=100.0, C_route=10e-15, Q_trn=Q_trn,
+                           t_gate=t_gate)
 
 
 def ramp_settling(tau, swing, band=model.BAND, edge=model.t_edge):
@@ -122,6 +123,24 @@ def test_itrn_charge_delays_only_the_rising_step():
     assert late - rise < 3 * 2e-12 / 16e-6
     fall = model.settle_time(plain, 3.0, 0.3, 4e-6, load=BARE)
     assert model.settle_time(charged, 3.0, 0.3, 4e-6, load=BARE) == pytest.approx(fall, rel=1e-9)
+
+
+def test_gate_recovery_holds_the_source_current_on():
+    # the output keeps XMP6's current for t_gate after ITRN is back, so the column overshoots
+    plain = slewing(20e-6, difference=-4e-6, share_n=1.0, gm=400e-6)
+    late = slewing(20e-6, difference=-4e-6, share_n=1.0, gm=400e-6, t_gate=0.2e-6)
+    time, column = model.step_response(plain, 0.3, 3.0, 4e-6, load=BARE)
+    _, held = model.step_response(late, 0.3, 3.0, 4e-6, load=BARE)
+    # at most 16 uA on 10 pF for 0.2 us, less as the pairs turn and XMP6's share falls
+    assert numpy.max(column) - column[-1] < 0.01
+    assert 0.03 < numpy.max(held) - held[-1] < 0.32
+    assert model.settle_time(late, 0.3, 3.0, 4e-6, load=BARE) > model.settle_time(plain, 0.3, 3.0, 4e-6, load=BARE)
+    assert model.settle_time(late, 3.0, 0.3, 4e-6, load=BARE) == pytest.approx(
+        model.settle_time(plain, 3.0, 0.3, 4e-6, load=BARE), rel=1e-9)
+    code16 = slewing(20e-6, difference=1e-6, share_n=1.0, gm=400e-6)
+    code16.t_gate = 0.2e-6
+    assert model.settle_time(code16, 0.3, 3.0, 4e-6, load=BARE) == pytest.approx(
+        model.settle_time(slewing(20e-6, difference=1e-6, share_n=1.0, gm=400e-6), 0.3, 3.0, 4e-6, load=BARE))
 
 
 def test_column_slows_the_settling_and_slew_rates_count_it():
@@ -400,13 +419,13 @@ def test_ota_figures_of_a_known_ota(tmp_path):
     assert fast["C_out"]["mid"] == pytest.approx(1.0e-12, rel=1e-3)
     assert fast["C_route"]["high"] == pytest.approx(0.25e-12, rel=1e-3)
     assert fast["C_in"] == pytest.approx(0.5e-12, rel=1e-3)
-    fast.update({"difference": {0: -6e-6, 16: 0.3e-6, 31: 6e-6}, "Q_trn": 2e-12})
+    fast.update({"difference": {0: -6e-6, 16: 0.3e-6, 31: 6e-6}, "Q_trn": 2e-12, "t_gate": 0.2e-6})
     loop = model_bench.amplifier(fast, "high", 31)
     assert loop.R_sw == pytest.approx(200.0) and loop.C_out == pytest.approx(1.2e-12, rel=1e-3)
     assert loop.transconductance(3.0) == pytest.approx(450e-6)
     assert loop.I_T == pytest.approx(32e-6) and loop.difference == pytest.approx(6e-6)
     assert loop.share_n == pytest.approx(tuple(numpy.where(LEVELS > 1.8, 1.0, 0.0)))
-    assert loop.Q_trn == pytest.approx(2e-12)
+    assert loop.Q_trn == pytest.approx(2e-12) and loop.t_gate == pytest.approx(0.2e-6)
 
 
 def test_ota_figures_fail_on_missing_or_garbled_tables(tmp_path):
@@ -544,7 +563,7 @@ def known_ranges(I_T=32e-6, gm=2e-3):
             "V_cm": LEVELS, "Gm": numpy.full(len(LEVELS), gm * scale), "I_T": numpy.full(len(LEVELS), I_T * scale),
             "I_n": numpy.zeros(len(LEVELS)), "R_sw": numpy.full(len(LEVELS), 200.0), "C_in": 0.1e-12,
             "C_out": places, "C_route": {place: 0.2e-12 for place in places}, "f_nd": {place: 1e9 for place in places},
-            "difference": {0: -6e-6 * scale, 16: 0.0, 31: 6e-6 * scale}, "Q_trn": 0.0}
+            "difference": {0: -6e-6 * scale, 16: 0.0, 31: 6e-6 * scale}, "Q_trn": 0.0, "t_gate": 0.0}
     return ranges
 
 
@@ -660,32 +679,47 @@ def test_noise_figures_of_known_spectra(tmp_path):
     assert figures["loop_band_lp_mhz"] == pytest.approx(5.0 / 6)
 
 
-def write_charge(folder, capacitance=0.6e-12, rate=2.75e6, itrp=0.35, itrn=3.1):
-    """The ITRN ramp of the charge deck: a static current plus C dV/dt, down then up."""
+def write_charge(folder, capacitance=0.6e-12, rate=2.75e6, itrp=0.35, itrn=3.1, gate=0.2e-6, hold=10e-6, tails=None):
+    """The charge deck's tables: the ITRN ramp, a static current plus C dV/dt down then up, and
+    after ITRN's drop a current that steps by I_T / 2 once the gate is back."""
+    tails = tails or TAILS
     time = numpy.linspace(0, 2.1e-6, 2101)
     top, bottom = 3.2, 3.2 - rate * 1e-6
     force = numpy.where(time < 0.1e-6, top, numpy.where(time < 1.1e-6, top - rate * (time - 0.1e-6),
                                                          bottom + rate * (time - 1.1e-6)))
     static = 5e-6 - 1e-6 * force
     slope = numpy.where(time < 0.1e-6, 0.0, numpy.where(time < 1.1e-6, -rate, rate))
-    lines = []
-    for index in (1, 0):
+    steps = numpy.linspace(0, hold + 5e-6, 3001)
+    lines = [f"hold = {hold}"]
+    for index, tail in ((1, tails["fast"]), (0, tails["lp"])):
         write_table(folder / f"ramp_{index}.txt", ["time", "v(force)", "i(vforce)"],
                     [time, force, static - capacitance * slope])
+        back = hold + gate * (1 if index else 6)
+        current = -1e-6 - 0.5 * tail * numpy.clip((steps - back) / 20e-9, 0.0, 1.0)
+        write_table(folder / f"gate_{index}.txt", ["time", "i(vstep)"], [steps, current])
         lines += [f"itrn_free_{index} = {itrn}", f"itrp_free_{index} = {itrp}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
+TAILS = {"fast": 32e-6, "lp": 32e-6 / 6}
+
+
 def test_charge_of_a_known_node(tmp_path):
     write_charge(tmp_path)
-    charges = model_bench.charge_figures(tmp_path)
+    charges, gates = model_bench.charge_figures(tmp_path, TAILS)
     assert charges["fast"] == pytest.approx(0.6e-12 * (3.1 - 0.35), rel=0.01)
+    # a quarter of I_T is half of the 20 ns rise past the gate's return
+    assert gates["fast"] == pytest.approx(0.2e-6 + 10e-9, abs=4e-9)
+    assert gates["lp"] == pytest.approx(1.2e-6 + 10e-9, abs=4e-9)
     write_charge(tmp_path, itrp=3.2, itrn=3.1)
     with pytest.raises(model_bench.BenchError):
-        model_bench.charge_figures(tmp_path)
+        model_bench.charge_figures(tmp_path, TAILS)
     write_charge(tmp_path, capacitance=-0.6e-12)
     with pytest.raises(model_bench.BenchError):
-        model_bench.charge_figures(tmp_path)
+        model_bench.charge_figures(tmp_path, TAILS)
+    write_charge(tmp_path, gate=2e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.charge_figures(tmp_path, TAILS)
 
 
 def test_block_figures_of_known_blocks(tmp_path):
@@ -695,10 +729,11 @@ def test_block_figures_of_known_blocks(tmp_path):
     write_ota(folders["ota"])
     write_trim(folders["trim"])
     write_noise(folders["noise"])
-    write_charge(folders["charge"])
+    write_charge(folders["charge"], tails={"fast": 32e-6, "lp": 32e-6})
     ranges, figures = model_bench.block_figures(*folders.values())
     assert figures["i_t_fast_ua"] == pytest.approx(32.0)
     assert figures["q_trn_fast_pc"] == pytest.approx(0.6 * 2.75, rel=0.01)
+    assert figures["t_gate_fast_us"] == pytest.approx(0.21, abs=0.004)
     assert figures["trim_difference_fast_0_ua"] == pytest.approx(-30.5 * 0.185)
     assert figures["trim_difference_lp_31_ua"] == pytest.approx(31.5 * 0.185 / 6)
     load = 1.0e-12 + 0.25e-12 + sum(model.C_col)
