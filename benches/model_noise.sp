@@ -1,4 +1,4 @@
-flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, both ranges
+flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, and the search's input-referred noise at AOUT with SW_OUT open, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 
@@ -20,7 +20,9 @@ Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout inn on off vdd 0 tgate
 Xcal  vin  inn off on vdd 0 tgate
-Xout  aout out on off vdd 0 outsw
+Vout  out_en 0 {vdd}
+Voutb out_enb 0 0
+Xout  aout out out_en out_enb vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
 
 * SOURCE AND COLUMN
@@ -43,9 +45,18 @@ foreach range 1 0
     alter vfast dc=0
     alter vfastb dc=$&vddc
   end
+  alter vout dc=$&vddc
+  alter voutb dc=0
   noise v(col) vin dec 10 100 100Meg
   setplot previous
-  wrdata noise_{$range}.txt onoise_spectrum inoise_spectrum
+  wrdata noise_{$range}.txt onoise_spectrum
+
+* the search reads AOUT with the column switched off
+  alter vout dc=0
+  alter voutb dc=$&vddc
+  noise v(aout) vin dec 10 100 100Meg
+  setplot previous
+  wrdata search_{$range}.txt onoise_spectrum inoise_spectrum
 end
 .endc
 .end

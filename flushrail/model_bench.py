@@ -284,9 +284,12 @@ def noise_figures(work, ranges):
         path = work / f"noise_{index}.txt"
         table = measure.read_table(path)
         frequency = column(table, "frequency", path)
-        output = column(table, "onoise_spectrum", path)
+        figures[f"noise_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, column(table, "onoise_spectrum", path))
+        path = work / f"search_{index}.txt"
+        table = measure.read_table(path)
+        frequency = column(table, "frequency", path)
         referred = column(table, "inoise_spectrum", path)
-        figures[f"noise_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, output)
+        figures[f"noise_aout_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, column(table, "onoise_spectrum", path))
         # SW_OUT is open in the search, so AOUT's own pole sets the band
         loop = ranges[speed]
         band = model.loop_band(at_level(loop, "Gm", "mid"), loop["C_out"]["mid"])

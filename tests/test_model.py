@@ -659,11 +659,14 @@ def test_samples_fail_on_a_missing_value(tmp_path):
 # BLOCK FIGURES
 
 def write_noise(folder, output=20e-9, referred=10e-9, corner=1e6):
-    """A white output density and a one-pole input-referred one, as the noise deck writes them."""
+    """A white output density at the column and a one-pole input-referred one at AOUT, as the
+    noise deck writes them."""
     frequency = numpy.logspace(2, 8, 61)
     for index in (1, 0):
-        write_table(folder / f"noise_{index}.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
-                    [frequency, numpy.full(len(frequency), output),
+        write_table(folder / f"noise_{index}.txt", ["frequency", "onoise_spectrum"],
+                    [frequency, numpy.full(len(frequency), output)])
+        write_table(folder / f"search_{index}.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                    [frequency, numpy.full(len(frequency), 0.5 * output),
                      referred / numpy.sqrt(1 + (frequency / corner) ** 2)])
 
 
@@ -674,6 +677,7 @@ def test_noise_figures_of_known_spectra(tmp_path):
     # the search's band is AOUT's own pole, Gm / (2 pi C_out) = 5 MHz, without the column
     assert figures["loop_band_fast_mhz"] == pytest.approx(5.0)
     assert figures["noise_fast_uv"] == pytest.approx(20e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
+    assert figures["noise_aout_fast_uv"] == pytest.approx(10e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
     expected = 10e-9 * math.sqrt(1e6 * (math.atan(5.0) - math.atan(1e-4)))
     assert figures["noise_search_fast_uv"] == pytest.approx(1e6 * expected, rel=0.01)
     assert figures["loop_band_lp_mhz"] == pytest.approx(5.0 / 6)
