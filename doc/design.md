@@ -136,30 +136,57 @@ open, and times the routed block in OpenSTA with one library loaded at a time.
 
 ## Behavioural model
 
-The model (`flushrail/model.py`) treats the ota as a transconductor whose output current is
-I_slew tanh(Gm(V_cm) v_d / I_slew), lagging by one pole at f_nd. That current drives C_out at
-AOUT, then R_sw, the OUT route C_route and the three-section column, behind R_in = 5 kOhm and
-C_in at the input. The linear part is discretised exactly over 20,000 fixed steps a window, and
-the settling time is read with the same 5 mV band as the settle bench. The offset is
+The model (`flushrail/model.py`) treats the ota as a transconductor behind one pole at f_nd. The
+pairs steer I_T tanh(Gm(V_cm) v_d / I_T) to the output, and the trim takes its difference
+ITRP - ITRN off it. The output therefore sources I_T less the difference and sinks I_T plus it,
+and XMP6 caps the source current at I_F = I_T. The current drives C_out at AOUT, then R_sw, the
+OUT route C_route and the three-section column, behind R_in and C_in at the input. The linear
+part is discretised exactly over 20,000 fixed steps a window, and the loop starts settled at its
+own trim offset, I_T / Gm atanh(difference / I_T). Full steps are read with the 5 mV band of the
+settle bench and small steps with 0.5 mV. The offset is
 V_os = (gm_n V_os_n + gm_p V_os_p) / (gm_n + gm_p), with each pair's gm taken as its current times
 the gm/I that it shows alone at its rail. The trim adds (I_ITRN - I_ITRP) / Gm(V_cm), so a step is
 2 I_u / Gm. The search keeps a bit while the comparator reads high, and the half unit moves to
 ITRP in drive.
 
+At codes up to 15 ITRN carries more than ITRP. Late in a rising step XMN8 would then have to
+carry current upwards, from AOUT into ITRN, and it turns off instead. The model gives the output
+XMP6's current alone from then on and lets ITRN take the rest, up to the charge Q_trn that lifts
+ITRN from ITRP's level to its own free level near VDD. XMN8 conducts again only once ITRN has
+given that charge back, and after that the bottom booster still needs t_gate to lift XMN8's gate
+from VSS. The transistor step shows the same sequence at tt: ITRN falls to about 10 mV and the
+column overshoots by 49 mV before it settles. Falling steps and codes 16 and above never turn
+XMN8 off.
+
 | Block deck | What it gives the model |
 |---|---|
-| `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at both ends f_nd (from Gm's phase at the loop's crossover), C_out and C_route; C_in at VDD/2 |
-| `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31 | I_u, the half unit, the step and the range |
-| `benches/model_noise.sp`: the loop into the column, the driver kept quiet | output and input-referred noise densities |
-| `benches/model_settle.sp`: the top cell at code 16 | the transistor settling that the model is compared with |
+| `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at 0.3 V, VDD/2 and VDD - 0.3 V f_nd (from Gm's phase at the loop's crossover), C_out and C_route, C_in at VDD/2 |
+| `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31, both ranges | I_u, the half unit, the step and the range, and ITRP - ITRN in drive at each code |
+| `benches/model_charge.sp`: the ota at the top of a rising step, code 0, both ranges | Q_trn from a down and up ramp of ITRN, and t_gate as the time until XMN8 carries a quarter of I_T once ITRN drops to VSS |
+| `benches/model_noise.sp`: the loop into the column, the driver kept quiet, then AOUT with SW_OUT open | output noise at the column, and the input-referred density of the search |
+| `benches/model_settle.sp`: the top cell at codes 0, 31 and 16 | the transistor steps that the model is compared with |
+| `benches/model_bias.sp`: the ota's tail alone | I_T of both ranges, for the model_tail_fast row |
 
-The model bench (`flushrail/model_bench.py`) runs these decks, fits the model at that corner and
-runs it on the settle deck's steps. On the extracted ota (`signoff sim signoff/flushrail.toml
-model`, all three corners) the model's settling times lie within 4.4% (fast) and 1.2% (low power)
-of the transistors' at tt, 5.7% and 1.0% at slow_cold, and 3.3% and 1.6% at fast_hot. The model is
-always slower on the fast up step. A run at slow_cold that saved VBP showed it dipping by 2.8 mV
-for about 0.7 us as the NMOS pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that
-time, and the model holds I_slew at its DC value.
+The source, column and step levels reach every deck as one `.param` line from
+`model.deck_parameters()`. Each code gets a full step up and down from 0.3 V to VDD - 0.3 V in
+each range, in windows of 8 us (fast) and 40 us (low power). Code 16 adds 40 mV steps about VDD/2
+in windows of 10 us and 3 us. The model bench (`flushrail/model_bench.py`) fits the model at the
+corner and runs it on each step. model_settle_fast and model_settle_lp take the largest
+disagreement over codes and edges, and the small steps are printed beside them.
+
+The search's noise is an estimate, because ngspice has no periodic noise analysis. SW_OUT is open
+during the search, so the input-referred density at AOUT is integrated up to AOUT's own pole,
+Gm / (2 pi C_out), without the column or C_route.
+
+The figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER` at commit
+COMMIT, on the extracted ota. Times are in us, transistor against model.
+
+RESULTS_TABLE
+
+The model is slower than the transistors on the rising fast step at codes 16 and 31, by up to
+6.6%. A run at slow_cold that saved VBP showed it dipping by 2.8 mV for about 0.7 us as the NMOS
+pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that time (not recorded: from a
+run that no deck or record keeps). The model holds I_T at its DC value.
 
 The plan expected Gm to stay within ±10% across the common mode, from the two slope factors
 alone. The same runs give rises of 12% to 22% in the fast range and 29% to 39% in low power from

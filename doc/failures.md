@@ -78,7 +78,19 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   common mode at VDD/2. At slow_cold that level lies in the handover between the pairs, and the
   reading (1.7 pF) held a lagging current of the handover as well as the node's capacitance. C_out
   is now read at 0.3 V and VDD - 0.3 V, with the ota's own current from the feedback gate's lag
-  taken out.
+  taken out. The small steps and the search's noise band need it at VDD/2 as well, where at
+  slow_cold it still holds the handover (1.92 pF in the fast range).
+- **Model fast on the rising step at trim code 0.** With the trim's ITRP - ITRN in the slew
+  currents and ITRN's charge Q_trn given back before XMN8 conducts, the model settled 15.7% ahead
+  of the transistors at slow_cold in the fast range (code 0, rising), against the 15% limit, and
+  13.2% at tt (model bench on the extracted ota, commit 11d5aa5). The transistor column overshot
+  by 49 mV at the end of the rise, which the model did not. A second try timed XMN8's gate with
+  ITRN dropped to 0.1 V below ITRP, and gave 1.44 us at tt, 0.40 us at slow_cold and 0.71 us at
+  fast_hot, where the transistor rise at code 0 takes 0.52 to 0.61 us longer than at code 16 at
+  every corner. A saved transient at tt showed why: ITRN falls to about 10 mV, not to ITRP's
+  level, before the booster lifts the gate. The charge deck now drops ITRN to VSS, which gives
+  t_gate of 0.20 us (fast) and 0.90 to 1.2 us (low power) at the three corners, and the model
+  holds XMP6's current for that time.
 
 ## Output stack
 
