@@ -150,12 +150,13 @@ the gm/I that it shows alone at its rail. The trim adds (I_ITRN - I_ITRP) / Gm(V
 ITRP in drive.
 
 At codes up to 15 ITRN carries more than ITRP. Late in a rising step XMN8 would then have to
-carry current upwards, from AOUT into ITRN, and it turns off instead. The model gives the output
+carry current upwards, from ITRN to AOUT, and it turns off instead. The model gives the output
 XMP6's current alone from then on and lets ITRN take the rest, up to the charge Q_trn that lifts
 ITRN from ITRP's level to its own free level near VDD. XMN8 conducts again only once ITRN has
 given that charge back, and after that the bottom booster still needs t_gate to lift XMN8's gate
-from VSS. The transistor step shows the same sequence at tt: ITRN falls to about 10 mV and the
-column overshoots by 49 mV before it settles. Falling steps and codes 16 and above never turn
+from VSS. At tt the transistor column overshoots by 49 mV at the end of the fast rise at code 0,
+and a transient that saved ITRN showed it falling to about 10 mV before XMN8 conducts (not
+recorded: from a run that no deck or record keeps). Falling steps and codes 16 and above never turn
 XMN8 off.
 
 | Block deck | What it gives the model |
@@ -176,15 +177,54 @@ disagreement over codes and edges, and the small steps are printed beside them.
 
 The search's noise is an estimate, because ngspice has no periodic noise analysis. SW_OUT is open
 during the search, so the input-referred density at AOUT is integrated up to AOUT's own pole,
-Gm / (2 pi C_out), without the column or C_route.
+Gm / (2 pi C_out), without the column or C_route. That pole lies at 39 to 110 MHz in the fast
+range, above f_nd, where the input-referred density rises, so the estimate (251 to 762 uV rms
+below) likely reads high beside the 1 mV trim step.
 
-The figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER` at commit
-COMMIT, on the extracted ota. Times are in us, transistor against model.
+The figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER` at tt,
+slow_cold and fast_hot, at commit a5bc354, on the extracted ota (the model against transistor
+steps of the top cell). Times are in us, transistor against model.
 
-RESULTS_TABLE
+| Fast range | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Full step up, code 0 | 3.26 / 3.14 | 2.99 / 2.86 | 3.50 / 3.45 |
+| Full step down, code 0 | 3.34 / 3.35 | 3.00 / 2.99 | 3.69 / 3.72 |
+| Full step up, code 16 | 2.68 / 2.82 | 2.38 / 2.54 | 2.98 / 3.11 |
+| Full step down, code 16 | 2.78 / 2.79 | 2.50 / 2.50 | 3.06 / 3.09 |
+| Full step up, code 31 | 3.20 / 3.37 | 2.84 / 3.03 | 3.56 / 3.72 |
+| Full step down, code 31 | 2.42 / 2.43 | 2.17 / 2.18 | 2.67 / 2.70 |
+| 40 mV step up, code 16 | 0.44 / 0.48 | 0.39 / 0.42 | 0.50 / 0.54 |
+| 40 mV step down, code 16 | 0.44 / 0.48 | 0.39 / 0.42 | 0.50 / 0.54 |
+| Largest disagreement, full steps | 5.5% | 6.6% | 4.6% |
+| Largest disagreement, 40 mV steps | 10.0% | 9.8% | 6.9% |
 
-The model is slower than the transistors on the rising fast step at codes 16 and 31, by up to
-6.6%. A run at slow_cold that saved VBP showed it dipping by 2.8 mV for about 0.7 us as the NMOS
+| Low power | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Full step up, code 0 | 18.74 / 17.56 | 16.77 / 15.70 | 20.74 / 19.80 |
+| Full step down, code 0 | 19.10 / 19.05 | 16.76 / 16.63 | 21.34 / 21.43 |
+| Full step up, code 16 | 15.97 / 15.92 | 13.97 / 14.01 | 17.28 / 17.75 |
+| Full step down, code 16 | 15.79 / 15.75 | 13.90 / 13.79 | 17.59 / 17.66 |
+| Full step up, code 31 | 18.58 / 19.19 | 16.62 / 16.82 | 20.86 / 21.48 |
+| Full step down, code 31 | 13.67 / 13.64 | 12.05 / 11.96 | 15.22 / 15.29 |
+| 40 mV step up, code 16 | 2.00 / 2.01 | 1.45 / 1.48 | 2.41 / 2.41 |
+| 40 mV step down, code 16 | 2.00 / 2.00 | 1.49 / 1.49 | 2.40 / 2.40 |
+| Largest disagreement, full steps | 6.3% | 6.4% | 4.6% |
+| Largest disagreement, 40 mV steps | 0.3% | 1.7% | 0.3% |
+
+| Model figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| I_T, fast (uA) | 32.6 | 32.2 | 33.0 |
+| I_T, low power (uA) | 5.60 | 5.64 | 5.62 |
+| ITRP - ITRN at code 0 / 31, fast (uA) | -5.65 / +5.83 | -5.53 / +5.72 | -5.78 / +5.97 |
+| Q_trn, fast / low power (pC) | 1.74 / 1.63 | 1.52 / 1.53 | 1.96 / 1.82 |
+| t_gate, fast / low power (us) | 0.20 / 0.90 | 0.21 / 0.99 | 0.20 / 1.18 |
+| Search noise, fast (uV rms) | 762 | 251 | 613 |
+| AOUT's pole, fast (MHz) | 109.8 | 38.7 | 69.2 |
+
+Both rows are met at every corner, with 6.6% (fast, slow_cold, code 16 rising) and 6.4% (low
+power, slow_cold, code 0 rising) at worst. The bench took 375 CPU-s at tt (`/usr/bin/time` around
+`signoff sim`, with another run beside it). The model is slower than the transistors on the
+rising fast step at codes 16 and 31, and on the 40 mV fast steps by 7% to 10%. A run at slow_cold that saved VBP showed it dipping by 2.8 mV for about 0.7 us as the NMOS
 pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that time (not recorded: from a
 run that no deck or record keeps). The model holds I_T at its DC value.
 

@@ -87,10 +87,12 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   by 49 mV at the end of the rise, which the model did not. A second try timed XMN8's gate with
   ITRN dropped to 0.1 V below ITRP, and gave 1.44 us at tt, 0.40 us at slow_cold and 0.71 us at
   fast_hot, where the transistor rise at code 0 takes 0.52 to 0.61 us longer than at code 16 at
-  every corner. A saved transient at tt showed why: ITRN falls to about 10 mV, not to ITRP's
-  level, before the booster lifts the gate. The charge deck now drops ITRN to VSS, which gives
+  every corner. A transient at tt that saved ITRN showed why (not recorded: from a run that no
+  deck or record keeps). ITRN falls to about 10 mV, not to ITRP's level, before the booster lifts
+  the gate. The charge deck now drops ITRN to VSS, which gives
   t_gate of 0.20 us (fast) and 0.90 to 1.2 us (low power) at the three corners, and the model
-  holds XMP6's current for that time.
+  holds XMP6's current for that time. The largest disagreement is now 6.6% (fast) and 6.4% (low
+  power), both at slow_cold (commit a5bc354).
 
 ## Output stack
 
