@@ -1,4 +1,4 @@
-flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, both ranges
+flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, and the search's input-referred noise at AOUT with SW_OUT open, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 
@@ -20,19 +20,21 @@ Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout inn on off vdd 0 tgate
 Xcal  vin  inn off on vdd 0 tgate
-Xout  aout out on off vdd 0 outsw
+Vout  out_en 0 {vdd}
+Voutb out_enb 0 0
+Xout  aout out out_en out_enb vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
 
 * SOURCE AND COLUMN
 * The driver's own resistance is kept quiet, so that the figure is the channel's.
 Vin vin_s 0 dc {vdd/2} ac 1
-Rin vin_s vin 5k noisy=0
-Rc1 out c1 333
-Cc1 c1 0 10p
-Rc2 c1 c2 333
-Cc2 c2 0 10p
-Rc3 c2 col 334
-Cc3 col 0 10p
+Rin vin_s vin {r_in} noisy=0
+Rc1 out c1 {r_col1}
+Cc1 c1 0 {c_col1}
+Rc2 c1 c2 {r_col2}
+Cc2 c2 0 {c_col2}
+Rc3 c2 col {r_col3}
+Cc3 col 0 {c_col3}
 
 .control
 set num_threads=1
@@ -43,9 +45,18 @@ foreach range 1 0
     alter vfast dc=0
     alter vfastb dc=$&vddc
   end
+  alter vout dc=$&vddc
+  alter voutb dc=0
   noise v(col) vin dec 10 100 100Meg
   setplot previous
-  wrdata noise_{$range}.txt onoise_spectrum inoise_spectrum
+  wrdata noise_{$range}.txt onoise_spectrum
+
+* the search reads AOUT with the column switched off
+  alter vout dc=0
+  alter voutb dc=$&vddc
+  noise v(aout) vin dec 10 100 100Meg
+  setplot previous
+  wrdata search_{$range}.txt onoise_spectrum inoise_spectrum
 end
 .endc
 .end

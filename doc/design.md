@@ -167,30 +167,97 @@ open, and times the routed block in OpenSTA with one library loaded at a time.
 
 ## Behavioural model
 
-The model (`flushrail/model.py`) treats the ota as a transconductor whose output current is
-I_slew tanh(Gm(V_cm) v_d / I_slew), lagging by one pole at f_nd. That current drives C_out at
-AOUT, then R_sw, the OUT route C_route and the three-section column, behind R_in = 5 kOhm and
-C_in at the input. The linear part is discretised exactly over 20,000 fixed steps a window, and
-the settling time is read with the same 5 mV band as the settle bench. The offset is
+The model (`flushrail/model.py`) treats the ota as a transconductor behind one pole at f_nd. The
+pairs steer I_T tanh(Gm(V_cm) v_d / I_T) to the output, and the trim takes its difference
+ITRP - ITRN off it. The output therefore sources I_T less the difference and sinks I_T plus it,
+and XMP6 caps the source current at I_F = I_T. The current drives C_out at AOUT, then R_sw, the
+OUT route C_route and the three-section column, behind R_in and C_in at the input. The linear
+part is discretised exactly over 20,000 fixed steps a window, and the loop starts settled at its
+own trim offset, I_T / Gm atanh(difference / I_T). Full steps are read with the 5 mV band of the
+settle bench and small steps with 0.5 mV. The offset is
 V_os = (gm_n V_os_n + gm_p V_os_p) / (gm_n + gm_p), with each pair's gm taken as its current times
 the gm/I that it shows alone at its rail. The trim adds (I_ITRN - I_ITRP) / Gm(V_cm), so a step is
 2 I_u / Gm. The search keeps a bit while the comparator reads high, and the half unit moves to
 ITRP in drive.
 
+At codes up to 15 ITRN carries more than ITRP. Late in a rising step XMN8 would then have to
+carry current upwards, from ITRN to AOUT, and it turns off instead. The model gives the output
+XMP6's current alone from then on and lets ITRN take the rest, up to the charge Q_trn that lifts
+ITRN from ITRP's level to its own free level near VDD. XMN8 conducts again only once ITRN has
+given that charge back, and after that the bottom booster still needs t_gate to lift XMN8's gate
+from VSS. At tt the transistor column overshoots by 49 mV at the end of the fast rise at code 0,
+and a transient that saved ITRN showed it falling to about 10 mV before XMN8 conducts (not
+recorded: from a run that no deck or record keeps). Falling steps and codes 16 and above never turn
+XMN8 off.
+
 | Block deck | What it gives the model |
 |---|---|
-| `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at both ends f_nd (from Gm's phase at the loop's crossover), C_out and C_route; C_in at VDD/2 |
-| `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31 | I_u, the half unit, the step and the range |
-| `benches/model_noise.sp`: the loop into the column, the driver kept quiet | output and input-referred noise densities |
-| `benches/model_settle.sp`: the top cell at code 16 | the transistor settling that the model is compared with |
+| `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at 0.3 V, VDD/2 and VDD - 0.3 V f_nd (from Gm's phase at the loop's crossover), C_out and C_route, C_in at VDD/2 |
+| `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31, both ranges | I_u, the half unit, the step and the range, and ITRP - ITRN in drive at each code |
+| `benches/model_charge.sp`: the ota at the top of a rising step, code 0, both ranges | Q_trn from a down and up ramp of ITRN, and t_gate as the time until XMN8 carries a quarter of I_T once ITRN drops to VSS |
+| `benches/model_noise.sp`: the loop into the column, the driver kept quiet, then AOUT with SW_OUT open | output noise at the column, and the input-referred density of the search |
+| `benches/model_settle.sp`: the top cell at codes 0, 31 and 16 | the transistor steps that the model is compared with |
+| `benches/model_bias.sp`: the ota's tail alone | I_T of both ranges, for the model_tail_fast row |
 
-The model bench (`flushrail/model_bench.py`) runs these decks, fits the model at that corner and
-runs it on the settle deck's steps. On the extracted ota (`signoff sim signoff/flushrail.toml
-model`, all three corners) the model's settling times lie within 4.4% (fast) and 1.2% (low power)
-of the transistors' at tt, 5.7% and 1.0% at slow_cold, and 3.3% and 1.6% at fast_hot. The model is
-always slower on the fast up step. A run at slow_cold that saved VBP showed it dipping by 2.8 mV
-for about 0.7 us as the NMOS pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that
-time, and the model holds I_slew at its DC value.
+The source, column and step levels reach every deck as one `.param` line from
+`model.deck_parameters()`. Each code gets a full step up and down from 0.3 V to VDD - 0.3 V in
+each range, in windows of 8 us (fast) and 40 us (low power). Code 16 adds 40 mV steps about VDD/2
+in windows of 10 us and 3 us. The model bench (`flushrail/model_bench.py`) fits the model at the
+corner and runs it on each step. model_settle_fast and model_settle_lp take the largest
+disagreement over codes and edges, and the small steps are printed beside them.
+
+The search's noise is an estimate, because ngspice has no periodic noise analysis. SW_OUT is open
+during the search, so the input-referred density at AOUT is integrated up to AOUT's own pole,
+Gm / (2 pi C_out), without the column or C_route. That pole lies at 39 to 110 MHz in the fast
+range, above f_nd, where the input-referred density rises, so the estimate (251 to 762 uV rms
+below) likely reads high beside the 1 mV trim step.
+
+The figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER` at tt,
+slow_cold and fast_hot, at commit a5bc354, on the extracted ota (the model against transistor
+steps of the top cell). Times are in us, transistor against model.
+
+| Fast range | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Full step up, code 0 | 3.26 / 3.14 | 2.99 / 2.86 | 3.50 / 3.45 |
+| Full step down, code 0 | 3.34 / 3.35 | 3.00 / 2.99 | 3.69 / 3.72 |
+| Full step up, code 16 | 2.68 / 2.82 | 2.38 / 2.54 | 2.98 / 3.11 |
+| Full step down, code 16 | 2.78 / 2.79 | 2.50 / 2.50 | 3.06 / 3.09 |
+| Full step up, code 31 | 3.20 / 3.37 | 2.84 / 3.03 | 3.56 / 3.72 |
+| Full step down, code 31 | 2.42 / 2.43 | 2.17 / 2.18 | 2.67 / 2.70 |
+| 40 mV step up, code 16 | 0.44 / 0.48 | 0.39 / 0.42 | 0.50 / 0.54 |
+| 40 mV step down, code 16 | 0.44 / 0.48 | 0.39 / 0.42 | 0.50 / 0.54 |
+| Largest disagreement, full steps | 5.5% | 6.6% | 4.6% |
+| Largest disagreement, 40 mV steps | 10.0% | 9.8% | 6.9% |
+
+| Low power | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Full step up, code 0 | 18.74 / 17.56 | 16.77 / 15.70 | 20.74 / 19.80 |
+| Full step down, code 0 | 19.10 / 19.05 | 16.76 / 16.63 | 21.34 / 21.43 |
+| Full step up, code 16 | 15.97 / 15.92 | 13.97 / 14.01 | 17.28 / 17.75 |
+| Full step down, code 16 | 15.79 / 15.75 | 13.90 / 13.79 | 17.59 / 17.66 |
+| Full step up, code 31 | 18.58 / 19.19 | 16.62 / 16.82 | 20.86 / 21.48 |
+| Full step down, code 31 | 13.67 / 13.64 | 12.05 / 11.96 | 15.22 / 15.29 |
+| 40 mV step up, code 16 | 2.00 / 2.01 | 1.45 / 1.48 | 2.41 / 2.41 |
+| 40 mV step down, code 16 | 2.00 / 2.00 | 1.49 / 1.49 | 2.40 / 2.40 |
+| Largest disagreement, full steps | 6.3% | 6.4% | 4.6% |
+| Largest disagreement, 40 mV steps | 0.3% | 1.7% | 0.3% |
+
+| Model figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| I_T, fast (uA) | 32.6 | 32.2 | 33.0 |
+| I_T, low power (uA) | 5.60 | 5.64 | 5.62 |
+| ITRP - ITRN at code 0 / 31, fast (uA) | -5.65 / +5.83 | -5.53 / +5.72 | -5.78 / +5.97 |
+| Q_trn, fast / low power (pC) | 1.74 / 1.63 | 1.52 / 1.53 | 1.96 / 1.82 |
+| t_gate, fast / low power (us) | 0.20 / 0.90 | 0.21 / 0.99 | 0.20 / 1.18 |
+| Search noise, fast (uV rms) | 762 | 251 | 613 |
+| AOUT's pole, fast (MHz) | 109.8 | 38.7 | 69.2 |
+
+Both rows are met at every corner, with 6.6% (fast, slow_cold, code 16 rising) and 6.4% (low
+power, slow_cold, code 0 rising) at worst. The bench took 375 CPU-s at tt (`/usr/bin/time` around
+`signoff sim`, with another run beside it). The model is slower than the transistors on the
+rising fast step at codes 16 and 31, and on the 40 mV fast steps by 7% to 10%. A run at slow_cold that saved VBP showed it dipping by 2.8 mV for about 0.7 us as the NMOS
+pair takes over, which lifts I_T from 32.2 to about 34.6 uA for that time (not recorded: from a
+run that no deck or record keeps). The model holds I_T at its DC value.
 
 The plan expected Gm to stay within ±10% across the common mode, from the two slope factors
 alone. The same runs give rises of 12% to 22% in the fast range and 29% to 39% in low power from
