@@ -22,9 +22,10 @@ netlists:
 	$(PYTHON) spice/trimdac.py
 	git diff --exit-code -- spice/trimdac.sp
 
-# the whole channel at the typical corner, bench by bench
+# the whole channel at the typical corner, every bench in one call spread over the cores
+TT_JOBS ?= $(shell nproc)
 tt: all
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(TT_JOBS) --out build/tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

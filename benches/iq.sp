@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd)
-tran 10n 100u
+tran 10n 100u 0 500n
 wrdata supply.txt i(vdd)
 
 * averaging windows; the VDD current includes the IBIAS source, which hangs on VDD

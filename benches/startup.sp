@@ -4,6 +4,9 @@ flushrail start-up, supplies together, VDD ahead of VDDD, and a reset inside a c
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 .option method=gear reltol=1e-4
+* ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
+* analog part does not need.
+.option xtrtol=2
 
 * SUPPLIES
 * Together from 0 us, both off at 60 us, VDD back at 80 us and VDDD 20 us later.
@@ -16,7 +19,10 @@ Cbias vdd ibias 0.2p
 * CLOCK, RESET AND REQUESTS
 * RST_N is released once VDDD is in range, and pulsed at 215 us, inside bit 2 of the search
 * started at 160 us.
-Vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+* The clock runs from 157.5 us, before CAL_START, to 218.5 us, after the reset. Outside that the
+* logic is held in reset or waits in DRIVE and its outputs stay the same, while every edge costs
+* fine time steps.
+Vclk clk_s 0 pulse(0 {vddd} 157.5u 2n 2n 498n 1u 62)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 12u 0 12.002u {vddd} 60u {vddd} 60.002u 0 112u 0 112.002u {vddd}
 + 215u {vddd} 215.002u 0 217u 0 217.002u {vddd})
@@ -31,7 +37,7 @@ Vin vin_s 0 pwl(0 0 10u {vdd/2} 60u {vdd/2} 62u 0 80u 0 90u {vdd/2})
 Rin vin_s vin 5k
 
 Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
-+ vddd 0 cal_sar_cosim vvp="$ROOT/build/cal_sar_cosim.vvp" vddd={vddd}
++ vddd 0 cal_sar_cosim vddd={vddd}
 Xdut vin out ibias cmp fast trim4 trim3 trim2 trim1 trim0 sw_out sw_fb sw_cal sense_en vdd vddd 0 flushrail
 
 Rc1 out c1 333
@@ -46,7 +52,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(vin) v(busy)
-tran 20n 270u
+* the logic's compiled model, opened from the run folder (see the wrapper)
+shell cp "$ROOT/build/cal_sar_cosim.vvp" cal_sar_cosim.vvp
+tran 20n 270u 0 500n
 let error = v(col) - v(vin)
 wrdata error.txt error v(busy)
 

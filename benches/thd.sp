@@ -40,7 +40,7 @@ set wr_vecnames
 save v(col)
 
 * two whole periods after the first
-tran 20n 300u 100u 20n
+tran 20n 300u 100u 100n
 wrdata column.txt v(col)
 let tone_hz = 10k
 print tone_hz

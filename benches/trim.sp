@@ -4,6 +4,9 @@ flushrail offset trim, the logic's search on the transistor buffer, then closed-
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 .option method=gear reltol=1e-4
+* ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
+* analog part does not need.
+.option xtrtol=2
 
 * SUPPLIES AND BIAS
 * Ramped from zero, because the operating point of the latches with the logic around them
@@ -15,7 +18,9 @@ Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
 
 * CLOCK, RESET AND REQUESTS
-Vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+* The clock runs from 22.5 us, before CAL_START, to 134.5 us, after DONE. Outside that the logic
+* waits in DRIVE and its outputs stay the same, while every edge costs fine time steps.
+Vclk clk_s 0 pulse(0 {vddd} 22.5u 2n 2n 498n 1u 113)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
 Rrst rst_s rst_n 1k
@@ -31,7 +36,7 @@ Vin vin_s 0 pwl(0 0 5u {vdd/2} 150u {vdd/2} 150.05u 0.3 170u 0.3 170.05u {vdd-0.
 Rin vin_s vin 5k
 
 Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
-+ vddd 0 cal_sar_cosim vvp="$ROOT/build/cal_sar_cosim.vvp" vddd={vddd}
++ vddd 0 cal_sar_cosim vddd={vddd}
 Xdut vin out ibias cmp fast trim4 trim3 trim2 trim1 trim0 sw_out sw_fb sw_cal sense_en vdd vddd 0 flushrail
 
 Rc1 out c1 333
@@ -46,7 +51,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(col) v(vin) v(done)
-tran 20n 220u
+* the logic's compiled model, opened from the run folder (see the wrapper)
+shell cp "$ROOT/build/cal_sar_cosim.vvp" cal_sar_cosim.vvp
+tran 20n 220u 0 500n
 let error = v(col) - v(vin)
 wrdata error.txt error v(done)
 

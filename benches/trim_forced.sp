@@ -6,6 +6,9 @@ flushrail trim with offsets forced in the bench, the logic's search on the leaf 
 .csparam pair_pc={pair_p}
 .csparam pair_nc={pair_n}
 .option method=gear reltol=1e-4
+* ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
+* analog part does not need.
+.option xtrtol=2
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 pwl(0 0 5u {vdd})
@@ -16,7 +19,9 @@ Cbias vdd ibias 0.2p
 
 * CLOCK, RESET, REQUESTS AND RANGE
 * RANGE falls at 170 us, after the search, to read the low-power offset.
-Vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+* The clock runs from 22.5 us, before CAL_START, to 134.5 us, after DONE. Outside that the logic
+* waits in DRIVE and its outputs stay the same, while every edge costs fine time steps.
+Vclk clk_s 0 pulse(0 {vddd} 22.5u 2n 2n 498n 1u 113)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
 Rrst rst_s rst_n 1k
@@ -30,7 +35,7 @@ Vin vin_s 0 pwl(0 0 5u {vdd/2})
 Rin vin_s vin 5k
 
 Xlogic clk rst_n cal_start range cmp trim4 trim3 trim2 trim1 trim0 fast sw_out sw_fb sw_cal sense_en busy done
-+ vddd 0 cal_sar_cosim vvp="$ROOT/build/cal_sar_cosim.vvp" vddd={vddd}
++ vddd 0 cal_sar_cosim vddd={vddd}
 
 * THE CHANNEL FROM ITS LEAF CELLS
 * As the top cell, with a source in series with the ota's INP that forces an input offset.
@@ -75,7 +80,9 @@ if pair_nc ne 0
 end
 
 save v(col) v(vin) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 200u
+* the logic's compiled model, opened from the run folder (see the wrapper)
+shell cp "$ROOT/build/cal_sar_cosim.vvp" cal_sar_cosim.vvp
+tran 20n 200u 0 500n
 let error = v(col) - v(vin)
 wrdata error.txt error v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 

@@ -1,5 +1,5 @@
 .subckt cal_sar_cosim CLK RST_N CAL_START RANGE CMP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FAST SW_OUT SW_FB SW_CAL SENSE_EN BUSY DONE VDDD VSS
-+ vvp="build/cal_sar_cosim.vvp" vddd=1.2
++ vddd=1.2
 
 * INPUT PIN LOADS
 CIN_CLK       CLK       VSS 5f
@@ -16,12 +16,15 @@ ABRIDGE_IN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CAL_START VSS) %vd(RANGE VSS) %vd(CM
 .model bridge_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
 
 * LOGIC
-* The compiled model comes in through the vvp string parameter. A path that
-* cannot be opened only prints a message and leaves every output low, so
-* benches should check that DONE rises.
+* The compiled model is opened from the run folder by a bare name. ngspice
+* lowercases every netlist line, quoted paths too, so a path through a folder
+* with capitals is never found. A deck copies build/cal_sar_cosim.vvp in from
+* its control section, whose lines keep their case. A file that cannot be
+* opened only prints a message and leaves every output low, so benches should
+* check that DONE rises.
 ACORE [clk_d rst_n_d cal_start_d range_d cmp_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d fast_d sw_out_d sw_fb_d sw_cal_d sense_en_d busy_d done_d] core
-.model core d_cosim simulation="ivlng" sim_args=[{vvp}] delay=1n
+.model core d_cosim simulation="ivlng" sim_args=["cal_sar_cosim.vvp"] delay=1n
 
 * OUTPUT BRIDGES
 ABRIDGE_OUT [trim4_d trim3_d trim2_d trim1_d trim0_d fast_d sw_out_d sw_fb_d sw_cal_d sense_en_d busy_d done_d]
