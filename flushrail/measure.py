@@ -10,6 +10,10 @@ import sys
 import numpy
 
 BAND = 5e-3  # settling band, V
+# Codes 0 and 31 move the offset 16.5 steps of at most 1.2 mV (fast_hot) from mid-code, 20 mV,
+# and the systematic offset adds little, so a column further than this from VIN stopped short.
+REACH = 25e-3
+LEAD = 0.9  # share of the step that a settling record must start away from its end
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -106,26 +110,43 @@ def window_mean(time, value, start, end):
     return area / (end - start)
 
 
-def settle_time(time, value, start, end, final=None, band=BAND):
-    """Time from start until value last leaves final +- band before end.
-
-    final defaults to the value at end, the level that the record settles to.
-    """
+def last_outside(time, value, start, end, level, band=BAND):
+    """Time from start until value last leaves level +- band before end."""
     check_span(time, start, end)
-    if final is None:
-        final = sample(time, value, end)
     last = start
     for index, (t, v) in enumerate(zip(time, value)):
-        if start <= t <= end and abs(v - final) > band:
+        if start <= t <= end and abs(v - level) > band:
             # the crossing back into the band lies between this point and the next
             if index + 1 < len(time):
                 t1, v1 = time[index + 1], value[index + 1]
-                edge = final + math.copysign(band, v - final)
+                edge = level + math.copysign(band, v - level)
                 last = t if v1 == v else t + (t1 - t) * (edge - v) / (v1 - v)
                 last = min(max(last, t), t1)
             else:
                 last = t
     return last - start
+
+
+def settle_time(time, value, start, end, driven_from, driven_to, band=BAND, reach=REACH):
+    """Settling of a step driven from one level to another, into the band about its own end.
+
+    The band is taken about the level that the record ends at, because the offset at the trim
+    code moves it, but that level must lie within the trim's reach of the driven level, and the
+    record must start most of the step away from it.
+    """
+    check_span(time, start, end)
+    step = driven_to - driven_from
+    if abs(step) <= 2 * band:
+        raise MeasureError(f"a step of {1e3 * step:.3g} mV lies within the band")
+    final = sample(time, value, end)
+    if abs(final - driven_to) > reach:
+        raise MeasureError(f"the record ends {1e3 * (final - driven_to):+.1f} mV from the driven "
+                           f"level {driven_to:g} V, beyond the trim's reach of {1e3 * reach:g} mV")
+    travel = sample(time, value, start) - final
+    if travel * step > 0 or abs(travel) < LEAD * abs(step):
+        raise MeasureError(f"the record moves {1e3 * -travel:+.1f} mV in a window driven "
+                           f"{1e3 * step:+.1f} mV: it does not start at the step")
+    return last_outside(time, value, start, end, final, band)
 
 
 def spectrum(time, value, frequency, points_per_period=512):
@@ -172,20 +193,57 @@ def unwrapped_phase(loop):
 
 
 def injected_loop(table):
-    """Loop gain -v(fbb)/v(inn) of a loop broken at INN by series injection, point by point."""
+    """Loop gain -v(fbb)/v(inn) of a loop broken at INN by series voltage injection alone."""
     return [-fb / inn for fb, inn in zip(table["v(fbb)"], table["v(inn)"])]
+
+
+def double_injected_loop(voltage, current):
+    """Loop gain from voltage and current injection at one break (Middlebrook).
+
+    voltage holds v(fbb) and v(inn) with Vinj driven; current holds i(vinj) with Iinj driving fbb.
+    """
+    if voltage["frequency"] != current["frequency"]:
+        raise MeasureError("the voltage and current injections were swept over different points")
+    loop = []
+    for t_v, i_vinj in zip(injected_loop(voltage), current["i(vinj)"]):
+        if i_vinj == 0:
+            raise MeasureError("no current through the break")
+        # i(vinj) flows from INN back to fbb, so the current into INN is its negative
+        t_i = -1 / i_vinj - 1
+        if t_v + t_i + 2 == 0:
+            raise MeasureError("the two injections cancel: a current of the wrong sign")
+        loop.append((t_v * t_i - 1) / (t_v + t_i + 2))
+    return loop
+
+
+def unity_crossing(loop):
+    """Index just past the first fall of |T| through 1, and the share of the step before it."""
+    for index in range(1, len(loop)):
+        g0, g1 = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
+        if g0 >= 0 > g1:
+            return index, g0 / (g0 - g1)
+    raise MeasureError("the loop gain never falls through 1")
 
 
 def phase_margin(frequency, loop):
     """Phase margin in degrees at the first unity crossing of a loop gain T(f)."""
     phase = unwrapped_phase(loop)
-    for index in range(1, len(loop)):
-        g0, g1 = math.log(abs(loop[index - 1])), math.log(abs(loop[index]))
-        if g0 >= 0 > g1:
-            share = g0 / (g0 - g1)
-            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-            return 180 + math.degrees(crossing)
-    raise MeasureError("the loop gain never falls through 1")
+    index, share = unity_crossing(loop)
+    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180 + math.degrees(crossing)
+
+
+def gain_margin(frequency, loop):
+    """Gain margin in dB where the phase of T(f) first reaches -180 degrees above unity gain."""
+    phase = unwrapped_phase(loop)
+    start, _ = unity_crossing(loop)
+    for index in range(start, len(loop)):
+        p0, p1 = phase[index - 1], phase[index]
+        if p0 > -math.pi >= p1:
+            share = (p0 + math.pi) / (p0 - p1)
+            g0, g1 = math.log10(abs(loop[index - 1])), math.log10(abs(loop[index]))
+            return -20 * (g0 + share * (g1 - g0))
+    raise MeasureError(f"the phase never reaches -180 degrees below {frequency[-1]:.3g} Hz")
 
 
 def lowest(cases):
@@ -210,6 +268,7 @@ SETTLE_CODES = (16, 0, 31)
 
 def settle(folder):
     values = read_values(folder / "run.log")
+    low, high = need(values, "level_low", "level_high")
     figures = {}
     cases = {"fast": [], "lp": []}
     for code in SETTLE_CODES:
@@ -219,7 +278,8 @@ def settle(folder):
             for speed in ("fast", "lp"):
                 name = f"{edge}_{speed}"
                 start, end = need(values, name + "_start", name + "_end")
-                figure = 1e6 * settle_time(time, column, start, end)
+                levels = (low, high) if edge == "up" else (high, low)
+                figure = 1e6 * settle_time(time, column, start, end, *levels)
                 figures[f"{name}_{code}_us"] = figure
                 cases[speed].append((name, figure))
     figures["fast_us"] = highest(cases["fast"])[1]
@@ -260,15 +320,30 @@ def gain(folder):
     return figures
 
 
-def stability(folder, expected=18):
-    cases = []
+def supply_rejection(table):
+    """Lowest rejection from VDD to the column over the sweep, in dB, with VDD driven by 1."""
+    return min(-20 * math.log10(abs(out)) for out in table["v(out)"])
+
+
+def stability(folder, expected=18, supply=True):
+    margins, gains = [], []
     for path in sorted(folder.glob("loop_*.txt")):
-        table = read_table(path)
-        cases.append((path.stem, phase_margin(table["frequency"], injected_loop(table))))
-    if len(cases) != expected:
-        raise MeasureError(f"{len(cases)} loop tables, expected {expected}")
-    figures = dict(("pm_" + name[len("loop_"):], figure) for name, figure in cases)
-    figures["pm_deg"] = lowest(cases)[1]
+        case = path.stem[len("loop_"):]
+        voltage, current = read_table(path), read_table(folder / f"current_{case}.txt")
+        loop = double_injected_loop(voltage, current)
+        margins.append((case, phase_margin(voltage["frequency"], loop)))
+        gains.append((case, gain_margin(voltage["frequency"], loop)))
+    if len(margins) != expected:
+        raise MeasureError(f"{len(margins)} loop tables, expected {expected}")
+    figures = dict(("pm_" + case, figure) for case, figure in margins)
+    figures.update(("gm_" + case, figure) for case, figure in gains)
+    figures["pm_deg"] = lowest(margins)[1]
+    figures["gm_db"] = lowest(gains)[1]
+    if supply:
+        rejections = [(speed, supply_rejection(read_table(folder / f"psrr_{code}.txt")))
+                      for code, speed in (("1", "fast"), ("0", "lp"))]
+        figures.update((f"psrr_{speed}_db", figure) for speed, figure in rejections)
+        figures["psrr_db"] = lowest(rejections)[1]
     return figures
 
 
@@ -317,7 +392,7 @@ def startup(folder):
     cases = []
     for name in ("together", "vdd_first", "reset"):
         start, end = need(values, name + "_start", name + "_end")
-        cases.append((name, 1e6 * settle_time(table["time"], table["error"], start, end, final=0.0)))
+        cases.append((name, 1e6 * last_outside(table["time"], table["error"], start, end, 0.0)))
     figures = dict(("settle_" + name + "_us", figure) for name, figure in cases)
     figures["settle_us"] = highest(cases)[1]
     return figures
@@ -353,7 +428,7 @@ BENCHES = {
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
     "trim": trim, "system": system, "startup": startup, "boostup": boostup,
     "trim_forced": trim_forced,
-    "ota_loop": lambda folder: stability(folder, expected=2),
+    "ota_loop": lambda folder: stability(folder, expected=2, supply=False),
 }
 
 

@@ -22,26 +22,54 @@ def test_settle_time_of_a_rising_exponential():
     time = grid(20e-6, 20001)
     value = [0.3 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
     expected = 1e-6 * math.log(2.7 / measure.BAND)
-    assert measure.settle_time(time, value, 0, 20e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settle_time_of_a_falling_edge_counts_from_its_start():
     time = grid(40e-6, 40001)
     value = [3.0 if t < 10e-6 else 0.3 + 2.7 * math.exp(-(t - 10e-6) / 2e-6) for t in time]
     expected = 2e-6 * math.log(2.7 / measure.BAND)
-    assert measure.settle_time(time, value, 10e-6, 40e-6) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, value, 10e-6, 40e-6, 3.0, 0.3) == pytest.approx(expected, rel=1e-3)
 
 
-def test_settle_time_sees_a_late_excursion():
+def test_settle_time_takes_the_band_about_an_offset_end():
+    time = grid(20e-6, 20001)
+    value = [0.312 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
+    expected = 1e-6 * math.log(2.7 / measure.BAND)
+    assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_refuses_a_flat_record():
+    time = grid(20e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [3.0] * len(time), 0, 20e-6, 0.3, 3.0)
+
+
+def test_settle_time_refuses_a_column_that_stops_short():
+    time = grid(20e-6, 20001)
+    for start, driven, stop in ((0.3, 3.0, 2.95), (3.0, 0.3, 0.35)):
+        value = [stop + (start - stop) * math.exp(-t / 1e-6) for t in time]
+        with pytest.raises(measure.MeasureError):
+            measure.settle_time(time, value, 0, 20e-6, start, driven)
+
+
+def test_settle_time_refuses_a_step_the_wrong_way():
+    time = grid(20e-6, 20001)
+    value = [3.0 - 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0)
+
+
+def test_last_outside_sees_a_late_excursion():
     time = grid(10e-6, 10001)
     value = [0.02 if 6e-6 < t < 7e-6 else 0.0 for t in time]
-    assert measure.settle_time(time, value, 0, 10e-6, final=0.0) == pytest.approx(7e-6, abs=2e-9)
+    assert measure.last_outside(time, value, 0, 10e-6, 0.0) == pytest.approx(7e-6, abs=2e-9)
 
 
 def test_window_outside_the_record_fails():
     time = grid(1e-6, 11)
     with pytest.raises(measure.MeasureError):
-        measure.settle_time(time, [0.0] * 11, 0, 2e-6)
+        measure.settle_time(time, [0.0] * 11, 0, 2e-6, 0.3, 3.0)
 
 
 def test_window_mean_and_sample_of_a_ramp():
@@ -110,6 +138,100 @@ def test_phase_margin_fails_without_a_crossing():
     frequency, loop = two_pole_loop(0.5, 1e3, 20e6)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, loop)
+
+
+def broken_loop(frequency, forward, z_in, z_out):
+    """The two injections at a break between a source of gain A and impedance Zo and a load Zin.
+
+    The true loop gain is A Zin / (Zin + Zo).
+    """
+    voltage = {"frequency": frequency, "v(fbb)": [], "v(inn)": []}
+    current = {"frequency": frequency, "i(vinj)": []}
+    for a, zi, zo in zip(forward, z_in, z_out):
+        t_v = a + zo / zi
+        voltage["v(inn)"].append(1 / (1 + t_v))
+        voltage["v(fbb)"].append(-t_v / (1 + t_v))
+        node = 1 / (1 / zi + (1 + a) / zo)
+        current["i(vinj)"].append(-node / zi)
+    return voltage, current
+
+
+def three_pole(frequency, gain, pole):
+    return [gain / (1 + 1j * f / pole) ** 3 for f in frequency]
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    frequency = [10 ** (3 + k / 50) for k in range(301)]
+    forward = [1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6)) for f in frequency]
+    z_in = [1 / (2j * math.pi * f * 1e-12) for f in frequency]
+    z_out = [20e3] * len(frequency)
+    voltage, current = broken_loop(frequency, forward, z_in, z_out)
+    found = measure.double_injected_loop(voltage, current)
+    for f, a, zi, zo, t in zip(frequency, forward, z_in, z_out, found):
+        assert t == pytest.approx(a * zi / (zi + zo), rel=1e-9)
+    # voltage injection alone misses the load, so its margin differs
+    alone = measure.phase_margin(frequency, measure.injected_loop(voltage))
+    assert measure.phase_margin(frequency, found) < alone - 1
+
+
+def test_double_injection_catches_a_swapped_current():
+    frequency = [1e3, 1e4, 1e5]
+    forward = [100.0, 50.0, 10.0]
+    voltage, current = broken_loop(frequency, forward, [1e4] * 3, [1e3] * 3)
+    assert measure.double_injected_loop(voltage, current)[0] == pytest.approx(100 / 1.1)
+    current["i(vinj)"] = [-value for value in current["i(vinj)"]]
+    found = measure.double_injected_loop(voltage, current)
+    assert abs(found[0]) != pytest.approx(100 / 1.1, rel=0.1)
+
+
+def test_double_injection_refuses_mismatched_sweeps():
+    voltage, current = broken_loop([1e3, 1e4], [10.0, 5.0], [1e6] * 2, [1e3] * 2)
+    current["frequency"] = [1e3, 2e4]
+    with pytest.raises(measure.MeasureError):
+        measure.double_injected_loop(voltage, current)
+
+
+def test_gain_margin_of_a_three_pole_loop():
+    # the phase reaches -180 degrees at sqrt(3) times the pole, where |T| is the gain over 8
+    frequency = [10 ** (2 + k / 200) for k in range(1201)]
+    for gain in (4.0, 2.0):
+        margin = measure.gain_margin(frequency, three_pole(frequency, gain, 1e5))
+        assert margin == pytest.approx(-20 * math.log10(gain / 8), abs=0.01)
+
+
+def test_gain_margin_fails_where_the_phase_stops_short():
+    frequency, loop = two_pole_loop(1e4, 1e3, 20e6)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(frequency, loop)
+
+
+def test_stability_takes_the_lowest_margins(tmp_path):
+    frequency = [10 ** (3 + k / 100) for k in range(601)]
+    cases = {"1_10p_1": (3.0, 1e5), "1_10p_2": (5.0, 1e5)}
+    for case, (gain, pole) in cases.items():
+        voltage, current = broken_loop(frequency, three_pole(frequency, gain, pole),
+                                       [1e12] * len(frequency), [1e-3] * len(frequency))
+        write_table(tmp_path / f"loop_{case}.txt", {
+            "frequency": frequency,
+            "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
+            "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
+        write_table(tmp_path / f"current_{case}.txt", {
+            "frequency": frequency,
+            "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+    for code, rejection in (("1", 0.01), ("0", 0.001)):
+        write_table(tmp_path / f"psrr_{code}.txt", {
+            "frequency": frequency[:3], "v(out)": [rejection / 10, rejection, rejection / 3],
+            "v(out) ": [0.0] * 3})
+    figures = measure.stability(tmp_path, expected=2)
+    assert figures["psrr_fast_db"] == pytest.approx(40.0)
+    assert figures["psrr_lp_db"] == pytest.approx(60.0)
+    assert figures["psrr_db"] == pytest.approx(40.0)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(5 / 8), abs=0.02)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_1_10p_2"])
+    assert figures["pm_1_10p_2"] < figures["pm_1_10p_1"]
+    (tmp_path / "current_1_10p_1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.stability(tmp_path, expected=2)
 
 
 def test_worst_case_in_both_orders():
@@ -261,7 +383,7 @@ def write_settle(folder, taus):
         time, column = settle_record(tau_fast, tau_lp)
         write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column})
     lines = [f"{name}_{edge} = {value}" for name, window in SETTLE_WINDOWS.items()
-             for edge, value in zip(("start", "end"), window)]
+             for edge, value in zip(("start", "end"), window)] + ["level_low = 0.3", "level_high = 3.0"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -272,6 +394,14 @@ def test_settle_takes_the_slowest_code_in_each_range(tmp_path):
     assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["up_fast_0_us"] == pytest.approx(figures["down_fast_0_us"], rel=2e-3)
+
+
+def test_settle_fails_without_the_driven_levels(tmp_path):
+    write_settle(tmp_path, {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)})
+    log = tmp_path / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "level" not in line))
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path)
 
 
 def test_settle_fails_without_a_code(tmp_path):
