@@ -2,6 +2,9 @@ flushrail settling, 0.3 V to VDD - 0.3 V and back into the column, both ranges, 
 .include spice/flushrail.sp
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
+* KLU takes about a quarter less time a step than the default solver on the extracted core,
+* with the same figures.
+.option klu
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 {vdd}
@@ -50,7 +53,7 @@ Cc3 col 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(col)
+save v(col) v(xdut.xota.gbp)
 
 * mid-code, then the two ends that a calibrated part can hold
 foreach code 16 0 31
@@ -69,8 +72,9 @@ foreach code 16 0 31
   let bits = bits - 2 * floor(bits / 2)
   let level = vdddc * bits
   alter vt0 dc=$&level
-  tran 10n 144u
-  wrdata column_{$code}.txt v(col)
+  * steps of up to 50 ns put the settling times within 10 ns of those at 10 ns
+  tran 50n 144u
+  wrdata column_{$code}.txt v(col) v(xdut.xota.gbp)
 end
 
 * settling windows, each from its step to just before the next

@@ -4,6 +4,9 @@ flushrail whole channel, calibration with a RANGE edge during the search, then t
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 .option method=gear reltol=1e-4
+* KLU takes about a quarter less time a step than the default solver on the extracted core,
+* with the same figures.
+.option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
 .option xtrtol=2
@@ -22,7 +25,9 @@ Cbias vdd ibias 0.2p
 * The clock runs from 9.5 us, before CAL_START, to 118.5 us, after DONE. Outside that the logic
 * waits in DRIVE and its outputs stay the same (FAST follows RANGE without a clock), while every
 * edge costs fine time steps.
-Vclk clk_s 0 pulse(0 {vddd} 9.5u 2n 2n 498n 1u 110)
+* Edges of 20 ns (2% of the period) cost fewer time steps than 2 ns ones. The logic's input
+* bridge has one threshold at VDDD/2, so a slow edge passes no unknown state.
+Vclk clk_s 0 pulse(0 {vddd} 9.5u 20n 20n 480n 1u 110)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
 Rrst rst_s rst_n 1k

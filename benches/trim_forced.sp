@@ -6,6 +6,9 @@ flushrail trim with offsets forced in the bench, the logic's search on the leaf 
 .csparam pair_pc={pair_p}
 .csparam pair_nc={pair_n}
 .option method=gear reltol=1e-4
+* KLU takes about a quarter less time a step than the default solver on the extracted core,
+* with the same figures.
+.option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
 .option xtrtol=2
@@ -21,7 +24,9 @@ Cbias vdd ibias 0.2p
 * RANGE falls at 170 us, after the search, to read the low-power offset.
 * The clock runs from 22.5 us, before CAL_START, to 134.5 us, after DONE. Outside that the logic
 * waits in DRIVE and its outputs stay the same, while every edge costs fine time steps.
-Vclk clk_s 0 pulse(0 {vddd} 22.5u 2n 2n 498n 1u 113)
+* Edges of 20 ns (2% of the period) cost fewer time steps than 2 ns ones. The logic's input
+* bridge has one threshold at VDDD/2, so a slow edge passes no unknown state.
+Vclk clk_s 0 pulse(0 {vddd} 22.5u 20n 20n 480n 1u 113)
 Rclk clk_s clk 1k
 Vrst rst_s 0 pwl(0 0 8u 0 8.002u {vddd})
 Rrst rst_s rst_n 1k
@@ -79,19 +84,20 @@ if pair_nc ne 0
   alter @n.xota.xm3.nsg13_hv_nmos[delvto] = $&pair_nc
 end
 
-save v(col) v(vin) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(col) v(vin) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xota.gbn)
 * the logic's compiled model, opened from the run folder (see the wrapper)
 shell cp "$ROOT/build/cal_sar_cosim.vvp" cal_sar_cosim.vvp
 tran 20n 200u 0 500n
 let error = v(col) - v(vin)
-wrdata error.txt error v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata error.txt error v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xota.gbn)
 
+let gate_start = 25u
 let done_by = 140u
 let offset_start = 160u
 let offset_end = 169u
 let lp_start = 190u
 let lp_end = 199u
-print vdddc done_by
+print vdddc gate_start done_by
 print offset_start offset_end lp_start lp_end
 .endc
 .end

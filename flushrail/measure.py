@@ -38,9 +38,12 @@ def read_table(path):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} names")
         try:
-            rows.append([float(field) for field in fields])
+            row = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: a value that is not finite")
+        rows.append(row)
     columns = {}
     for index, name in enumerate(names):
         column = [row[index] for row in rows]
@@ -75,7 +78,17 @@ def need(values, *names):
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError("missing values: " + ", ".join(missing))
+    # a failed meas prints nan, and inf comes from a division by a zero reading
+    broken = [name for name in names if not math.isfinite(values[name])]
+    if broken:
+        raise MeasureError("values that are not finite: " + ", ".join(broken))
     return [values[name] for name in names]
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
 
 
 # WAVEFORMS
@@ -108,6 +121,14 @@ def window_mean(time, value, start, end):
             previous_t, previous_v = t, v
     area += 0.5 * (sample(time, value, end) + previous_v) * (end - previous_t)
     return area / (end - start)
+
+
+def window_extremes(time, value, start, end):
+    """Lowest and highest value between start and end, the ends included."""
+    check_span(time, start, end)
+    inside = [v for t, v in zip(time, value) if start < t < end]
+    inside += [sample(time, value, start), sample(time, value, end)]
+    return min(inside), max(inside)
 
 
 def last_outside(time, value, start, end, level, band=BAND):
@@ -264,6 +285,7 @@ def highest(cases):
 # BENCHES
 
 SETTLE_CODES = (16, 0, 31)
+GATE_CODE = 0  # the code at which the top booster's gate falls furthest on a rising step
 
 
 def settle(folder):
@@ -273,17 +295,30 @@ def settle(folder):
     cases = {"fast": [], "lp": []}
     for code in SETTLE_CODES:
         table = read_table(folder / f"column_{code}.txt")
-        time, column = table["time"], table["v(col)"]
+        time, column_v = table["time"], column(table, "v(col)")
         for edge in ("up", "down"):
             for speed in ("fast", "lp"):
                 name = f"{edge}_{speed}"
                 start, end = need(values, name + "_start", name + "_end")
                 levels = (low, high) if edge == "up" else (high, low)
-                figure = 1e6 * settle_time(time, column, start, end, *levels)
+                figure = 1e6 * settle_time(time, column_v, start, end, *levels)
                 figures[f"{name}_{code}_us"] = figure
                 cases[speed].append((name, figure))
+        if code == GATE_CODE:
+            figures.update(gate_lows(table, values))
     figures["fast_us"] = highest(cases["fast"])[1]
     figures["lp_us"] = highest(cases["lp"])[1]
+    return figures
+
+
+def gate_lows(table, values):
+    """Lowest level of the top booster's gate (gbp) over each rising step."""
+    gate = column(table, "v(xdut.xota.gbp)")
+    figures = {}
+    for speed in ("fast", "lp"):
+        start, end = need(values, f"up_{speed}_start", f"up_{speed}_end")
+        figures[f"gbp_up_{speed}_v"] = window_extremes(table["time"], gate, start, end)[0]
+    figures["gbp_min_v"] = min(figures.values())
     return figures
 
 
@@ -414,13 +449,21 @@ def boostup(folder):
 
 
 def trim_forced(folder):
-    """Trimmed offsets in both ranges and the code found, with offsets forced in the bench."""
+    """Trimmed offsets in both ranges, the code found and the bottom booster's gate, with offsets
+    forced in the bench."""
     table, values = logic_record(folder, "v(done)", "done_by",
                                  "DONE had not risen by the end of the search window")
     vddd, at = need(values, "vdddc", "offset_start")
-    code = sum(16 >> bit for bit in range(5) if sample(table["time"], table[f"v(trim{4 - bit})"], at) > vddd / 2)
+    bits = [column(table, f"v(trim{bit})") for bit in range(5)]
+    code = sum(1 << bit for bit in range(5) if sample(table["time"], bits[bit], at) > vddd / 2)
     figures = {"code": code}
     figures.update(window_offsets(table, values, ("offset", "lp")))
+
+    # gbn from the search's start, during the search and over the whole record
+    gate = column(table, "v(xota.gbn)")
+    gate_start, done_by = need(values, "gate_start", "done_by")
+    figures["gbn_search_max_v"] = window_extremes(table["time"], gate, gate_start, done_by)[1]
+    figures["gbn_max_v"] = window_extremes(table["time"], gate, gate_start, table["time"][-1])[1]
     return figures
 
 
@@ -444,6 +487,10 @@ def main(argv):
         figures = BENCHES[argv[1]](pathlib.Path(folder))
     except (MeasureError, KeyError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    broken = [name for name, figure in figures.items() if not math.isfinite(figure)]
+    if broken:
+        print(f"{argv[1]}: figures that are not finite: " + ", ".join(broken), file=sys.stderr)
         return 1
     for name, figure in figures.items():
         print(f"{name} = {figure:.6g}")

@@ -378,10 +378,17 @@ def settle_record(tau_fast, tau_lp):
     return time, column
 
 
-def write_settle(folder, taus):
+def write_settle(folder, taus, dips=None):
+    """Records at each code; dips maps a code to the gbp level during its rising steps."""
+    dips = dips or {}
     for code, (tau_fast, tau_lp) in taus.items():
         time, column = settle_record(tau_fast, tau_lp)
-        write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column})
+        gate = []
+        for t in time:
+            dip = [level for name, level in dips.get(code, {}).items()
+                   if SETTLE_WINDOWS[name][0] + 1e-6 < t < SETTLE_WINDOWS[name][0] + 2e-6]
+            gate.append(dip[0] if dip else 2.4)
+        write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column, "v(xdut.xota.gbp)": gate})
     lines = [f"{name}_{edge} = {value}" for name, window in SETTLE_WINDOWS.items()
              for edge, value in zip(("start", "end"), window)] + ["level_low = 0.3", "level_high = 3.0"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -394,6 +401,24 @@ def test_settle_takes_the_slowest_code_in_each_range(tmp_path):
     assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / measure.BAND), rel=2e-3)
     assert figures["up_fast_0_us"] == pytest.approx(figures["down_fast_0_us"], rel=2e-3)
+
+
+def test_settle_reads_the_gate_at_code_0_alone(tmp_path):
+    taus = {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)}
+    dips = {0: {"up_fast": 1.4, "up_lp": 1.0, "down_fast": 0.6}, 31: {"up_lp": 0.5}}
+    write_settle(tmp_path, taus, dips)
+    figures = measure.settle(tmp_path)
+    assert figures["gbp_up_fast_v"] == pytest.approx(1.4)
+    assert figures["gbp_up_lp_v"] == pytest.approx(1.0)
+    assert figures["gbp_min_v"] == pytest.approx(1.0)
+
+
+def test_settle_fails_without_the_gate(tmp_path):
+    write_settle(tmp_path, {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)})
+    table = measure.read_table(tmp_path / "column_0.txt")
+    write_table(tmp_path / "column_0.txt", {"time": table["time"], "v(col)": table["v(col)"]})
+    with pytest.raises(measure.MeasureError):
+        measure.settle(tmp_path)
 
 
 def test_settle_fails_without_the_driven_levels(tmp_path):
@@ -426,3 +451,73 @@ def test_boostup_reports_the_largest_gap_in_either_order(tmp_path):
         figures = measure.boostup(tmp_path)
         assert figures["start_mv"] == pytest.approx(300, rel=1e-6)
         assert figures["start_bottom_fast_mv"] == pytest.approx(1e3 * gaps[0], rel=1e-6)
+
+
+# FORCED-OFFSET TRIM
+
+def write_trim_forced(folder, code, gate=None, lp_error=-0.4e-3):
+    time = grid(200e-6, 2001)
+    columns = {"time": time, "error": [0.2e-3 if t < 180e-6 else lp_error for t in time],
+               "v(done)": [1.2 if t > 130e-6 else 0.0 for t in time]}
+    for bit in range(5):
+        columns[f"v(trim{bit})"] = [1.2 * (code >> bit & 1)] * len(time)
+    if gate is not None:
+        columns["v(xota.gbn)"] = [gate(t) for t in time]
+    write_table(folder / "error.txt", columns)
+    lines = ["vdddc = 1.2", "gate_start = 25e-6", "done_by = 140e-6", "offset_start = 160e-6",
+             "offset_end = 169e-6", "lp_start = 190e-6", "lp_end = 199e-6"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_trim_forced_reads_the_code_offsets_and_gate(tmp_path):
+    def gate(t):
+        if 60e-6 < t < 61e-6:
+            return 0.865
+        return 1.455 if 192e-6 < t < 193e-6 else 0.4
+    write_trim_forced(tmp_path, 17, gate)
+    figures = measure.trim_forced(tmp_path)
+    assert figures["code"] == 17
+    assert figures["offset_mv"] == pytest.approx(0.2)
+    assert figures["lp_mv"] == pytest.approx(0.4)
+    assert figures["lp_signed_mv"] == pytest.approx(-0.4)
+    assert figures["gbn_search_max_v"] == pytest.approx(0.865)
+    assert figures["gbn_max_v"] == pytest.approx(1.455)
+
+
+def test_trim_forced_fails_without_the_gate(tmp_path):
+    write_trim_forced(tmp_path, 15)
+    with pytest.raises(measure.MeasureError):
+        measure.trim_forced(tmp_path)
+
+
+# RECORDS THAT CANNOT BE AN ANSWER
+
+def test_a_table_with_nan_fails(tmp_path):
+    path = tmp_path / "column.txt"
+    path.write_text("time v(col)\n0 0.3\n1e-6 nan\n2e-6 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_a_nan_value_fails_where_it_is_needed(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("done_by = nan\nvdddc = 1.2\n")
+    values = measure.read_values(path)
+    assert measure.need(values, "vdddc") == [1.2]
+    with pytest.raises(measure.MeasureError):
+        measure.need(values, "done_by")
+
+
+def test_trim_forced_fails_on_a_nan_window(tmp_path):
+    write_trim_forced(tmp_path, 15, lambda t: 0.5)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("lp_end = 199e-6", "lp_end = nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.trim_forced(tmp_path)
+
+
+def test_main_refuses_a_figure_that_is_not_finite(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(measure.BENCHES, "thd", lambda folder: {"thd_dbc": float("nan")})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "thd"]) == 1
+    assert "thd_dbc" in capsys.readouterr().err
