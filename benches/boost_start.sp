@@ -1,8 +1,5 @@
 flushrail booster start-up, supply ramped from zero, one channel in each range, unity-gain loop at mid-supply
 .option method=gear reltol=1e-4
-* KLU takes about a quarter less time a step than the default solver on the extracted core,
-* with the same figures.
-.option klu
 
 * SUPPLIES, RAMPED
 VDD  vdd  0 pwl(0 0 10u {vdd})

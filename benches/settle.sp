@@ -72,7 +72,7 @@ foreach code 16 0 31
   let bits = bits - 2 * floor(bits / 2)
   let level = vdddc * bits
   alter vt0 dc=$&level
-  * steps of up to 50 ns put the settling times within 10 ns of those at 10 ns
+  * steps of up to 50 ns move each settling time by less than 20 ns against steps of 10 ns
   tran 50n 144u
   wrdata column_{$code}.txt v(col) v(xdut.xota.gbp)
 end

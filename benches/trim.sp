@@ -9,7 +9,9 @@ flushrail offset trim, the logic's search on the transistor buffer, then closed-
 .option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
-.option xtrtol=2
+* At 4 the trimmed offsets match those at 2 within 3 nV (trim, tt and fast_hot, two samples
+* each) with a fifth fewer time points.
+.option xtrtol=4
 
 * SUPPLIES AND BIAS
 * Ramped from zero, because the operating point of the latches with the logic around them

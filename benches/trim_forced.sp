@@ -11,7 +11,9 @@ flushrail trim with offsets forced in the bench, the logic's search on the leaf 
 .option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
-.option xtrtol=2
+* At 4 the codes, offsets and gate levels match those at 2 (fast_hot, both forced offsets) with
+* a sixth fewer time points.
+.option xtrtol=4
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 pwl(0 0 5u {vdd})
@@ -91,13 +93,15 @@ tran 20n 200u 0 500n
 let error = v(col) - v(vin)
 wrdata error.txt error v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xota.gbn)
 
-let gate_start = 25u
+* the five trials of 16 clocks are judged at these ends
+let trial_end_first = 60.5u
+let trial_length = 16u
 let done_by = 140u
 let offset_start = 160u
 let offset_end = 169u
 let lp_start = 190u
 let lp_end = 199u
-print vdddc gate_start done_by
+print vdddc done_by trial_end_first trial_length
 print offset_start offset_end lp_start lp_end
 .endc
 .end

@@ -448,6 +448,10 @@ def boostup(folder):
     return figures
 
 
+TRIALS = 5
+JUDGED = 2e-6  # the end of a trial, over which its levels count
+
+
 def trim_forced(folder):
     """Trimmed offsets in both ranges, the code found and the bottom booster's gate, with offsets
     forced in the bench."""
@@ -458,13 +462,27 @@ def trim_forced(folder):
     code = sum(1 << bit for bit in range(5) if sample(table["time"], bits[bit], at) > vddd / 2)
     figures = {"code": code}
     figures.update(window_offsets(table, values, ("offset", "lp")))
-
-    # gbn from the search's start, during the search and over the whole record
-    gate = column(table, "v(xota.gbn)")
-    gate_start, done_by = need(values, "gate_start", "done_by")
-    figures["gbn_search_max_v"] = window_extremes(table["time"], gate, gate_start, done_by)[1]
-    figures["gbn_max_v"] = window_extremes(table["time"], gate, gate_start, table["time"][-1])[1]
+    figures.update(trial_gates(table, values))
     return figures
+
+
+def trial_gates(table, values):
+    """Highest level of the bottom booster's gate (gbn) at the end of each trial, and its level
+    in drive after the search.
+
+    The ends leave out the edges where a trial's code or the switches change, whose spikes are
+    tens of ns long.
+    """
+    gate = column(table, "v(xota.gbn)")
+    first, length = need(values, "trial_end_first", "trial_length")
+    if length <= JUDGED:
+        raise MeasureError(f"trials of {length:g} s are shorter than their judged end")
+    highs = []
+    for trial in range(TRIALS):
+        end = first + trial * length - 0.05e-6
+        highs.append(window_extremes(table["time"], gate, end - JUDGED, end)[1])
+    start, end = need(values, "offset_start", "offset_end")
+    return {"gbn_max_v": max(highs), "gbn_drive_v": window_mean(table["time"], gate, start, end)}
 
 
 BENCHES = {

@@ -456,7 +456,7 @@ def test_boostup_reports_the_largest_gap_in_either_order(tmp_path):
 # FORCED-OFFSET TRIM
 
 def write_trim_forced(folder, code, gate=None, lp_error=-0.4e-3):
-    time = grid(200e-6, 2001)
+    time = grid(200e-6, 20001)
     columns = {"time": time, "error": [0.2e-3 if t < 180e-6 else lp_error for t in time],
                "v(done)": [1.2 if t > 130e-6 else 0.0 for t in time]}
     for bit in range(5):
@@ -464,24 +464,26 @@ def write_trim_forced(folder, code, gate=None, lp_error=-0.4e-3):
     if gate is not None:
         columns["v(xota.gbn)"] = [gate(t) for t in time]
     write_table(folder / "error.txt", columns)
-    lines = ["vdddc = 1.2", "gate_start = 25e-6", "done_by = 140e-6", "offset_start = 160e-6",
-             "offset_end = 169e-6", "lp_start = 190e-6", "lp_end = 199e-6"]
+    lines = ["vdddc = 1.2", "done_by = 140e-6", "trial_end_first = 60.5e-6", "trial_length = 16e-6",
+             "offset_start = 160e-6", "offset_end = 169e-6", "lp_start = 190e-6", "lp_end = 199e-6"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def test_trim_forced_reads_the_code_offsets_and_gate(tmp_path):
     def gate(t):
-        if 60e-6 < t < 61e-6:
-            return 0.865
-        return 1.455 if 192e-6 < t < 193e-6 else 0.4
+        if 108.5e-6 < t < 124.5e-6:
+            return 1.455  # the last trial, railed
+        if 60.51e-6 < t < 60.6e-6 or 125e-6 < t < 126e-6:
+            return 2.6  # spikes where the code or the switches change
+        return 0.865
     write_trim_forced(tmp_path, 17, gate)
     figures = measure.trim_forced(tmp_path)
     assert figures["code"] == 17
     assert figures["offset_mv"] == pytest.approx(0.2)
     assert figures["lp_mv"] == pytest.approx(0.4)
     assert figures["lp_signed_mv"] == pytest.approx(-0.4)
-    assert figures["gbn_search_max_v"] == pytest.approx(0.865)
     assert figures["gbn_max_v"] == pytest.approx(1.455)
+    assert figures["gbn_drive_v"] == pytest.approx(0.865)
 
 
 def test_trim_forced_fails_without_the_gate(tmp_path):
@@ -512,6 +514,9 @@ def test_trim_forced_fails_on_a_nan_window(tmp_path):
     write_trim_forced(tmp_path, 15, lambda t: 0.5)
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("lp_end = 199e-6", "lp_end = nan"))
+    with pytest.raises(measure.MeasureError):
+        measure.trim_forced(tmp_path)
+    write_trim_forced(tmp_path, 15, lambda t: float("nan") if t > 100e-6 else 0.5)
     with pytest.raises(measure.MeasureError):
         measure.trim_forced(tmp_path)
 

@@ -80,6 +80,11 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
   is now read at 0.3 V and VDD - 0.3 V, with the ota's own current from the feedback gate's lag
   taken out.
 
+- **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
+  in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
+  small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
+  default solver.
+
 ## Output stack
 
 Figures in this part come from the schematic, in `signoff sim signoff/flushrail.toml gain` (or the
