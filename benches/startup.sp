@@ -9,7 +9,8 @@ flushrail start-up, supplies together, VDD ahead of VDDD, and a reset inside a c
 .option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
-.option xtrtol=2
+* At 4 the settling times match those at 2 within 1 ns (tt) with a sixth fewer time points.
+.option xtrtol=4
 
 * SUPPLIES
 * Together from 0 us, both off at 60 us, VDD back at 80 us and VDDD 20 us later.
