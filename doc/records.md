@@ -284,3 +284,100 @@ shown.
 The trim holds wherever the PMOS pair works, which at tt is the whole range up to about 1.8 V.
 Above 2.1 V the NMOS pair's untrimmed offset sets the figure. This part of the record has only
 the trim bench's three levels to compare with on transistors.
+
+## Bench CPU time
+
+CI's whole `.ci/run` on a clean clone must stay under 150 CPU-minutes (user plus system). The trim
+bench sets most of it, with 20 mismatch samples at tt and 20 at fast_hot. The figures below are
+the CPU seconds of one `signoff sim` call around one bench,
+
+```
+/usr/bin/time -f '%U %S' signoff sim signoff/flushrail.toml BENCH --corner tt --out build/bn_BENCH
+```
+
+with `--samples 2 -j 1` for trim and `--at offset=-1.25m,1.75m -j 1` for trim_forced, divided by
+the number of runs. "Before" is commit a8b4c24 and "after" the decks of commit cafee7d. Every run
+simulates the extracted ota (its cells.spice begins "extracted by Magic") with the other cells as
+schematics, on one ngspice thread. Other jobs shared the machine, which moves the CPU time of
+one deck by about 10% between runs, so the accepted time points are given as well.
+
+The benches changed as follows:
+
+- settle takes steps of up to 50 ns (`tran 50n 144u`) in place of 10 ns.
+- thd reads one whole period from 25 us (`tran 20n 125u 20u 100n`) in place of two from 100 us,
+  at the same 100 ns step.
+- trim, trim_forced, system and startup clock the logic with 20 ns edges in place of 2 ns. Each
+  edge brings two breakpoints, after which ngspice restarts near 0.1 ns and at most doubles its
+  step, so an edge costs about 20 time points either way. The slower edges save about 6%.
+- settle, thd, trim, trim_forced, system and startup use KLU in place of ngspice's default
+  solver. `ngspice -b` on the deck of trim's sample 1 at tt, cut to its first 40 us, took 36.6
+  CPU-s on KLU against 47.3, with the same time points and the column error within 10 nV. boostup does not converge on KLU (see the
+  failures notes) and keeps the default solver.
+- trim, trim_forced, system and startup run at xtrtol=4 in place of 2, with 16 to 19% fewer time
+  points. Each deck's comment gives the check against xtrtol=2.
+- settle saves gbp and trim_forced saves gbn, for the stretch rows booster_gate_top and
+  booster_gate_bottom. No other node was added.
+
+| Bench | CPU-s a run, before | After | Time points, before | After |
+|---|---|---|---|---|
+| settle (three codes) | 462.5 | 141.3 | 44,036 | 9,936 |
+| thd | 61.6 | 31.9 | | |
+| trim, a sample at tt | 146.2 | 104.9 | 8,352 | 6,365 |
+| trim, a sample at fast_hot | 145.3 (b50b4fa) | 99.5 | 7,720 (b50b4fa) | 6,435 |
+| trim_forced, a run at fast_hot | 108.3 (xtrtol=2) | 102.4 | 7,021 and 7,220 (xtrtol=2) | 5,863 and 6,054 |
+| system | 188.6 | 119.8 (mean of tt, slow_cold, fast_hot) | 8,621 | 6,635 |
+| startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,716 | 4,478 |
+| boostup (unchanged) | 31.8 | 31.8 | 652 | 652 |
+
+trim at fast_hot and trim_forced were not run at a8b4c24. The "before" of trim at fast_hot is
+commit b50b4fa, which already had KLU and the 20 ns edges, and that of trim_forced is the final
+deck at xtrtol=2. thd stores its record from tstart only, so its time points are not compared.
+
+The figures moved as follows (tt unless named):
+
+| Figure | Before | After |
+|---|---|---|
+| settle.fast_us | 3.354 us | 3.344 us |
+| settle.lp_us | 19.100 us | 19.099 us |
+| settle, largest move of one edge (down_fast_31_us) | 2.434 us | 2.418 us |
+| thd.thd_dbc | -71.698 dBc | -71.698 dBc |
+| trim, sample 1: offset_mv, lp_mv, untrimmed_mv, rail_low_mv, rail_high_mv | 0.308, 0.598, 1.329, 0.285, 1.105 mV | the same |
+| trim, sample 2: the same figures | 0.0064, 0.278, 0.986, 0.0107, 1.405 mV | the same |
+| trim at fast_hot, samples 1 and 2: offset_mv and lp_mv (before at b50b4fa) | 0.037 and 0.243, 0.301 and 0.101 mV | the same |
+| trim_forced at fast_hot, -1.25 mV and +1.75 mV: code, offset_mv, lp_mv (before at xtrtol=2) | 14, 0.237, 0.124; 17, 0.307, 0.238 mV | the same |
+| system.error_mv | 0.2733 mV | 0.2733 mV |
+| system.error_mv at slow_cold and fast_hot (before at b50b4fa) | 0.2353 and 0.3106 mV | 0.2353 and 0.3105 mV |
+| startup.settle_us | 10.141 us | 10.141 us |
+
+Every trim offset agrees within 3 nV. The settling times move by less than 20 ns, and the two
+judged figures by 10 ns or less. The forced-offset runs found the codes of the DR9 sweep above
+(14 and 17), with low-power offsets of +0.12 and -0.24 mV against +0.16 and -0.20 mV there. Their
+gbn reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in drive. At tt,
+settle's gbp fell to 0.870 V on the rising steps at code 0 (booster_gate_top).
+
+### Estimate for CI
+
+The estimate takes every bench at each corner of its rows, with 20 samples where a row has
+samples, the two forced offsets of trim_forced, and each planted fault's row again at every
+corner of that row. Where a bench was measured at tt alone, its tt figure stands for the other
+corners.
+
+| Part | Runs | CPU-s |
+|---|---|---|
+| trim | 20 at tt (104.9 s), 20 at fast_hot (99.5 s) | 4,088 |
+| trim_forced | 2 at fast_hot | 205 |
+| settle | 3 | 424 |
+| system | 3, measured at each corner | 360 |
+| startup | 3, measured at each corner | 274 |
+| thd | 3, measured at each corner | 83 |
+| boostup | 3, and 3 for the swapped-booster fault | 191 |
+| stability, gain, iq, boost, logic, flow | one call at tt took 345.7 s; three times that, although logic and flow run once | 1,037 |
+| iq and logic again for their faults | 2, estimated | 40 |
+| model | 3, not run here; its time in the last clean-clone CI run, before commit 7629619 | 270 |
+| `pytest -q tests` | 1 | 18 |
+| ota configuration, kit rules, two gds rebuilds and the installs | not run, an allowance | 600 |
+| Total | | 7,590 (126.5 CPU-minutes) |
+
+The benches measured here make up 6,680 s of it, and trim alone 4,088 s. The ota configuration
+was not run, and its allowance is a guess, so the total is an estimate. It lies 23.5 minutes
+under the limit.
