@@ -450,6 +450,7 @@ def boostup(folder):
 
 TRIALS = 5
 JUDGED = 2e-6  # the end of a trial, over which its levels count
+BEFORE_EDGE = 50e-9  # left out before a trial's end, where its code changes
 
 
 def trim_forced(folder):
@@ -479,7 +480,7 @@ def trial_gates(table, values):
         raise MeasureError(f"trials of {length:g} s are shorter than their judged end")
     highs = []
     for trial in range(TRIALS):
-        end = first + trial * length - 0.05e-6
+        end = first + trial * length - BEFORE_EDGE
         highs.append(window_extremes(table["time"], gate, end - JUDGED, end)[1])
     start, end = need(values, "offset_start", "offset_end")
     return {"gbn_max_v": max(highs), "gbn_drive_v": window_mean(table["time"], gate, start, end)}
