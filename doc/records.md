@@ -352,8 +352,9 @@ The figures moved as follows (tt unless named):
 Every trim offset agrees within 3 nV. The settling times move by less than 20 ns, and the two
 judged figures by 10 ns or less. The forced-offset runs found the codes of the DR9 sweep above
 (14 and 17), with low-power offsets of +0.12 and -0.24 mV against +0.16 and -0.20 mV there. Their
-gbn reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in drive. At tt,
-settle's gbp fell to 0.870 V on the rising steps at code 0 (booster_gate_top).
+gbn reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in drive. settle's gbp
+fell to 0.870 V on the rising steps at code 0 at tt, 0.397 V at slow_cold and 1.215 V at fast_hot
+(booster_gate_top, commit cafee7d, `--corner slow_cold,fast_hot -j 2` for the last two).
 
 ### Estimate for CI
 
@@ -366,7 +367,7 @@ corners.
 |---|---|---|
 | trim | 20 at tt (104.9 s), 20 at fast_hot (99.5 s) | 4,088 |
 | trim_forced | 2 at fast_hot | 205 |
-| settle | 3 | 424 |
+| settle | 3, measured at each corner | 455 |
 | system | 3, measured at each corner | 360 |
 | startup | 3, measured at each corner | 274 |
 | thd | 3, measured at each corner | 83 |
@@ -376,8 +377,8 @@ corners.
 | model | 3, not run here; its time in the last clean-clone CI run, before commit 7629619 | 270 |
 | `pytest -q tests` | 1 | 18 |
 | ota configuration, kit rules, two gds rebuilds and the installs | not run, an allowance | 600 |
-| Total | | 7,590 (126.5 CPU-minutes) |
+| Total | | 7,621 (127.0 CPU-minutes) |
 
-The benches measured here make up 6,680 s of it, and trim alone 4,088 s. The ota configuration
-was not run, and its allowance is a guess, so the total is an estimate. It lies 23.5 minutes
+The benches measured here make up 6,711 s of it, and trim alone 4,088 s. The ota configuration
+was not run, and its allowance is a guess, so the total is an estimate. It lies 23 minutes
 under the limit.
