@@ -350,9 +350,9 @@ The figures moved as follows (tt unless named):
 | startup.settle_us | 10.141 us | 10.141 us |
 
 Every trim offset agrees within 3 nV. The settling times move by less than 20 ns, and the two
-judged figures by 10 ns or less. The forced-offset runs found the codes of the DR9 sweep above
-(14 and 17), with low-power offsets of +0.12 and -0.24 mV against +0.16 and -0.20 mV there. Their
-gbn reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in drive. settle's gbp
+judged figures by 10 ns or less. The forced-offset runs found the codes of the DR9 sweep above (14
+and 17), with low-power offsets of +0.12 and -0.24 mV against +0.16 and -0.20 mV there. Their gbn
+reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in drive. In settle, gbp
 fell to 0.870 V on the rising steps at code 0 at tt, 0.397 V at slow_cold and 1.215 V at fast_hot
 (booster_gate_top, commit cafee7d, `--corner slow_cold,fast_hot -j 2` for the last two).
 
