@@ -10,7 +10,7 @@ flushrail offset trim, the logic's search on the transistor buffer, then closed-
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
 * analog part does not need.
 * At 4 the trimmed offsets match those at 2 within 3 nV (trim, tt and fast_hot, two samples
-* each) with a fifth fewer time points.
+* each) with 17 to 18% fewer time points.
 .option xtrtol=4
 
 * SUPPLIES AND BIAS
