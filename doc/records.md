@@ -382,3 +382,10 @@ corners.
 The benches measured here make up 6,711 s of it, and trim alone 4,088 s. The ota configuration
 was not run, and its allowance is a guess, so the total is an estimate. It lies 23 minutes
 under the limit.
+
+The figures above come from runs with one or two ngspice processes of ours on the machine. Six
+trim samples at fast_hot on two cores (`--samples 6 -j 2`, commit cafee7d) took 110.3 CPU-s a
+sample against 99.5 on one, so a run's CPU time rises by about 10% when runs share the cores, as
+they do in CI. With every run 10% dearer the total would be 140 CPU-minutes. Those six samples
+also show the final trim deck running on KLU at xtrtol=4 without a stop, with trimmed offsets of
+0.04 to 0.48 mV in the fast range and 0.09 to 0.51 mV in low power.
