@@ -320,14 +320,15 @@ The benches changed as follows:
 
 | Bench | CPU-s a run, before | After | Time points, before | After |
 |---|---|---|---|---|
-| settle (three codes) | 462.5 | 141.3 | 44,036 | 9,936 |
+| settle (three codes) | 462.5 | 141.3 | 44,033 | 9,933 |
 | thd | 61.6 | 31.9 | | |
-| trim, a sample at tt | 146.2 | 104.9 | 8,352 | 6,365 |
-| trim, a sample at fast_hot | 145.3 (b50b4fa) | 99.5 | 7,720 (b50b4fa) | 6,435 |
-| trim_forced, a run at fast_hot | 108.3 (xtrtol=2) | 102.4 | 7,021 and 7,220 (xtrtol=2) | 5,863 and 6,054 |
-| system | 188.6 | 119.8 (mean of tt, slow_cold, fast_hot) | 8,621 | 6,635 |
-| startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,716 | 4,478 |
-| boostup (unchanged) | 31.8 | 31.8 | 652 | 652 |
+| trim, a sample at tt | 146.2 | 104.9 | 8,351 | 6,364 |
+| trim, a sample at fast_hot | 145.3 (b50b4fa) | 99.5 | 7,719 (b50b4fa) | 6,434 |
+| trim_forced, a run at fast_hot | 108.3 (xtrtol=2) | 102.4 | 7,020 and 7,219 (xtrtol=2) | 5,862 and 6,053 |
+| trim_forced, a run at tt | 114.8 (b50b4fa) | 97.9 (`-j 2`) | 7,132 and 7,358 (b50b4fa) | 5,828 and 6,056 |
+| system | 188.6 | 119.8 (mean of tt, slow_cold, fast_hot) | 8,620 | 6,634 |
+| startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,715 | 4,477 |
+| boostup (unchanged) | 31.8 | 31.8 | 651 | 651 |
 
 trim at fast_hot and trim_forced were not run at a8b4c24. The "before" of trim at fast_hot is
 commit b50b4fa, which already had KLU and the 20 ns edges, and that of trim_forced is the final
@@ -345,6 +346,7 @@ The figures moved as follows (tt unless named):
 | trim, sample 2: the same figures | 0.0064, 0.278, 0.986, 0.0107, 1.405 mV | the same |
 | trim at fast_hot, samples 1 and 2: offset_mv and lp_mv (before at b50b4fa) | 0.037 and 0.243, 0.301 and 0.101 mV | the same |
 | trim_forced at fast_hot, -1.25 mV and +1.75 mV: code, offset_mv, lp_mv (before at xtrtol=2) | 14, 0.237, 0.124; 17, 0.307, 0.238 mV | the same |
+| trim_forced at tt, the same figures (before at b50b4fa) | 14, 0.015, 0.104; 17, 0.032, 0.169 mV | the same |
 | system.error_mv | 0.2733 mV | 0.2733 mV |
 | system.error_mv at slow_cold and fast_hot (before at b50b4fa) | 0.2353 and 0.3106 mV | 0.2353 and 0.3105 mV |
 | startup.settle_us | 10.141 us | 10.141 us |
