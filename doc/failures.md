@@ -97,6 +97,11 @@ no deck or record keeps.
   holds XMP6's current for that time. The largest disagreement is now 6.6% (fast) and 6.4% (low
   power), both at slow_cold (commit a5bc354).
 
+- **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
+  in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
+  small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
+  default solver.
+
 ## Output stack
 
 Figures in this part come from the schematic, in `signoff sim signoff/flushrail.toml gain` (or the
