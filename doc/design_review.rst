@@ -10,7 +10,8 @@ testbench in Icarus (``signoff sim signoff/flushrail.toml logic``).
 DR8 was found on the first cut. Its fix, the regulated output stack, changed the architecture and
 was reviewed again by reading, which gave DR9 to DR11. The circuit as built departs from that
 plan with drain guards and differently referenced clamps, and that change was reviewed once more
-in the same way (R3.1 and R3.2). The built circuit, its benches, their measurements and the
+in the same way (R3.1 and R3.2). The clamps were later found never to clamp and were removed
+(R4.2), so DR9 and DR10 below give what the circuit without them does. The built circuit, its benches, their measurements and the
 datasheet were then reviewed a fourth time, which gave the R4 findings. Figures marked extracted come from ``signoff run
 signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the extracted ota with the other cells as schematics.
 
@@ -110,27 +111,35 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
      - gain bench at every corner, extracted: lowest 80.7 dB at fast_hot (stretch row met),
        and over the crossings in the records.
    * - DR9
-     - fast_hot, last bit entered from a rail with a 0.3 mV residue. A railed, unclamped
-       booster gate takes about 29 us to pull back, twice the 14 us bit.
+     - fast_hot, last bit entered from a rail with a 0.3 mV residue. A railed booster gate
+       takes about 29 us to pull back, twice the 14 us bit.
      - blocks offset_trimmed at fast_hot
-     - Each booster's output is clamped by a weak twin of its cascode on the same source, which
-       stops the gate about 0.2 V past the cascode's VGS. The output cascodes are shortened at
-       the same W/L, which cuts their gate capacitance about sevenfold.
-     - DR9 sweep of ``trim_forced`` at fast_hot in the records (``doc/records.md``), extracted:
-       both runs that enter the last bit from a rail with a residue of 0.3 mV of the other sign
-       leave that rail, and every trimmed offset lies within 0.67 mV (fast) and 0.71 mV (low
-       power). The trim bench's 20 samples at fast_hot in CI: 0.65 mV (fast), 0.82 mV (low
-       power).
+     - The output cascodes are shortened at the same W/L, which cuts their gate capacitance
+       about sevenfold. No clamp holds the gates (R4.2). What bounds gbn is the bottom
+       booster's own tail headroom: with AOUT at a rail it stops near btail, at 1.44 to 1.46 V
+       at fast_hot against 0.78 V in drive, and the last trial still leaves the rail within
+       its bit.
+     - Row offset_forced_lp of the ``trim_forced`` bench at fast_hot, extracted, with the input
+       offset forced to -1.25 mV and +1.75 mV so that the last bit starts at each rail with a
+       residue of about 0.3 mV of the other sign: codes 14 and 17, 0.124 mV and 0.238 mV in
+       low power, and gbn at most 1.461 V (stretch row booster_gate_bottom), in the runs of
+       commit cafee7d entered under Bench CPU time in ``doc/records.md``. The trim bench's 20
+       samples at fast_hot (row offset_trimmed_lp).
    * - DR10
      - tt, fast range, full rising step at trim codes 0 to 15: XMN8 is cut off late in the
-       slew and an unclamped booster rails its gate low, which adds about 1 us (fast) and 6 us
+       slew, and the top booster rails its gate low, which adds about 1 us (fast) and 6 us
        (low power) of settling.
      - costs margin
-     - The settle bench runs at codes 16, 0 and 31. The follower clamps first drawn for the low
-       side carried too little current to clamp (R3.1) and were removed, because the settling
-       at codes 0 and 31 holds both rows with margin.
-     - settle bench at codes 0, 16 and 31, extracted: 3.70 us and 21.4 us at fast_hot, against
-       6 us and 40 us. Crossings in the records.
+     - The settle bench runs at codes 16, 0 and 31. Neither the follower clamps (R3.1) nor the
+       twin clamps (R4.2) ever held a gate, and both were removed. gbp falls until the top
+       booster's tail runs out of headroom, to 0.870 V at tt, 0.397 V at slow_cold and
+       1.215 V at fast_hot on the rising steps at code 0, and
+       the settling at codes 0 and 31 still holds both rows with margin. The model takes the
+       cut-off and the gate's return into account (R4.1).
+     - settle bench at codes 0, 16 and 31 at every corner, extracted, with gbp's lowest level
+       as the stretch row booster_gate_top (the gbp figures above are from the settle runs of
+       commit cafee7d entered under Bench CPU time in ``doc/records.md``). Model rows
+       model_settle_fast and model_settle_lp at codes 0, 16 and 31.
    * - DR11
      - A booster crossover rule of 6.4 MHz needs 6 to 10 uA a booster, which takes iq_fast to
        about 129 uA.
@@ -161,6 +170,22 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
        offset_trimmed_lp of the trim bench, 20 samples at tt and at fast_hot: at most 0.87 mV.
        The offset that moved between the ranges after this fix came from the bank and is
        entered in ``doc/failures.md``.
+   * - R4.1
+     - Model bench at tt on the schematic: the model, compared at code 16 alone with one
+       symmetric slew current and 29.9 us low-power windows, was 16.7% off the transistors in
+       the fast range (code 0, falling) and 18.5% in low power (code 31, rising), the codes and
+       edges that settle_fast and settle_lp bind.
+     - hides a failure of model_settle_fast and model_settle_lp
+     - The output sources I_T less the trim's ITRP - ITRN and sinks I_T plus it, from the trim
+       deck in both ranges. At codes up to 15 XMN8 turns off late in a rising step, and the
+       model lets ITRN take the charge Q_trn and then waits t_gate for the bottom booster to
+       bring XMN8's gate back, both read from a charge deck. The transistor steps run at codes
+       0, 16 and 31 with 40 us low-power windows, and each row takes the largest error over
+       codes and edges.
+     - Rows model_settle_fast and model_settle_lp at every corner, extracted. ``signoff sim
+       signoff/flushrail.toml model`` at commit a5bc354 gave at worst 6.6% (fast) and 6.4%
+       (low power), both at slow_cold, as tabled under Behavioural model in
+       ``doc/design.md``. The row model_tail_fast catches the bank fault in the model.
    * - R4.2
      - Calibration at fast_hot with AOUT at a rail. The booster clamps XBU and XPL, twins of
        XMN8 and XMP6 at about 1/13,000 of their W/L, carry far too little current to hold gbn
