@@ -1,4 +1,4 @@
-flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, and the search's input-referred noise at AOUT with SW_OUT open, both ranges
+flushrail model blocks: output noise of the unity-gain loop into the column at VDD/2, and the search's open-loop gain and input-referred noise at AOUT with SW_OUT open, both ranges
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 
@@ -18,12 +18,19 @@ Voff off 0 0
 Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
-Xfb   aout inn on off vdd 0 tgate
+Xfb   aout_dc inn on off vdd 0 tgate
 Xcal  vin  inn off on vdd 0 tgate
 Vout  out_en 0 {vdd}
 Voutb out_enb 0 0
 Xout  aout out out_en out_enb vdd 0 outsw
 Xsense aout off cmp vdd vddd 0 sense
+
+* FEEDBACK AT DC ONLY
+* Lbig and Cbig keep the loop's operating point and open the search's loop at AC. Lbig must stay
+* far above AOUT's own resistance (about 50 GOhm at tt) at 1 Hz, or it loads the open-loop gain.
+* The drive part shrinks both, so that its loop stays closed at every frequency.
+Lbig aout aout_dc 1e15
+Cbig aout_dc 0 1
 
 * SOURCE AND COLUMN
 * The driver's own resistance is kept quiet, so that the figure is the channel's.
@@ -47,16 +54,23 @@ foreach range 1 0
   end
   alter vout dc=$&vddc
   alter voutb dc=0
+  alter lbig = 1e-15
+  alter cbig = 1e-21
   noise v(col) vin dec 10 100 100Meg
   setplot previous
   wrdata noise_{$range}.txt onoise_spectrum
 
-* the search reads AOUT with the column switched off
+* the search reads AOUT open loop with the column switched off
   alter vout dc=0
   alter voutb dc=$&vddc
-  noise v(aout) vin dec 10 100 100Meg
+  alter lbig = 1e15
+  alter cbig = 1
+  noise v(aout) vin dec 10 1 100Meg
   setplot previous
-  wrdata search_{$range}.txt onoise_spectrum inoise_spectrum
+  wrdata search_{$range}.txt inoise_spectrum
+  ac dec 10 1 100Meg
+  let gain = mag(v(aout))
+  wrdata gain_{$range}.txt gain
 end
 .endc
 .end

@@ -10,6 +10,7 @@ SMALL_BAND = 0.5e-3  # settling band of the small step, V
 STEPS = 20000        # time steps a settling window
 BITS = 5
 MID_CODE = 16
+MIN_OPEN_LOOP_GAIN = 100.0  # 40 dB, below which the ota is no comparator
 
 # BENCH LOAD AND LEVELS
 # The block decks and the transistor steps take these as parameters, so the model and the decks
@@ -357,8 +358,9 @@ def integrated_noise(frequency, density, low=None, high=None):
     """rms of a noise density (V/sqrt(Hz)) between low and high, trapezoids on the power.
 
     ngspice has no periodic noise analysis, and its devices make no noise in a transient, so
-    the noise of the clocked search is an estimate: the input-referred density that .noise gives
-    in drive, integrated over the loop's band, stands for each decision of the search.
+    the noise of the clocked search is an estimate. The ota decides open loop with SW_OUT open,
+    so the density referred to VIN open loop is integrated up to AOUT's open-loop pole, where
+    the comparator's gain starts to fall, and not over the drive loop's band with the column.
     """
     frequency = numpy.asarray(frequency, dtype=float)
     power = numpy.asarray(density, dtype=float) ** 2
@@ -376,6 +378,34 @@ def integrated_noise(frequency, density, low=None, high=None):
     return math.sqrt(float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(grid))))
 
 
+def open_loop_pole(frequency, gain, least=MIN_OPEN_LOOP_GAIN):
+    """DC gain and dominant pole of an open-loop gain magnitude over a rising frequency sweep.
+
+    The gain at the lowest frequency is taken as A0, and the pole is where the gain first falls
+    3 dB below it, on log frequency. A sweep that starts less than a decade below the pole would
+    read A0 low, so it is refused.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    gain = numpy.asarray(gain, dtype=float)
+    if len(frequency) < 2 or len(frequency) != len(gain) or not numpy.all(numpy.isfinite(gain) & (gain > 0)):
+        raise ModelError("a gain table needs two points or more, one positive gain a frequency")
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError("gain frequencies must be positive and rise")
+    A0 = gain[0]
+    if A0 <= least:
+        raise ModelError(f"open-loop gain {A0:g} is not above {least:g}")
+    below = numpy.nonzero(gain < A0 / math.sqrt(2))[0]
+    if not len(below):
+        raise ModelError(f"the gain never falls 3 dB below {A0:g} up to {frequency[-1]:g} Hz")
+    after = below[0]
+    level = math.log(A0 / math.sqrt(2))
+    share = (math.log(gain[after - 1]) - level) / (math.log(gain[after - 1]) - math.log(gain[after]))
+    pole = math.exp(math.log(frequency[after - 1]) + share * math.log(frequency[after] / frequency[after - 1]))
+    if pole < 10 * frequency[0]:
+        raise ModelError(f"the pole at {pole:g} Hz lies within a decade of the sweep's start, {frequency[0]:g} Hz")
+    return float(A0), pole
+
+
 def loop_band(gm, capacitance):
-    """Unity-gain bandwidth of the loop, Gm / (2 pi C), Hz."""
+    """Unity-gain bandwidth of the drive loop, Gm / (2 pi C), Hz."""
     return gm / (2 * math.pi * capacitance)

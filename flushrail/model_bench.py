@@ -278,23 +278,31 @@ def charge_figures(work, tails):
     return charges, gates
 
 
-def noise_figures(work, ranges):
+def noise_figures(work):
     figures = {}
     for speed, index in RANGES.items():
         path = work / f"noise_{index}.txt"
         table = measure.read_table(path)
         frequency = column(table, "frequency", path)
         figures[f"noise_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, column(table, "onoise_spectrum", path))
+
+        path = work / f"gain_{index}.txt"
+        table = measure.read_table(path)
+        try:
+            A0, pole = model.open_loop_pole(column(table, "frequency", path), column(table, "gain", path))
+        except model.ModelError as error:
+            raise BenchError(f"{path}: {error}") from None
+        figures[f"open_loop_gain_{speed}_db"] = 20 * math.log10(A0)
+        figures[f"open_loop_pole_{speed}_khz"] = 1e-3 * pole
+
+        # The comparator runs open loop with SW_OUT open, so AOUT's own pole sets the band.
         path = work / f"search_{index}.txt"
         table = measure.read_table(path)
         frequency = column(table, "frequency", path)
-        referred = column(table, "inoise_spectrum", path)
-        figures[f"noise_aout_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, column(table, "onoise_spectrum", path))
-        # SW_OUT is open in the search, so AOUT's own pole sets the band
-        loop = ranges[speed]
-        band = model.loop_band(at_level(loop, "Gm", "mid"), loop["C_out"]["mid"])
-        figures[f"noise_search_{speed}_uv"] = 1e6 * model.integrated_noise(frequency, referred, high=min(band, frequency[-1]))
-        figures[f"loop_band_{speed}_mhz"] = 1e-6 * band
+        if pole <= frequency[0]:
+            raise BenchError(f"{path}: the open-loop pole at {pole:g} Hz lies below the noise sweep")
+        figures[f"noise_search_{speed}_uv"] = 1e6 * model.integrated_noise(
+            frequency, column(table, "inoise_spectrum", path), high=pole)
     return figures
 
 
@@ -389,7 +397,7 @@ def block_figures(ota, trim, noise, charge):
         loop["difference"] = trim["difference"][speed]
         loop["Q_trn"] = charges[speed]
         loop["t_gate"] = gates[speed]
-    noise = noise_figures(noise, ranges)
+    noise = noise_figures(noise)
 
     figures = {}
     for speed, loop in ranges.items():

@@ -305,6 +305,54 @@ def test_garbled_noise_fails():
         model.integrated_noise([1.0, 10.0], [1e-9, 1e-9], high=100.0)
 
 
+def one_pole_gain(A0=1e4, pole=1e4, low=1.0, high=1e8):
+    frequency = numpy.logspace(math.log10(low), math.log10(high), 10 * round(math.log10(high / low)) + 1)
+    return frequency, A0 / numpy.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_one_pole_gain_gives_its_pole_back():
+    A0, pole = model.open_loop_pole(*one_pole_gain())
+    assert A0 == pytest.approx(1e4, rel=0.02)
+    assert pole == pytest.approx(1e4, rel=0.02)
+
+
+def test_white_noise_up_to_the_pole():
+    frequency, gain = one_pole_gain(low=10.0)
+    _, pole = model.open_loop_pole(frequency, gain)
+    density = numpy.full(len(frequency), 10e-9)
+    assert model.integrated_noise(frequency, density, high=pole) == pytest.approx(10e-9 * math.sqrt(1e4 - 10), rel=0.02)
+
+
+def test_gain_that_never_falls_fails():
+    frequency, gain = one_pole_gain(pole=1e10)
+    with pytest.raises(model.ModelError, match="never falls"):
+        model.open_loop_pole(frequency, gain)
+
+
+def test_low_gain_fails():
+    with pytest.raises(model.ModelError, match="not above"):
+        model.open_loop_pole(*one_pole_gain(A0=50.0))
+
+
+def test_pole_near_the_sweep_start_fails():
+    with pytest.raises(model.ModelError, match="decade"):
+        model.open_loop_pole(*one_pole_gain(low=3e3))
+
+
+def test_garbled_gain_fails():
+    frequency, gain = one_pole_gain()
+    with pytest.raises(model.ModelError):
+        model.open_loop_pole(frequency[::-1], gain)
+    with pytest.raises(model.ModelError):
+        model.open_loop_pole(frequency, gain[:-1])
+    with pytest.raises(model.ModelError):
+        model.open_loop_pole(frequency, numpy.where(frequency > 1e3, numpy.nan, gain))
+    with pytest.raises(model.ModelError):
+        model.open_loop_pole(frequency, -gain)
+    with pytest.raises(model.ModelError):
+        model.open_loop_pole([1.0], [1e4])
+
+
 # BENCH PARSING
 
 NETLIST = """* extracted ota, renumbered fingers
@@ -658,29 +706,44 @@ def test_samples_fail_on_a_missing_value(tmp_path):
 
 # BLOCK FIGURES
 
-def write_noise(folder, output=20e-9, referred=10e-9, corner=1e6):
-    """A white output density at the column and a one-pole input-referred one at AOUT, as the
-    noise deck writes them."""
+def write_noise(folder, output=20e-9, referred=10e-9, corner=1e6, A0=1e4, pole=1e4):
+    """A white output density at the column, a one-pole input-referred one at AOUT and a one-pole
+    open-loop gain, as the noise deck writes them."""
     frequency = numpy.logspace(2, 8, 61)
     for index in (1, 0):
         write_table(folder / f"noise_{index}.txt", ["frequency", "onoise_spectrum"],
                     [frequency, numpy.full(len(frequency), output)])
-        write_table(folder / f"search_{index}.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
-                    [frequency, numpy.full(len(frequency), 0.5 * output),
-                     referred / numpy.sqrt(1 + (frequency / corner) ** 2)])
+        write_table(folder / f"search_{index}.txt", ["frequency", "inoise_spectrum"],
+                    [frequency, referred / numpy.sqrt(1 + (frequency / corner) ** 2)])
+        range_pole = pole if index else pole / 6
+        write_table(folder / f"gain_{index}.txt", ["frequency", "gain"],
+                    [frequency, A0 / numpy.sqrt(1 + (frequency / range_pole) ** 2)])
 
 
 def test_noise_figures_of_known_spectra(tmp_path):
     write_noise(tmp_path)
-    ranges = known_ranges(gm=2 * math.pi * 1e-12 * 5e6)
-    figures = model_bench.noise_figures(tmp_path, ranges)
-    # the search's band is AOUT's own pole, Gm / (2 pi C_out) = 5 MHz, without the column
-    assert figures["loop_band_fast_mhz"] == pytest.approx(5.0)
+    figures = model_bench.noise_figures(tmp_path)
+    assert figures["open_loop_gain_fast_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["open_loop_pole_fast_khz"] == pytest.approx(10.0, rel=0.02)
+    assert figures["open_loop_pole_lp_khz"] == pytest.approx(10.0 / 6, rel=0.02)
     assert figures["noise_fast_uv"] == pytest.approx(20e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
-    assert figures["noise_aout_fast_uv"] == pytest.approx(10e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
-    expected = 10e-9 * math.sqrt(1e6 * (math.atan(5.0) - math.atan(1e-4)))
-    assert figures["noise_search_fast_uv"] == pytest.approx(1e6 * expected, rel=0.01)
-    assert figures["loop_band_lp_mhz"] == pytest.approx(5.0 / 6)
+    # the search's band ends at the open-loop pole, where the referred density is still white
+    assert figures["noise_search_fast_uv"] == pytest.approx(10e-3 * math.sqrt(1e4 - 1e2), rel=0.02)
+    assert figures["noise_search_lp_uv"] == pytest.approx(10e-3 * math.sqrt(1e4 / 6 - 1e2), rel=0.02)
+
+
+def test_noise_figures_fail_on_a_bad_gain_table(tmp_path):
+    write_noise(tmp_path, pole=1e9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_figures(tmp_path)
+    write_noise(tmp_path, A0=50.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_figures(tmp_path)
+    write_noise(tmp_path)
+    path = tmp_path / "gain_1.txt"
+    path.write_text(path.read_text().replace("gain", "gains", 1))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_figures(tmp_path)
 
 
 def write_charge(folder, capacitance=0.6e-12, rate=2.75e6, itrp=0.35, itrn=3.1, gate=0.2e-6, hold=10e-6, tails=None):
@@ -748,7 +811,7 @@ def test_block_figures_of_known_blocks(tmp_path):
     assert figures["gm_fast_low_us"] == pytest.approx(400.0)
     assert figures["gm_fast_high_us"] == pytest.approx(450.0)
     assert figures["c_out_fast_mid_pf"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["loop_band_fast_mhz"] == pytest.approx(1e-6 * 400e-6 / (2 * math.pi * 1e-12), rel=1e-3)
+    assert figures["open_loop_pole_fast_khz"] == pytest.approx(10.0, rel=0.02)
     # the DAC's mid-code share, 1.5 units more on ITRP, is taken out of each rail's offset
     assert figures["os_trim_low_mv"] == pytest.approx(-1e3 * 1.5 * 185e-9 / 400e-6)
     assert figures["os_pair_p_mv"] == pytest.approx(-0.7 + 1e3 * 1.5 * 185e-9 / 400e-6)
