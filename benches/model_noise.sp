@@ -27,9 +27,10 @@ Xsense aout off cmp vdd vddd 0 sense
 
 * FEEDBACK AT DC ONLY
 * Lbig and Cbig keep the loop's operating point and open the search's loop at AC. Lbig must stay
-* far above AOUT's own resistance (about 50 GOhm at tt) at 1 Hz, or it loads the open-loop gain.
+* far above AOUT's own resistance (about 2.5 TOhm at slow_cold) at 0.01 Hz, or it loads the gain.
+* The search's sweeps start at 0.01 Hz, because the open-loop pole falls to 1.5 Hz at slow_cold.
 * The drive part shrinks both, so that its loop stays closed at every frequency.
-Lbig aout aout_dc 1e15
+Lbig aout aout_dc 1e18
 Cbig aout_dc 0 1
 
 * SOURCE AND COLUMN
@@ -63,12 +64,12 @@ foreach range 1 0
 * the search reads AOUT open loop with the column switched off
   alter vout dc=0
   alter voutb dc=$&vddc
-  alter lbig = 1e15
+  alter lbig = 1e18
   alter cbig = 1
-  noise v(aout) vin dec 10 1 100Meg
+  noise v(aout) vin dec 10 0.01 100Meg
   setplot previous
   wrdata search_{$range}.txt inoise_spectrum
-  ac dec 10 1 100Meg
+  ac dec 10 0.01 100Meg
   let gain = mag(v(aout))
   wrdata gain_{$range}.txt gain
 end

@@ -81,8 +81,8 @@ no deck or record keeps.
   common mode at VDD/2. At slow_cold that level lies in the handover between the pairs, and the
   reading (1.7 pF) held a lagging current of the handover as well as the node's capacitance. C_out
   is now read at 0.3 V and VDD - 0.3 V, with the ota's own current from the feedback gate's lag
-  taken out. The small steps and the search's noise band need it at VDD/2 as well, where at
-  slow_cold it still holds the handover (1.92 pF in the fast range).
+  taken out. The small steps need it at VDD/2 as well, where at slow_cold it still holds the
+  handover (1.92 pF in the fast range).
 - **Model fast on the rising step at trim code 0.** With the trim's ITRP - ITRN in the slew
   currents and ITRN's charge Q_trn given back before XMN8 conducts, the model settled 15.7% ahead
   of the transistors at slow_cold in the fast range (code 0, rising), against the 15% limit, and
