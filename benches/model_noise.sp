@@ -59,7 +59,7 @@ foreach range 1 0
   alter cbig = 1e-21
   noise v(col) vin dec 10 100 100Meg
   setplot previous
-  wrdata noise_{$range}.txt onoise_spectrum
+  wrdata noise_{$range}.txt onoise_spectrum inoise_spectrum
 
 * the search reads AOUT open loop with the column switched off
   alter vout dc=0

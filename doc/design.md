@@ -195,7 +195,7 @@ XMN8 off.
 | `benches/model_ota.sp`: the ota with 0 V sources at the tail cascode and the current switch, AOUT held | Gm and V_os across the common mode (±1 mV DC sweeps), I_T and I_n / I_T, R_sw (a second outsw carrying 10 uA), and at 0.3 V, VDD/2 and VDD - 0.3 V f_nd (from Gm's phase at the loop's crossover), C_out and C_route, C_in at VDD/2 |
 | `benches/model_trim.sp`: the unity-gain loop at VDD/2, codes 16, 17, 0 and 31, both ranges | I_u, the half unit, the step and the range, and ITRP - ITRN in drive at each code |
 | `benches/model_charge.sp`: the ota at the top of a rising step, code 0, both ranges | Q_trn from a down and up ramp of ITRN, and t_gate as the time until XMN8 carries a quarter of I_T once ITRN drops to VSS |
-| `benches/model_noise.sp`: the loop into the column, the driver kept quiet, then AOUT with SW_OUT open | output noise at the column, and the input-referred density of the search |
+| `benches/model_noise.sp`: the loop into the column, the driver kept quiet, then AOUT open loop at AC with SW_OUT open | output noise at the column, and the search's open-loop gain and input-referred density |
 | `benches/model_settle.sp`: the top cell at codes 0, 31 and 16 | the transistor steps that the model is compared with |
 | `benches/model_bias.sp`: the ota's tail alone | I_T of both ranges, for the model_tail_fast row |
 
@@ -206,15 +206,37 @@ in windows of 10 us and 3 us. The model bench (`flushrail/model_bench.py`) fits 
 corner and runs it on each step. model_settle_fast and model_settle_lp take the largest
 disagreement over codes and edges, and the small steps are printed beside them.
 
-The search's noise is an estimate, because ngspice has no periodic noise analysis. SW_OUT is open
-during the search, so the input-referred density at AOUT is integrated up to AOUT's own pole,
-Gm / (2 pi C_out), without the column or C_route. That pole lies at 39 to 110 MHz in the fast
-range, above f_nd, where the input-referred density rises, so the estimate (251 to 762 uV rms
-below) likely reads high beside the 1 mV trim step.
+The search's noise is an estimate, because ngspice has no periodic noise analysis. In the search
+SW_OUT and SW_FB are open and SW_CAL ties INN to VIN, so the ota decides open loop with only C_out
+at AOUT. The search part of `benches/model_noise.sp` keeps the loop's operating point but opens
+it at AC, with the feedback gate fed from AOUT through 1e18 H and returned to VSS through 1 F.
+INN then sits at AC ground, an AC run gives the open-loop gain from VIN to AOUT, and .noise gives
+the density referred to VIN open loop. Both sweeps start at 0.01 Hz. The bench takes A0 as the
+gain at 0.01 Hz and AOUT's open-loop pole f_p where the gain falls 3 dB below it, and integrates
+the referred density from 0.01 Hz to f_p. It refuses a gain table that never falls 3 dB, stays
+at 40 dB or less, or starts less than a decade below f_p.
 
-The figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER` at tt,
-slow_cold and fast_hot, at commit a5bc354, on the extracted ota (the model against transistor
-steps of the top cell). Times are in us, transistor against model.
+| Search, open loop at VDD/2 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| A0, fast / low power (dB) | 145.0 / 124.9 | 158.0 / 162.1 | 105.8 / 99.3 |
+| f_p, fast / low power (Hz) | 38.6 / 56.5 | 11.3 / 1.50 | 942 / 236 |
+| Search noise, fast / low power (uV rms) | 11.2 / 12.3 | 7.0 / 6.2 | 13.4 / 14.0 |
+
+These figures come from `signoff sim signoff/flushrail.toml model --corner CORNER` at each corner,
+at commit c65d0d6, on the extracted ota (model figures from .noise and AC). The bench took
+380 CPU-s at tt (`/usr/bin/time` around `signoff sim`). The boosted output cascodes give far
+more gain than the plan's 90 dB, so f_p lies at 1.5 Hz to 1 kHz and the band holds mostly flicker
+noise. The figure therefore follows the 0.01 Hz start of the sweeps. Note that a bit of the search
+lasts 16 clocks (16 us), far shorter than AOUT's time constant, so the ota integrates during a
+decision and never reaches A0. Integrated from 0.01 Hz to 31 kHz, the noise bandwidth of a 16 us
+integration, the same tables give 9.5 to 15 uV rms in the fast range and 11 to 19 uV rms in low
+power (integrated from the runs' search tables, not printed by the bench). Every reading lies
+far below the 1 mV trim step. The same runs meet model_settle_fast and model_settle_lp at 5.5% and
+6.3% (tt), 6.6% and 6.4% (slow_cold), and 4.6% and 4.6% (fast_hot).
+
+The settling figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER`
+at tt, slow_cold and fast_hot, at commit a5bc354, on the extracted ota (the model against
+transistor steps of the top cell). Times are in us, transistor against model.
 
 | Fast range | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -249,8 +271,6 @@ steps of the top cell). Times are in us, transistor against model.
 | ITRP - ITRN at code 0 / 31, fast (uA) | -5.65 / +5.83 | -5.53 / +5.72 | -5.78 / +5.97 |
 | Q_trn, fast / low power (pC) | 1.74 / 1.63 | 1.52 / 1.53 | 1.96 / 1.82 |
 | t_gate, fast / low power (us) | 0.20 / 0.90 | 0.21 / 0.99 | 0.20 / 1.18 |
-| Search noise, fast (uV rms) | 762 | 251 | 613 |
-| AOUT's pole, fast (MHz) | 109.8 | 38.7 | 69.2 |
 
 Both rows are met at every corner, with 6.6% (fast, slow_cold, code 16 rising) and 6.4% (low
 power, slow_cold, code 0 rising) at worst. The bench took 375 CPU-s at tt (`/usr/bin/time` around

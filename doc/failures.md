@@ -96,6 +96,19 @@ no deck or record keeps.
   t_gate of 0.20 us (fast) and 0.90 to 1.2 us (low power) at the three corners, and the model
   holds XMP6's current for that time. The largest disagreement is now 6.6% (fast) and 6.4% (low
   power), both at slow_cold (commit a5bc354).
+- **Search noise over the drive loop's band.** The model bench integrated the search's
+  input-referred density up to Gm / (2 pi C_out), the unity-gain frequency of the loop with C_out
+  alone, from a .noise run with the loop closed. That band (39 to 110 MHz in the fast range) lies
+  above f_nd, where the referred density rises, and gave 762 uV rms at tt, 251 at slow_cold and
+  613 at fast_hot (model bench, extracted ota, commit a5bc354), close to the 1 mV trim step. In the
+  search the ota runs open loop with SW_OUT open, so the band is AOUT's open-loop pole. The noise
+  deck now opens the loop at AC behind a large inductor, reads A0 and the pole f_p from an AC
+  run, and integrates the density referred to VIN open loop from 0.01 Hz to f_p. This gives
+  11.2 uV rms at tt (fast range, f_p 38.6 Hz), with 7.0 and 13.4 uV rms at slow_cold and fast_hot
+  (commit c65d0d6). A first cut swept from 1 Hz behind 1e9 H. The inductor loaded AOUT's
+  resistance of about 50 GOhm below 20 Hz, and at slow_cold in low power the pole (1.5 Hz) lay
+  within a decade of the sweep's start, which the bench refuses. The sweeps now start at 0.01 Hz
+  behind 1e18 H.
 
 ## Output stack
 
