@@ -105,10 +105,10 @@ no deck or record keeps.
   deck now opens the loop at AC behind a large inductor, reads A0 and the pole f_p from an AC
   run, and integrates the density referred to VIN open loop from 0.01 Hz to f_p. This gives
   11.2 uV rms at tt (fast range, f_p 38.6 Hz), with 7.0 and 13.4 uV rms at slow_cold and fast_hot
-  (commit c65d0d6). A first cut swept from 1 Hz behind 1e9 H. The inductor loaded AOUT's
-  resistance of about 50 GOhm below 20 Hz, and at slow_cold in low power the pole (1.5 Hz) lay
-  within a decade of the sweep's start, which the bench refuses. The sweeps now start at 0.01 Hz
-  behind 1e18 H.
+  (commit c65d0d6). A first cut swept from 1 Hz. Behind 1e9 H the inductor loaded AOUT's
+  resistance of about 50 GOhm below 20 Hz (not recorded: a run of the noise deck alone at tt), and
+  behind 1e15 H the slow_cold pole in low power lay within a decade of 1 Hz, which the bench
+  refuses (commit a43c89d). The sweeps now start at 0.01 Hz behind 1e18 H.
 
 ## Output stack
 
