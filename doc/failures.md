@@ -81,8 +81,8 @@ no deck or record keeps.
   common mode at VDD/2. At slow_cold that level lies in the handover between the pairs, and the
   reading (1.7 pF) held a lagging current of the handover as well as the node's capacitance. C_out
   is now read at 0.3 V and VDD - 0.3 V, with the ota's own current from the feedback gate's lag
-  taken out. The small steps and the search's noise band need it at VDD/2 as well, where at
-  slow_cold it still holds the handover (1.92 pF in the fast range).
+  taken out. The small steps need it at VDD/2 as well, where at slow_cold it still holds the
+  handover (1.92 pF in the fast range).
 - **Model fast on the rising step at trim code 0.** With the trim's ITRP - ITRN in the slew
   currents and ITRN's charge Q_trn given back before XMN8 conducts, the model settled 15.7% ahead
   of the transistors at slow_cold in the fast range (code 0, rising), against the 15% limit, and
@@ -96,6 +96,19 @@ no deck or record keeps.
   t_gate of 0.20 us (fast) and 0.90 to 1.2 us (low power) at the three corners, and the model
   holds XMP6's current for that time. The largest disagreement is now 6.6% (fast) and 6.4% (low
   power), both at slow_cold (commit a5bc354).
+- **Search noise over the drive loop's band.** The model bench integrated the search's
+  input-referred density up to Gm / (2 pi C_out), the unity-gain frequency of the loop with C_out
+  alone, from a .noise run with the loop closed. That band (39 to 110 MHz in the fast range) lies
+  above f_nd, where the referred density rises, and gave 762 uV rms at tt, 251 at slow_cold and
+  613 at fast_hot (model bench, extracted ota, commit a5bc354), close to the 1 mV trim step. In the
+  search the ota runs open loop with SW_OUT open, so the band is AOUT's open-loop pole. The noise
+  deck now opens the loop at AC behind a large inductor, reads A0 and the pole f_p from an AC
+  run, and integrates the density referred to VIN open loop from 0.01 Hz to f_p. This gives
+  11.2 uV rms at tt (fast range, f_p 38.6 Hz), with 7.0 and 13.4 uV rms at slow_cold and fast_hot
+  (commit c65d0d6). A first cut swept from 1 Hz. Behind 1e9 H the inductor loaded AOUT's
+  resistance of about 50 GOhm below 20 Hz (not recorded: a run of the noise deck alone at tt), and
+  behind 1e15 H the slow_cold pole in low power lay within a decade of 1 Hz, which the bench
+  refuses (commit a43c89d). The sweeps now start at 0.01 Hz behind 1e18 H.
 
 - **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
   in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
