@@ -2,6 +2,8 @@ flushrail model blocks: charge that ITRN takes while XMN8 is off at the end of a
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 .param hold=10u
+* KLU takes about a quarter less time a step than the default solver here, with the same figures.
+.option klu
 .csparam holdc={hold}
 
 * SUPPLIES AND BIAS

@@ -2,6 +2,8 @@ flushrail model comparison: full steps at trim codes 0, 31 and 16, small steps a
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 .option method=gear reltol=1e-4
+* KLU takes about a quarter less time a step than the default solver here, with the same figures.
+.option klu
 .param low={margin} high={vdd-margin} mid={vdd/2}
 
 * SUPPLIES AND BIAS

@@ -330,6 +330,13 @@ The benches changed as follows:
 | startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,715 | 4,477 |
 | boostup (unchanged) | 31.8 | 31.8 | 651 | 651 |
 
+The model bench grew with its transistor steps at three codes and its charge deck (375 CPU-s at
+tt at commit a5bc354, 380 at c65d0d6). Its settling and charge decks then moved to KLU, and the
+whole bench took 268.6 CPU-s at tt (`signoff sim signoff/flushrail.toml model --corner tt`, the
+merge of the search-noise change with KLU in both decks, run alone). Every settling time that it
+prints agreed with the c65d0d6 run to the digits tabled under Behavioural model in
+`doc/design.md` (model_settle_fast 5.54%, model_settle_lp 6.28%).
+
 trim at fast_hot and trim_forced were not run at a8b4c24. The "before" of trim at fast_hot is
 commit b50b4fa, which already had KLU and the 20 ns edges, and that of trim_forced is the final
 deck at xtrtol=2. thd stores its record from tstart only, so its time points are not compared.
