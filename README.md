@@ -73,9 +73,9 @@ R4.3), and its ota still held the booster clamps that commit 7429d88 took out. T
 electrical table is typed out from a later run by `make datasheet-table`. Every part of the specification is
 built. Four planted faults come with the parts that they
 test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
-layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which moves the model's
-tail and slew currents (iq_fast), and a search that keeps a bit on the wrong comparator level
-(logic_bench). `signoff/pending` lists every row that is not met and every part that is not
+layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which raises iq_fast and
+moves the model's tail current out of its band (model_tail_fast), and a search that keeps a bit
+on the wrong comparator level (logic_bench). `signoff/pending` lists every row that is not met and every part that is not
 built, with its figure and reason, and CI prints it. The runs outside CI (the crossings, the trim
 over mismatch at slow_cold, the pair crossover, the DR9 sweep and the model's offset spread) are
 in `doc/records.md`, and the design notes are in `doc/design.md`.
@@ -96,8 +96,12 @@ with its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` a
 
 ```
 bash .ci/run     # installs the packages, builds from source, runs the tests and the sign-off
-make tt          # runs the whole channel at the typical corner, bench by bench, and prints its figures
+make tt          # runs every bench at the typical corner in one signoff call across the cores, and prints its figures
 ```
+
+`make tt` took 8.9 minutes on 8 cores (534 s, and 3,349 CPU-s of user and system time, from
+`/usr/bin/time make tt` with an empty HOME in a clean clone of commit 306e1fd, the build
+included). On 2 cores expect about 28 minutes.
 
 The test command is `make check`: the tests of the scripts (measurement, model, the logic's and
 the flow's report parsers, layout), the project's
