@@ -114,6 +114,15 @@ no deck or record keeps.
   in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
   small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
   default solver.
+- **Booster start-up with a maximum step.** `benches/boost_start.sp` at `tran 10n 60u 0 200n`
+  took about a quarter of the CPU time of the plain `tran 10n 60u`, but the clean-clone `.ci/run`
+  of commit 8a046e5 stopped it at fast_hot with 'timestep too small' on node ibias1 at 9.6 us,
+  at the end of the supply ramp, so booster_start gave no value and its planted fault could catch
+  nothing. A maximum step of 500 ns stopped the same way at tt at 10.8 us, and 300 ns ran at all
+  three corners (`signoff sim signoff/flushrail.toml boostup --corner tt,slow_cold,fast_hot`).
+  The stop moves with the step, so the deck is back on ngspice's own maximum step, which ran at
+  every corner in that run and in the clean-clone runs before it: 0.509, 0.561 and 0.671 mV at
+  slow_cold, tt and fast_hot, 410.7 CPU-s for the three corners.
 
 ## Output stack
 

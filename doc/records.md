@@ -328,7 +328,7 @@ The benches changed as follows:
 | trim_forced, a run at tt | 114.8 (b50b4fa) | 97.9 (`-j 2`) | 7,132 and 7,358 (b50b4fa) | 5,828 and 6,056 |
 | system | 188.6 | 119.8 (mean of tt, slow_cold, fast_hot) | 8,620 | 6,634 |
 | startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,715 | 4,477 |
-| boostup (unchanged) | 31.8 | 31.8 | 651 | 651 |
+| boostup | 31.8 (200 ns maximum step) | 136.9 (ngspice's own maximum step, mean of tt, slow_cold, fast_hot; see the failures notes) | 651 | not counted |
 
 The model bench grew with its transistor steps at three codes and its charge deck (375 CPU-s at
 tt at commit a5bc354, 380 at c65d0d6). Its settling and charge decks then moved to KLU, and the
