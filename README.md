@@ -35,48 +35,52 @@ the three corners, the calibration timing, the model's offset spread and the mai
 The ota is drawn (`layout/ota.py`) and every bench of `signoff/flushrail.toml` simulates its
 extraction (capacitance only), with the other cells as hand-written schematics with the kit's
 junction areas and estimated wire loads. Every figure below was made by the bench named in one
-run of `.ci/run` on a clean clone of commit 4309764 (`make check`, which runs `signoff run` on
+run of `.ci/run` on a clean clone of commit 04b2eb0 (`make check`, which runs `signoff run` on
 both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V,
 85 C). The result is the worst corner's, and the corner is given beside it. In the Source column,
 extracted means the extracted ota with the other cells as schematics.
 
 | Row | Limit | Result | Bench | Source |
 |---|---|---|---|---|
-| settle_fast | at most 6 us | 3.70 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
-| settle_lp | at most 40 us | 21.4 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
-| phase_margin | at least 60 deg | 76.8 deg (fast_hot) | stability | extracted |
-| dc_gain | at least 60 dB | 80.7 dB (fast_hot) | gain | extracted |
-| dc_gain_stretch | at least 66 dB | 80.7 dB (fast_hot), met | gain | extracted |
+| settle_fast | at most 6 us | 3.69 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
+| settle_lp | at most 40 us | 21.3 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
+| phase_margin | at least 60 deg | 72.8 deg (fast_hot) | stability, double injection | extracted |
+| dc_gain | at least 60 dB | 88.6 dB (fast_hot) | gain | extracted |
+| dc_gain_stretch | at least 66 dB | 88.6 dB (fast_hot), met | gain | extracted |
 | thd | at most -50 dBc | -69.7 dBc (fast_hot) | thd | extracted |
-| offset_trimmed | at most 1.5 mV | 0.54 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | extracted |
-| offset_untrimmed | printed | 2.57 mV (tt, 20 samples) | trim | extracted |
-| offset_rail_low, offset_rail_high | printed | 0.51 mV and 1.41 mV (tt, 20 samples) | trim | extracted |
-| offset_trimmed_lp (project) | at most 1.5 mV | 0.87 mV (20 samples at tt and at fast_hot) | trim | extracted |
+| offset_trimmed | at most 1.5 mV | 0.44 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | extracted |
+| offset_untrimmed | printed | 2.85 mV (tt, 20 samples) | trim | extracted |
+| offset_rail_low, offset_rail_high | printed | 0.46 mV and 1.42 mV (tt, 20 samples) | trim | extracted |
+| offset_trimmed_lp (project) | at most 1.5 mV | 0.96 mV (fast_hot, of 20 samples at tt and 20 at fast_hot) | trim | extracted |
+| offset_forced_lp (project) | at most 1.5 mV | 0.24 mV (fast_hot, last bit from each rail) | trim_forced | extracted |
 | iq_fast | at most 130 uA | 115.2 uA (tt) | iq, tt only | extracted |
 | iq_lp | at most 25 uA | 21.7 uA (tt) | iq, tt only | extracted |
-| function_tt | at most 5 mV | 0.30 mV (tt) | system, tt | extracted |
-| function | at most 5 mV | 0.35 mV (fast_hot) | system | extracted |
+| function_tt | at most 5 mV | 0.27 mV (tt) | system, tt | extracted |
+| function | at most 5 mV | 0.31 mV (fast_hot) | system | extracted |
 | startup | at most 50 us | 10.2 us (fast_hot) | startup | extracted |
-| booster_pm (project) | at least 60 deg | 70.7 deg (slow_cold) | boost | extracted |
-| booster_start (project) | at most 10 mV | 1.14 mV (fast_hot) | boostup | extracted |
-| model_settle_fast | at most 15% | 5.7% (slow_cold) | model | model against extracted |
-| model_settle_lp | at most 15% | 1.6% (fast_hot) | model | model against extracted |
+| booster_pm (project) | at least 60 deg | 70.5 deg (slow_cold) | boost | extracted |
+| booster_start (project) | at most 10 mV | 0.67 mV (fast_hot) | boostup | extracted |
+| model_settle_fast | at most 15% | 6.6% (slow_cold) | model, codes 0, 16, 31 | model against extracted |
+| model_settle_lp | at most 15% | 6.4% (slow_cold) | model, codes 0, 16, 31 | model against extracted |
+| model_tail_fast (project) | 30 to 35.2 uA | 32.2 to 33.0 uA | model_bias | extracted |
 | logic_bench | 0 failures | 0 (34,681 checks) | logic, Icarus | RTL |
 | logic_reset | 0 unknowns | 0 (25,248 output bits sampled) | logic, Icarus | RTL |
 | flow_violations | 0 | 0 | flow, stock OpenROAD flow | routed cal_sar |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.31 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar |
-| ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 83.6 deg (slow_cold) | loop | extracted, with DRC and LVS clean |
+| ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 80.1 deg (slow_cold) | loop, double injection | extracted, with DRC and LVS clean |
 
-That run ended in SIGNOFF PASS for both configurations. Its stability bench broke the loop by
-voltage injection alone, which overstated the phase margin by about 4 degrees (design review
-R4.3), and its ota still held the booster clamps that commit 7429d88 took out. The datasheet's
-electrical table is typed out from a later run by `make datasheet-table`. Every part of the specification is
-built. Four planted faults come with the parts that they
+That run ended in SIGNOFF PASS for both configurations, in 18.3 minutes on 8 cores and
+112.3 CPU-minutes of user and system time (`/usr/bin/time bash .ci/run` with an empty HOME),
+which is about 56 minutes on 2 cores. The stretch rows print the boosters' gate levels
+(booster_gate_bottom and booster_gate_top), Iq at every corner and the model's 40 mV steps. The
+datasheet's electrical table is typed out from the same run by `make datasheet-table`. Every part
+of the specification is built. Four planted faults come with the parts that they
 test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
 layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which raises iq_fast and
 moves the model's tail current out of its band (model_tail_fast), and a search that keeps a bit
-on the wrong comparator level (logic_bench). `signoff/pending` lists every row that is not met and every part that is not
-built, with its figure and reason, and CI prints it. The runs outside CI (the crossings, the trim
+on the wrong comparator level (logic_bench). `signoff/pending` lists every row that is not met
+and every part that is not built, with its figure and reason, and CI prints it. It holds the
+bank of eight channels, which is later work. The runs outside CI (the crossings, the trim
 over mismatch at slow_cold, the pair crossover, the DR9 sweep and the model's offset spread) are
 in `doc/records.md`, and the design notes are in `doc/design.md`.
 

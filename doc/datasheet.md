@@ -101,8 +101,42 @@ benches drive the output, and its row gives the lowest open-loop gain at the two
 come from `layout/area.txt` (`make area`). The ota's is its drawn outline. The undrawn cells'
 is each cell's sum of W x L, scaled by the drawn ota's ratio of outline to W x L.
 
-<!-- electrical table: typed out by `make datasheet-table` from no run yet -->
-The table has not been typed out from a run yet.
+<!-- electrical table: typed out by `make datasheet-table` from the clean-clone .ci/run of commit 04b2eb0 -->
+| Parameter | Condition | Limit | tt | slow_cold | fast_hot | Worst | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Settling time, fast range | 0.3 V to VDD - 0.3 V and back, to 5 mV, trim codes 0, 16, 31 | at most 6 us | 3.34 | 3 | 3.69 | 3.69 (fast_hot) | us | extracted |
+| Settling time, low-power range | as above | at most 40 us | 19.1 | 16.8 | 21.3 | 21.3 (fast_hot) | us | extracted |
+| Phase margin | 10 to 100 pF lumped, both ranges, output 0.3 V to VDD - 0.3 V, double injection | at least 60 deg | 73.5 | 74.3 | 72.8 | 72.8 (fast_hot) | deg | extracted |
+| Gain margin | as above | not specified | 33.5 | 30.4 | 36.1 | 30.4 (slow_cold) | dB | extracted |
+| Supply rejection, VDD to the column, fast range | 100 Hz to 1 MHz, 30 pF lumped, VDD/2, lowest | not specified | 45.9 | 35.6 | 41.7 | 35.6 (slow_cold) | dB | extracted |
+| Supply rejection, low-power range | as above | not specified | 53.1 | 33 | 41.6 | 33 (slow_cold) | dB | extracted |
+| Open-loop DC gain | output 0.3 V to VDD - 0.3 V, both ranges, 30 pF lumped | at least 60 dB (66 dB stretch) | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
+| Output swing, 0.3 V to VDD - 0.3 V | open-loop DC gain at both ends, both ranges, 30 pF lumped | at least 60 dB | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
+| THD | 10 kHz, 2.4 Vpp about VDD/2, fast range, column | at most -50 dBc | -71.7 | -78.1 | -69.7 | -69.7 (fast_hot) | dBc | extracted |
+| Input noise density at 1 kHz, fast range | closed loop into the column, VDD/2 | not specified | 92.5 | 68 | 101 | 101 (fast_hot) | nV/rtHz | extracted, .noise |
+| Input noise density at 100 kHz, fast range | as above | not specified | 22.1 | 15.8 | 26 | 26 (fast_hot) | nV/rtHz | extracted, .noise |
+| Input noise density at 1 kHz, low-power range | as above | not specified | 114 | 75.9 | 126 | 126 (fast_hot) | nV/rtHz | extracted, .noise |
+| Input noise density at 100 kHz, low-power range | as above | not specified | 48.7 | 30.1 | 59 | 59 (fast_hot) | nV/rtHz | extracted, .noise |
+| Offset after trim, fast range | VDD/2, search by cal_sar in d_cosim, every sample | at most 1.5 mV | 0.442 (20 samples) | not run | 0.763 (20 samples) | 0.763 (fast_hot) | mV | extracted |
+| Offset after trim, low-power range | VDD/2, trimmed in the fast range, every sample | at most 1.5 mV | 0.598 (20 samples) | not run | 0.962 (20 samples) | 0.962 (fast_hot) | mV | extracted |
+| Offset before trim | VDD/2, mid-code, every sample | printed | 2.85 (20 samples) | not run | 3.05 (20 samples) | 3.05 (fast_hot) | mV | extracted |
+| Offset before trim, standard deviation | VDD/2, mid-code, over the samples | printed | 1.06 (20 samples) | not run | 1.09 (20 samples) | 1.09 (fast_hot) | mV | extracted |
+| Offset at 0.3 V after trim | PMOS pair alone, every sample | printed | 0.464 (20 samples) | not run | 0.725 (20 samples) | 0.725 (fast_hot) | mV | extracted |
+| Offset at VDD - 0.3 V after trim | NMOS pair alone, every sample | printed | 1.42 (20 samples) | not run | 1.64 (20 samples) | 1.64 (fast_hot) | mV | extracted |
+| Offset after a forced-offset search, fast range | -1.25 and +1.75 mV forced, last bit from each rail | at most 1.5 mV | not run | not run | 0.307 (2 runs) | 0.307 (fast_hot) | mV | extracted |
+| Offset after a forced-offset search, low power | as above | at most 1.5 mV | not run | not run | 0.238 (2 runs) | 0.238 (fast_hot) | mV | extracted |
+| Trim step, fast range | codes 16 and 17, unity-gain loop at VDD/2 | about 1 mV | 0.994 | 0.777 | 1.18 | 1.18 (fast_hot) | mV | extracted |
+| Trim span, fast range | code 0 to code 31, unity-gain loop at VDD/2 | 32 mV (±16 mV) as described | 31.1 | 24.3 | 37 | 24.3 (slow_cold) | mV | extracted |
+| Quiescent current, fast range | VDD current plus IBIAS, switch closed, mid-code | at most 130 uA (tt) | 115.2 | 114.1 | 116.7 | 116.7 (fast_hot) | uA | extracted |
+| Quiescent current, low-power range | as above | at most 25 uA (tt) | 21.7 | 21.9 | 21.8 | 21.9 (slow_cold) | uA | extracted |
+| Column error after calibration | calibration with a RANGE edge, three steps in each range | at most 5 mV | 0.273 | 0.235 | 0.311 | 0.311 (fast_hot) | mV | extracted |
+| Start-up | supply ramp with the logic in reset, to 5 mV of VIN | at most 50 us | 10.1 | 10.1 | 10.2 | 10.2 (fast_hot) | us | extracted |
+| Booster phase margin | each booster's loop, both ranges, three output levels, 30 pF lumped | at least 60 deg | 71.5 | 70.5 | 72.5 | 70.5 (slow_cold) | deg | extracted |
+| Booster start-up | regulated node against its twin after a 10 us ramp | at most 10 mV | 0.568 | 0.509 | 0.671 | 0.671 (fast_hot) | mV | extracted |
+| Settling time, model against transistors, fast | codes 0, 16, 31, both edges, the larger | at most 15% | 5.5 | 6.6 | 4.6 | 6.6 (slow_cold) | % | model and extracted |
+| Settling time, model against transistors, low power | as above | at most 15% | 6.3 | 6.4 | 4.6 | 6.4 (slow_cold) | % | model and extracted |
+| Area, ota | outline of the drawn cell | not specified | no corner | no corner | no corner | 28645 | um2 | drawn |
+| Area, other analog cells | sum of W x L of each cell's devices times the ota's ratio of outline to W x L | not specified | no corner | no corner | no corner | 3907 | um2 | estimate from the netlists |
 <!-- end of the electrical table -->
 
 The following are not characterised: the output's short-circuit current, settling into loads
@@ -110,36 +144,60 @@ other than the column, rejection from VDDD, common-mode rejection, noise outside
 100 MHz, and the area of the wiring between the cells.
 
 The behavioural model's parameters come from block simulations of the extracted ota at each
-corner, made by the model bench in the clean-clone `.ci/run` of commit 4309764. The symbols are
-those of the model (flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output
-noise is integrated from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
+corner, made by the model bench in the clean-clone `.ci/run` of commit 04b2eb0. The symbols are those of the model
+(flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise is integrated
+from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 
 | Parameter | Range | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Tail current I_T, the slew current I_slew | fast | 32.6 uA | 32.2 uA | 33.0 uA | extracted |
-| | low power | 5.60 uA | 5.65 uA | 5.62 uA | extracted |
+| Tail current I_T | fast | 32.6 uA | 32.2 uA | 33 uA | extracted |
+|  | low power | 5.6 uA | 5.64 uA | 5.62 uA | extracted |
+| ITRP - ITRN in drive at codes 0, 16, 31 | fast | -5.65, +0.28, +5.83 uA | -5.53, +0.27, +5.72 uA | -5.78, +0.29, +5.97 uA | extracted |
+|  | low power | -0.98, +0.05, +1.01 uA | -0.97, +0.05, +1.00 uA | -1.01, +0.05, +1.04 uA | extracted |
 | Gm at 0.3 V, VDD/2, VDD - 0.3 V | fast | 372, 373, 436 uS | 423, 467, 476 uS | 320, 321, 391 uS | extracted |
-| | low power | 71, 71, 95 uS | 84, 99, 109 uS | 59, 59, 82 uS | extracted |
-| NMOS pair's share gm_n / Gm at VDD/2 | fast | 0.2% | 88% | 0.0% | extracted |
-| Slew rate into the column, I_slew / (C_out + C_route + 30 pF) | fast | 1.04 V/us | 1.03 V/us | 1.05 V/us | extracted |
-| | low power | 0.178 V/us | 0.179 V/us | 0.178 V/us | extracted |
-| Non-dominant pole f_nd at 0.3 V, VDD - 0.3 V | fast | 33.3, 17.0 MHz | 35.4, 18.7 MHz | 29.9, 15.0 MHz | extracted |
-| Output switch resistance R_sw at 0.3 V, VDD/2, VDD - 0.3 V | | 170, 236, 148 Ohm | 162, 319, 187 Ohm | 181, 201, 124 Ohm | schematic |
+|  | low power | 71, 71, 95 uS | 84, 99, 109 uS | 59, 59, 82 uS | extracted |
+| NMOS pair's share of I_T at VDD/2 | fast | 0.1% | 86.9% | 0.0% | extracted |
+| Slew rate into the column, rising and falling, code 16 | fast | 1.05, 1.07 V/us | 0.993, 1.01 V/us | 1.06, 1.07 V/us | extracted |
+|  | low power | 0.18, 0.183 V/us | 0.177, 0.18 V/us | 0.178, 0.182 V/us | extracted |
+| Slew rate, rising and falling, code 0 | fast | 1.06, 0.874 V/us | 1, 0.83 V/us | 1.06, 0.878 V/us | extracted |
+|  | low power | 0.182, 0.15 V/us | 0.179, 0.148 V/us | 0.18, 0.148 V/us | extracted |
+| Slew rate, rising and falling, code 31 | fast | 0.868, 1.25 V/us | 0.824, 1.18 V/us | 0.872, 1.26 V/us | extracted |
+|  | low power | 0.149, 0.215 V/us | 0.147, 0.21 V/us | 0.147, 0.213 V/us | extracted |
+| Non-dominant pole f_nd at 0.3 V, VDD - 0.3 V | fast | 33.7, 17.2 MHz | 35.9, 18.8 MHz | 30.2, 15.1 MHz | extracted |
+| Output switch resistance R_sw at 0.3 V, VDD/2, VDD - 0.3 V |  | 170, 236, 148 Ohm | 162, 319, 187 Ohm | 181, 201, 124 Ohm | schematic |
 | Trim step V_step = 2 I_u / Gm | fast | 0.99 mV | 0.78 mV | 1.18 mV | extracted |
+| Charge Q_trn taken by ITRN while XMN8 is off | fast | 1.74 pC | 1.52 pC | 1.96 pC | extracted |
+|  | low power | 1.63 pC | 1.53 pC | 1.82 pC | extracted |
+| Return of XMN8's gate t_gate | fast | 0.20 us | 0.21 us | 0.20 us | extracted |
+|  | low power | 0.90 us | 0.99 us | 1.18 us | extracted |
 | Output noise, 100 Hz to 100 MHz | fast | 36 uV rms | 30 uV rms | 40 uV rms | extracted, .noise |
-| | low power | 39 uV rms | 30 uV rms | 44 uV rms | extracted, .noise |
-| Noise of each decision of the search | fast | 30 uV rms | 24 uV rms | 33 uV rms | estimate from .noise |
-| Settling time, model against transistors | fast | 4.4% | 5.7% | 3.3% | model and extracted |
-| | low power | 1.2% | 1.0% | 1.6% | model and extracted |
+|  | low power | 39 uV rms | 30 uV rms | 44 uV rms | extracted, .noise |
+| AOUT open loop in the search: DC gain | fast | 145 dB | 158 dB | 106 dB | extracted, .ac |
+|  | low power | 125 dB | 162 dB | 99 dB | extracted, .ac |
+| AOUT open loop in the search: pole | fast | 38.6 Hz | 11.3 Hz | 942 Hz | extracted, .ac |
+|  | low power | 56.5 Hz | 1.5 Hz | 236 Hz | extracted, .ac |
+| Noise of each decision of the search, 0.01 Hz to the pole | fast | 11.2 uV rms | 7.0 uV rms | 13.4 uV rms | estimate from .noise |
+|  | low power | 12.3 uV rms | 6.2 uV rms | 14.0 uV rms | estimate from .noise |
+| Settling, model against transistors, codes 0, 16, 31, both edges, the largest | fast | 5.5% | 6.6% | 4.6% | model and extracted |
+|  | low power | 6.3% | 6.4% | 4.6% | model and extracted |
+| Settling of the 40 mV step about VDD/2, model against transistors | fast | 10.0% | 9.8% | 6.9% | model and extracted |
+|  | low power | 0.3% | 1.7% | 0.3% | model and extracted |
 
-Gm rises by 12% to 22% in the fast range and by 29% to 39% in low power from the low end, where
-the PMOS pair carries the tail alone, to the top end, where the NMOS pair does. The settling
-agreement rows (model_settle_fast and model_settle_lp) hold each range's larger error of the up
-and the down step within 15%. The model runs slower than the transistors on the fast up step,
-because VBP dips by about 3 mV for 0.7 us when the NMOS pair takes over, which lifts I_T by about
-7% for that time, and the model holds I_slew at its DC value. ngspice has no periodic noise
-analysis and its devices are silent in a transient, so the noise of the clocked search is an
-estimate: the input-referred density from .noise in drive, integrated over the loop's band.
+Gm rises from the low end, where the PMOS pair carries the tail alone, to the top end, where the
+NMOS pair does. The output sources I_T less the trim's ITRP - ITRN, at most I_T because XMP6
+carries no more, and sinks I_T plus it, so a part trimmed near code 0 or code 31 slews about a fifth faster one way than the other. At codes
+up to 15 XMN8 turns off late in a rising step, ITRN takes the charge Q_trn, and the bottom
+booster needs t_gate to bring XMN8's gate back once ITRN has given that charge back. The model
+holds both, and its agreement rows (model_settle_fast and model_settle_lp) take the largest
+error over codes 0, 16 and 31 and both edges of the full step. The 40 mV steps about VDD/2 are
+printed beside them, because the full step is mostly slew.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+of the clocked search is an estimate. The search runs the ota open loop with the column
+switched off, so the input-referred density from .noise with the loop opened at AC is
+integrated from 0.01 Hz up to AOUT's open-loop pole. That pole lies between about 1 Hz and
+1 kHz, so the band holds mostly flicker noise and the figure moves with the sweep's lowest
+frequency. The design notes give that caveat. Every estimate is far below the 1 mV trim step.
 
 ## Typical characteristics
 
@@ -148,26 +206,24 @@ from the bench tables of one signoff run at the three corners, and each plot nam
 run and the netlist that the run simulated. `make datasheet-table` writes the same run's name
 into the captions below.
 
-Settling of the rising step at trim code 16 (settle bench, <!-- run -->the clean-clone `.ci/run`
-of commit 4309764<!-- /run -->, extracted ota, three-section column). The lower plots show the
+Settling of the rising step at trim code 16 (settle bench, <!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota, three-section column). The lower plots show the
 column's far end against its final level, with the 5 mV band.
 
 ![Settling in both ranges](plots/settling.png)
 
 Loop gain and phase of the unity-gain loop in the fast range, output at VDD/2, with 10 pF and
-100 pF lumped on OUT (stability bench, <!-- run -->the clean-clone `.ci/run` of commit
-4309764<!-- /run -->, extracted ota, loop broken at INN). The 0.5 pF at INN is 3.2 kOhm at
+100 pF lumped on OUT (stability bench, <!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota, loop broken at INN). The 0.5 pF at INN is 3.2 kOhm at
 100 MHz, which is no longer far above the feedback gate's on-resistance, so the curves stop there.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
 Open-loop DC gain against the output level in both ranges, 30 pF lumped, at 1 Hz (gain bench,
-<!-- run -->the clean-clone `.ci/run` of commit 4309764<!-- /run -->, extracted ota).
+<!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota).
 
 ![DC gain against output level](plots/dc_gain.png)
 
 Harmonics of a 10 kHz, 2.4 Vpp tone about VDD/2 at the column's far end, fast range (thd bench,
-<!-- run -->the clean-clone `.ci/run` of commit 4309764<!-- /run -->, extracted ota).
+<!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota).
 
 ![THD spectrum](plots/thd_spectrum.png)
 
@@ -201,12 +257,9 @@ within half a step.
 
 One step is 2 I_u / Gm, where I_u is one DAC unit. The specification describes steps of about
 1 mV over ±16 mV. The figures below come from the trim block of the model bench
-(`benches/model_trim.sp`, the unity-gain loop at VDD/2 at codes 16, 17, 0 and 31, fast range),
-run on the extracted ota with `signoff sim signoff/flushrail.toml model --corner
-tt,slow_cold,fast_hot -j 2` at commit 842ea1e. That run stopped with an error in its settling
-comparison after every block deck had run, and the trim figures were read from the trim deck's
-log with the bench's own reader (`block_figures` in `flushrail/model_bench.py`). The rows Trim
-step and Trim span of the electrical table give the same figures from the run named there.
+(`benches/model_trim.sp`, the unity-gain loop at VDD/2 at codes 16, 17, 0 and 31, fast range)
+on the extracted ota, in the clean-clone `.ci/run` of commit 04b2eb0, the run that the
+electrical table names. The rows Trim step and Trim span there give the same figures.
 
 | Corner | I_u | Step | Code 0 from code 16 | Code 31 from code 16 | Span | ±16 mV |
 |---|---|---|---|---|---|---|
@@ -227,14 +280,14 @@ give:
 
 | Corner | Samples (seeds 1 to 20) | μ | σ | Worst | n |
 |---|---|---|---|---|---|
-| tt | clean-clone `.ci/run` of commit 4309764 | -1.16 mV | 1.09 mV | 2.57 mV | 13.7 |
+| tt | clean-clone `.ci/run` of commit 04b2eb0 | -0.51 mV | 1.06 mV | 2.85 mV | 14.7 |
 | slow_cold | records of the long runs, commit 44be478 | -0.95 mV | 0.74 mV | 2.40 mV | 15.7 |
-| fast_hot | records of the long runs, commit 44be478 | -1.32 mV | 1.14 mV | 2.82 mV | 15.6 |
+| fast_hot | clean-clone `.ci/run` of commit 04b2eb0 | -0.66 mV | 1.09 mV | 3.05 mV | 16.8 |
 
 Each n takes V_end from the table above (16.0, 12.6 and 19.1 mV) and μ and σ from the 20
-samples, all on the extracted ota. The samples ran before commit 7429d88 took out the booster clamps,
-which never conducted. A 20-sample σ is known to about ±16%, which
-still leaves more than 11 σ at every corner. The model's 10,000 draws at tt found codes 11 to 20
+samples, all on the extracted ota. The slow_cold samples ran before commit 7429d88 took out the
+booster clamps, which never conducted, and slow_cold has no trim samples in CI. A 20-sample σ is known to
+about ±16%, which still leaves more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 20
 only (see Offset spread).
 
 ## Offset spread
@@ -323,7 +376,9 @@ slow_cold`, recorded in the same place, at commit 44be478).
 cal_sar is synthesised onto sg13g2_stdcell by the kit's stock OpenROAD flow (`flow/config.mk`),
 with CLK at 1 MHz, timed at the slow and the fast library corners with a 5% derate on cells and
 nets. The figures come from the logic and flow benches of the clean-clone `.ci/run` of commit
-4309764, on the RTL of this datasheet.
+04b2eb0, on the RTL of this datasheet. The cell count and the core size are not printed by those
+benches and come from the flow's reports in the clean-clone run of commit 4309764, on the same
+RTL.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -345,8 +400,8 @@ RANGE edges, CAL_START while busy, and a reset in every step of the sequence.
 The ota is drawn by `layout/ota.py` (klayout.db with the kit's PCells) into 145.5 x 196.8 um.
 Both input pairs are common-centroid with dummies, the bottom mirror and the top sources are
 interdigitated, and the PMOS pair's well is tied to its common source. DRC and LVS were clean in
-the clean-clone run of commit 4309764 (`signoff run signoff/ota.toml`), and the project's own
-check of LU.b and the wide-metal spaces passed (`make kitrules`). Commit 7429d88 took the booster
+the clean-clone `.ci/run` of commit 04b2eb0 (`signoff run signoff/ota.toml`), and the project's
+own check of LU.b and the wide-metal spaces passed in the same run (`make kitrules`). Commit 7429d88 took the booster
 clamps out of the drawing and pads short Metal2 tracks to Metal2's least area (the design
 failures note M2.d). The other cells are simulated as schematics.
 

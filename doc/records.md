@@ -398,3 +398,35 @@ sample against 99.5 on one, so a run's CPU time rises by about 10% when runs sha
 they do in CI. With every run 10% dearer the total would be 140 CPU-minutes. Those six samples
 also show the final trim deck running on KLU at xtrtol=4 without a stop, with trimmed offsets of
 0.04 to 0.48 mV in the fast range and 0.09 to 0.51 mV in low power.
+
+### The clean-clone CI run
+
+`HOME=$(mktemp -d) CI=true /usr/bin/time bash .ci/run` on a clean clone of commit 04b2eb0, on 8
+cores, ended in SIGNOFF PASS for both configurations in 1,095.6 s (18.3 minutes) and took
+6,669.0 s of user and 66.1 s of system time, 112.3 CPU-minutes in all. On 2 cores that is about
+56 minutes. The run before it, at commit 8a046e5, took 120.0 CPU-minutes and failed, because the
+booster start-up deck stopped at fast_hot (see the failures notes).
+
+The table gives each bench's share of the run. signoff does not time its runs, so each figure is
+the sum over the bench's run folders of the span from the first file that signoff writes to the
+last one, which is close to CPU time because every run is one ngspice thread and the 8 cores
+were full for most of the run. The planted faults took 211 s of signoff's own timing on top.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| trim | 20 at tt, 20 at fast_hot | 3,339 |
+| model | 3 | 728 |
+| stability | 3 | 448 |
+| boostup | 3 | 366 |
+| settle | 3 | 353 |
+| system | 3 | 257 |
+| startup | 3 | 198 |
+| trim_forced | 2 at fast_hot | 158 |
+| boost | 3 | 135 |
+| gain | 3 | 121 |
+| flow | 1 | 61 |
+| thd | 3 | 58 |
+| iq | 3 | 37 |
+| model_bias | 3 | 22 |
+| logic | 1 | 2 |
+| Sum | | 6,283 |
