@@ -61,13 +61,13 @@ def settling(run, name, out):
         table = measure.read_table(bench_folder(run, "settle", corner) / "column_16.txt")
         time = numpy.array(table["time"])
         column = numpy.array(table["v(col)"])
-        for index, (name, start, end) in enumerate(steps):
+        for index, (speed, start, end) in enumerate(steps):
             keep = (time >= start - 1e-6) & (time <= end)
             final = numpy.interp(end, time, column)
             since = 1e6 * (time[keep] - start)
             axes[0][index].plot(since, column[keep], color=COLOURS[corner], label=corner, linewidth=1)
             axes[1][index].plot(since, 1e3 * (column[keep] - final), color=COLOURS[corner], linewidth=1)
-            axes[0][index].set_title(f"{name} range, rising step, code 16", fontsize=10)
+            axes[0][index].set_title(f"{speed} range, rising step, code 16", fontsize=10)
     for index in range(2):
         axes[0][index].set_ylabel("column far end (V)")
         axes[1][index].set_ylabel("error (mV)")

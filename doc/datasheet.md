@@ -287,61 +287,70 @@ give:
 Each n takes V_end from the table above (16.0, 12.6 and 19.1 mV) and μ and σ from the 20
 samples, all on the extracted ota. The slow_cold samples ran before commit 7429d88 took out the
 booster clamps, which never conducted, and slow_cold has no trim samples in CI. A 20-sample σ is known to
-about ±16%, which still leaves more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 20
+about ±16%, which still leaves more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 19
 only (see Offset spread).
 
 ## Offset spread
 
 The model gives the offset over 10,000 mismatch draws at tt in the fast range (`TRIM_RUN=... make
-model-record`, numpy seed 1). Its spreads come from 20 seeded mismatch samples of the blocks on
-the extracted ota: each pair's offset, read at the rail where it works alone (σ 0.91 mV for the
-NMOS pair and 1.07 mV for the PMOS pair, correlation +0.42), and the DAC's units (σ 1.48% a unit,
-with 4.67% common to the bank). Each draw goes through the search with the half step and the
-search's noise estimate. The model rebuilds the offset at VDD/2 from the two rails to within
-0.018 mV rms of the 20 samples. The same case on transistors is the trim bench's 20 samples in
-the clean-clone `.ci/run` of commit 4309764, with the search in d_cosim.
+model-record`, numpy seed 1, run on commit 04b2eb0 with TRIM_RUN on the clean-clone `.ci/run` of the same
+commit). Its spreads come from 20 seeded mismatch
+samples of the blocks on the extracted ota: each pair's offset, read at the rail where it works
+alone (σ 0.90 mV for the NMOS pair and 1.03 mV for the PMOS pair, correlation +0.72), and the
+DAC's units (σ 1.29% a unit, with 4.66% common to the bank). Each draw goes through the search
+with the half step and the search's noise estimate (11.2 uV rms). The model rebuilds the offset
+at VDD/2 from the two rails to within 0.018 mV rms of the 20 samples. The same case on
+transistors is the trim bench's 20 samples at tt in the clean-clone `.ci/run` of commit 04b2eb0,
+with the search in d_cosim.
 
 | Offset (mV) | Model mean | Model σ | Model worst | Beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
 |---|---|---|---|---|---|---|---|
-| VDD/2, mid-code | -0.44 | 1.07 | 4.95 | 19.6% | -1.16 | 1.09 | 2.57 |
-| VDD/2 after the trim | 0.00 | 0.29 | 0.69 | 0.00% | -0.13 | 0.28 | 0.54 |
-| 0.3 V after the trim at VDD/2 | 0.00 | 0.29 | 0.69 | 0.00% | -0.11 | 0.28 | 0.51 |
-| VDD - 0.3 V after the trim at VDD/2 | -0.18 | 1.01 | 3.90 | 14.4% | -0.12 | 0.72 | 1.41 |
+| VDD/2, mid-code | -0.51 | 1.03 | 4.86 | 19.2% | -0.51 | 1.06 | 2.85 |
+| VDD/2 after the trim | 0.01 | 0.29 | 0.72 | 0.00% | 0.00 | 0.24 | 0.44 |
+| 0.3 V after the trim at VDD/2 | 0.00 | 0.29 | 0.72 | 0.00% | 0.01 | 0.24 | 0.46 |
+| VDD - 0.3 V after the trim at VDD/2 | -0.10 | 0.70 | 2.79 | 3.3% | 0.07 | 0.94 | 1.42 |
 
 The offset before the trim holds the DAC's own share at mid-code. Code 10000 puts 16 units and
 the half unit on ITRP against 15 units on ITRN, which is -0.75 of a step (about -0.75 mV at tt).
 At tt the PMOS pair carries almost the whole tail at VDD/2, so the trim found there holds at 0.3 V
-as well. At VDD - 0.3 V the NMOS pair works alone and its offset is not trimmed, which leaves 14%
-of the draws beyond 1.5 mV there. The specification prints that offset and sets it no limit. The
-codes found run from 11 to 20, and no draw saturated the DAC.
+as well. At VDD - 0.3 V the NMOS pair works alone and its offset is not trimmed, which leaves
+3.3% of the draws beyond 1.5 mV there. The specification prints that offset and sets it no limit.
+The codes found run from 11 to 19, and no draw saturated the DAC.
 
-After the trim at VDD/2 the spreads agree (σ 0.29 mV against 0.28 mV), and the transistors keep a
-mean of -0.13 mV that the model does not have. At VDD - 0.3 V the model's σ is 40% above the
-transistors'. A σ from 20 samples is known to about ±16%, so the model is pessimistic there. The
-means before the trim differ by 0.72 mV. The two runs draw different samples (the mean of 20 has
-a σ of about 0.24 mV), and the difference was not traced further.
+Before the trim the means and spreads agree. After the trim at VDD/2 the model's σ is 0.29 mV
+against the transistors' 0.24 mV, and at VDD - 0.3 V it is 0.70 mV against 0.94 mV. A σ from 20
+samples is known to about ±16%, so the model reads the trimmed spread a little high and the
+untrimmed NMOS pair's spread low. The pairs' correlation of +0.72 comes from the same 20 samples,
+and the difference at VDD - 0.3 V was not traced further.
 
 ![Offset spread](plots/offset_spread.png)
+
+Offset after the trim in the model's 10,000 draws, at VDD/2 and at VDD - 0.3 V (model, `make
+model-record` run as above, drawn by `make datasheet-plots` from its record).
 
 The same draws give the offset across the whole input range. Each pair's share of Gm follows its
 current in the ota's common-mode sweep of the model bench (0.1 V steps), at the gm/I that it shows
 alone at its rail. At tt the PMOS pair carries the tail up to about 1.8 V, and the trim holds
-there (σ 0.29 mV, worst 0.69 mV). The NMOS pair takes over between 1.8 V and 2.1 V, and above it
-the offset is that pair's, untrimmed (σ 1.02 mV, worst 3.99 mV, 14% to 15% of the draws beyond
-1.5 mV). The trim bench's samples at 0.3 V, VDD/2 and VDD - 0.3 V are the transistor points.
-The handover moves with the corner. At slow_cold the NMOS pair carries 88% of Gm at VDD/2, so
-the trim found there holds toward the upper end instead, and at fast_hot its share at VDD/2 is
-under 0.001%. This record was run at tt only.
+there (σ 0.29 mV, worst 0.72 mV). The NMOS pair takes over between 1.8 V and 2.1 V, and above it
+the offset is that pair's, untrimmed (σ 0.70 to 0.71 mV, worst 2.82 mV, 3.2% to 3.5% of the draws
+beyond 1.5 mV). The trim bench's samples at 0.3 V, VDD/2 and VDD - 0.3 V are the transistor
+points. The handover moves with the corner. At slow_cold the NMOS pair carries 87% of the tail at
+VDD/2, so the trim found there holds toward the upper end instead, and at fast_hot its share at
+VDD/2 is under 0.001%. This record was run at tt only.
 
 | Input | NMOS share of Gm | Model σ | Model worst | Beyond 1.5 mV |
 |---|---|---|---|---|
-| 0.3 V to 1.6 V | 0 | 0.29 mV | 0.69 mV | 0% |
-| 1.8 V | 0.04 | 0.29 mV | 0.72 mV | 0% |
-| 1.9 V | 0.31 | 0.38 mV | 1.27 mV | 0% |
-| 2.0 V | 0.81 | 0.83 mV | 3.15 mV | 7.3% |
-| 2.1 V to 3.0 V | 0.98 to 1 | 1.01 to 1.03 mV | 3.99 mV | 14.4% to 15.0% |
+| 0.3 V to 1.7 V | 0 to 0.003 | 0.29 mV | 0.72 mV | 0% |
+| 1.8 V | 0.04 | 0.29 mV | 0.70 mV | 0% |
+| 1.9 V | 0.31 | 0.32 mV | 1.08 mV | 0% |
+| 2.0 V | 0.81 | 0.58 mV | 2.31 mV | 0.9% |
+| 2.1 V to 3.0 V | 0.98 to 1 | 0.70 to 0.71 mV | 2.82 mV | 3.2% to 3.5% |
 
 ![Offset across the input range](plots/offset_across.png)
+
+Offset after the trim across the input range, the model's draws against the trim bench's 20
+samples at tt (model from `make model-record` as above; transistors from the trim bench of the
+clean-clone `.ci/run` of commit 04b2eb0, extracted ota).
 
 ## Crossing corners
 

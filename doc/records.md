@@ -236,50 +236,53 @@ compares the draws with the trim bench's 20 samples of a signoff run, named by T
 run as
 
 ```
-TRIM_RUN=<clean clone of 4309764>/build/signoff/flushrail make model-record
+TRIM_RUN=<clean clone of 04b2eb0>/build/signoff/flushrail make model-record
 ```
 
-against the clean-clone `.ci/run` of commit 4309764, whose circuits are those of this record.
-The summary is written to `build/model_record/summary.txt`, and the draws beside it.
+on commit 04b2eb0, against the clean-clone `.ci/run` of the same commit (its wall time was 325 s
+and its CPU time 394 s). The summary is written to `build/model_record/summary.txt`, and the draws
+beside it. An earlier record, at commit 4309764 with the booster clamps in and the search's noise
+integrated over the drive loop's band (30.0 uV rms), found codes 11 to 20 and 14.4% of the draws
+beyond 1.5 mV at VDD - 0.3 V. The figures below replace it.
 
 | Parameter | Value |
 |---|---|
-| Gm at 0.3 V, VDD/2, VDD - 0.3 V (fast range) | 371.9, 372.7, 435.7 uS |
+| Gm at 0.3 V, VDD/2, VDD - 0.3 V (fast range) | 372.0, 372.8, 435.8 uS |
 | NMOS pair's share of Gm at VDD/2 | 0.0017 |
-| DAC unit | 186.0 nA (sample mean), σ 1.48% a unit, 4.67% common to the bank |
-| V_os_n, V_os_p | +0.076 mV and +0.304 mV mean, σ 0.913 mV and 1.072 mV, correlation +0.42 |
+| DAC unit | 186.0 nA (sample mean), σ 1.29% a unit, 4.66% common to the bank |
+| V_os_n, V_os_p | +0.088 mV and +0.231 mV mean, σ 0.895 mV and 1.032 mV, correlation +0.72 |
 | Offset at VDD/2 rebuilt from the rails, against the 20 samples | 0.018 mV rms |
-| Noise of each decision | 30.0 uV rms, an estimate from .noise |
+| Noise of each decision | 11.2 uV rms, an estimate from .noise up to AOUT's open-loop pole |
 
 | Offset (mV) | Model mean | Model σ | Model worst | Model beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
 |---|---|---|---|---|---|---|---|
-| VDD/2, mid-code | -0.438 | 1.070 | 4.953 | 19.55% | -1.160 | 1.092 | 2.567 |
-| VDD/2 after the trim | -0.002 | 0.293 | 0.690 | 0.00% | -0.127 | 0.280 | 0.540 |
-| 0.3 V after the trim | -0.002 | 0.293 | 0.692 | 0.00% | -0.110 | 0.281 | 0.514 |
-| VDD - 0.3 V after the trim | -0.177 | 1.014 | 3.901 | 14.36% | -0.123 | 0.724 | 1.409 |
+| VDD/2, mid-code | -0.510 | 1.028 | 4.860 | 19.18% | -0.505 | 1.058 | 2.847 |
+| VDD/2 after the trim | +0.005 | 0.290 | 0.718 | 0.00% | -0.002 | 0.236 | 0.442 |
+| 0.3 V after the trim | +0.004 | 0.291 | 0.719 | 0.00% | +0.009 | 0.241 | 0.464 |
+| VDD - 0.3 V after the trim | -0.099 | 0.699 | 2.785 | 3.29% | +0.072 | 0.939 | 1.419 |
 
-The codes found run from 11 to 20, and none saturated. No draw misses the 1.5 mV limit after the
-trim at VDD/2. At VDD - 0.3 V, where the NMOS pair's offset is untrimmed, 14.4% of the draws lie
+The codes found run from 11 to 19, and none saturated. No draw misses the 1.5 mV limit after the
+trim at VDD/2. At VDD - 0.3 V, where the NMOS pair's offset is untrimmed, 3.3% of the draws lie
 beyond 1.5 mV. That offset is printed by the specification and has no limit. The model's σ there
-is 40% above the transistors', and the means before the trim differ by 0.72 mV between the two
-sets of samples. Neither difference was traced further.
+is 26% below the transistors', and after the trim at VDD/2 it is 23% above. Neither difference
+was traced further.
 
 The record also takes every draw across the input range, with each pair's share of Gm from the
 ota's common-mode sweep in the same model-bench run (0.1 V steps, fast range). The table keeps
-the levels where the share moves. Below 1.6 V and above 2.1 V the figures stay within the rows
+the levels where the share moves. Below 1.6 V and above 2.2 V the figures stay within the rows
 shown.
 
 | Input (V) | NMOS share of Gm | Mean (mV) | σ (mV) | Worst (mV) | Beyond 1.5 mV |
 |---|---|---|---|---|---|
-| 0.30 | 0.000 | -0.002 | 0.293 | 0.692 | 0.00% |
-| 1.60 | 0.000 | -0.001 | 0.293 | 0.691 | 0.00% |
-| 1.70 | 0.003 | -0.002 | 0.292 | 0.689 | 0.00% |
-| 1.80 | 0.039 | -0.004 | 0.290 | 0.720 | 0.00% |
-| 1.90 | 0.312 | -0.038 | 0.382 | 1.270 | 0.00% |
-| 2.00 | 0.814 | -0.138 | 0.826 | 3.146 | 7.34% |
-| 2.10 | 0.981 | -0.180 | 1.009 | 3.923 | 14.19% |
-| 2.20 | 0.998 | -0.184 | 1.027 | 3.994 | 15.01% |
-| 3.00 | 1.000 | -0.177 | 1.014 | 3.901 | 14.36% |
+| 0.30 | 0.000 | +0.004 | 0.291 | 0.719 | 0.00% |
+| 1.60 | 0.000 | +0.005 | 0.291 | 0.719 | 0.00% |
+| 1.70 | 0.003 | +0.005 | 0.290 | 0.717 | 0.00% |
+| 1.80 | 0.039 | +0.003 | 0.286 | 0.698 | 0.00% |
+| 1.90 | 0.312 | -0.014 | 0.321 | 1.080 | 0.00% |
+| 2.00 | 0.814 | -0.075 | 0.580 | 2.313 | 0.92% |
+| 2.10 | 0.981 | -0.102 | 0.697 | 2.775 | 3.18% |
+| 2.20 | 0.998 | -0.105 | 0.709 | 2.819 | 3.50% |
+| 3.00 | 1.000 | -0.099 | 0.699 | 2.785 | 3.29% |
 
 The trim holds wherever the PMOS pair works, which at tt is the whole range up to about 1.8 V.
 Above 2.1 V the NMOS pair's untrimmed offset sets the figure. This part of the record has only
