@@ -40,9 +40,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(itrp1) v(itrn1) v(xota1.foldl) v(xota1.foldr) v(itrp0) v(itrn0) v(xota0.foldl) v(xota0.foldr)
-* No maximum step: with 200 ns or 500 ns ngspice stops on ibias1 just after the ramp at one
-* corner or another (see the failures notes).
-tran 10n 60u
+* The 40 ns step is also the largest step, because none is given. With 200 ns or 500 ns as the
+* largest step ngspice stopped on ibias1 just after the ramp at one corner or another (see the
+* failures notes).
+tran 40n 60u
 wrdata start.txt v(itrp1) v(itrn1) v(xota1.foldl) v(xota1.foldr) v(itrp0) v(itrn0) v(xota0.foldl) v(xota0.foldr)
 let window_start = 55u
 let window_end = 60u

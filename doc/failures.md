@@ -120,9 +120,12 @@ no deck or record keeps.
   at the end of the supply ramp, so booster_start gave no value and its planted fault could catch
   nothing. A maximum step of 500 ns stopped the same way at tt at 10.8 us, and 300 ns ran at all
   three corners (`signoff sim signoff/flushrail.toml boostup --corner tt,slow_cold,fast_hot`).
-  The stop moves with the step, so the deck is back on ngspice's own maximum step, which ran at
-  every corner in that run and in the clean-clone runs before it: 0.509, 0.561 and 0.671 mV at
-  slow_cold, tt and fast_hot, 410.7 CPU-s for the three corners.
+  The stop moves with the step. With no largest step given, ngspice takes the printing step as
+  the largest, and `tran 10n 60u` ran at every corner in that run and in the clean-clone runs
+  before it: 0.509, 0.561 and 0.671 mV at slow_cold, tt and fast_hot, 410.7 CPU-s for the three
+  corners. `tran 20n 60u` and `tran 40n 60u` gave the same three figures in 257.9 and 141.7 CPU-s,
+  and with the swapped-booster fault patched into a copy, `tran 40n 60u` gave the same 182.8 to
+  1554.4 mV as the CI run's fault check at 10 ns. The deck now runs at 40 ns.
 
 ## Output stack
 

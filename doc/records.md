@@ -331,7 +331,7 @@ The benches changed as follows:
 | trim_forced, a run at tt | 114.8 (b50b4fa) | 97.9 (`-j 2`) | 7,132 and 7,358 (b50b4fa) | 5,828 and 6,056 |
 | system | 188.6 | 119.8 (mean of tt, slow_cold, fast_hot) | 8,620 | 6,634 |
 | startup | 132.2 | 91.4 (mean of tt, slow_cold, fast_hot) | 5,715 | 4,477 |
-| boostup | 31.8 (200 ns maximum step) | 136.9 (ngspice's own maximum step, mean of tt, slow_cold, fast_hot; see the failures notes) | 651 | not counted |
+| boostup | 31.8 (200 ns largest step) | 47.2 (`tran 40n 60u`, mean of tt, slow_cold, fast_hot; see the failures notes) | 651 | not counted |
 
 The model bench grew with its transistor steps at three codes and its charge deck (375 CPU-s at
 tt at commit a5bc354, 380 at c65d0d6). Its settling and charge decks then moved to KLU, and the
@@ -433,3 +433,12 @@ were full for most of the run. The planted faults took 211 s of signoff's own ti
 | model_bias | 3 | 22 |
 | logic | 1 | 2 |
 | Sum | | 6,283 |
+
+The same `.ci/run` on a clean clone of commit d8459e6, whose decks and scripts are those of
+04b2eb0 but for a renamed variable in the plot script, ended in SIGNOFF PASS as well, in 1,448.4 s
+and 8,596.0 s of user and 78.4 s of system time, 144.6 CPU-minutes. Every bench's span in its
+run folders was 10% to 70% longer than in the 04b2eb0 run (trim 4,339 s against 3,339, model 898
+against 728, a sum of 8,006 s against 6,283), with no other job of ours on the machine, so the
+CPU time of one and the same run moves by about a quarter with the host. The booster start-up
+deck then went from a 10 ns to a 40 ns step, which takes about 540 CPU-s off the bench and its
+fault check together (see the failures notes).
