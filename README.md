@@ -71,7 +71,9 @@ extracted means the extracted ota with the other cells as schematics.
 
 That run ended in SIGNOFF PASS for both configurations, in 18.3 minutes on 8 cores and
 112.3 CPU-minutes of user and system time (`/usr/bin/time bash .ci/run` with an empty HOME),
-which is about 56 minutes on 2 cores. The stretch rows print the boosters' gate levels
+which is about 56 minutes on 2 cores. The same run on commit 73f641d, whose booster start-up
+deck takes a coarser step, gave the same figures in 16.3 minutes and 110.8 CPU-minutes. Another
+run of 04b2eb0's decks took 144.6 CPU-minutes on a busier host, as `doc/records.md` gives. The stretch rows print the boosters' gate levels
 (booster_gate_bottom and booster_gate_top), Iq at every corner and the model's 40 mV steps. The
 datasheet's electrical table is typed out from the same run by `make datasheet-table`. Every part
 of the specification is built. Four planted faults come with the parts that they

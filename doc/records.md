@@ -442,3 +442,7 @@ against 728, a sum of 8,006 s against 6,283), with no other job of ours on the m
 CPU time of one and the same run moves by about a quarter with the host. The booster start-up
 deck then went from a 10 ns to a 40 ns step, which takes about 540 CPU-s off the bench and its
 fault check together (see the failures notes).
+
+The clean-clone `.ci/run` of commit 73f641d, with that deck, ended in SIGNOFF PASS for both
+configurations in 980.5 s (16.3 minutes) and took 6,582.9 s of user and 65.7 s of system time,
+110.8 CPU-minutes. Every row's figure was the same as in the 04b2eb0 run to the digits printed.
