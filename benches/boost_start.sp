@@ -9,7 +9,8 @@ VDDD vddd 0 pwl(0 0 10u {vddd})
 Ibias1 vdd ibias1 pwl(0 0 10u 1u)
 Rbias1 vdd ibias1 100Meg
 Cbias1 vdd ibias1 0.2p
-Xbank1 ibias1 vdd 0 vbp1 vcp1 vbn1 vcn1 vsw1 vbd1 vdd 0 biasbank
+Xbank1 ibias1 vdd 0 vbp1 vcp1 vbn1 vcn1 vbd1 vdd 0 biasbank
+Xswref1 ibias1 vsw1 vdd 0 switchref
 Xdac1  vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd vbd1 vcp1 itrp1 itrn1 vdd 0 trimdac
 Xota1  vin inn1 aout1 itrp1 itrn1 vbp1 vcp1 vbn1 vcn1 vsw1 vdd 0 ota
 Xfb1   aout1 inn1 vdd 0 vdd 0 tgate
@@ -22,7 +23,8 @@ Cl1 out1 0 30p
 Ibias0 vdd ibias0 pwl(0 0 10u 1u)
 Rbias0 vdd ibias0 100Meg
 Cbias0 vdd ibias0 0.2p
-Xbank0 ibias0 0 vdd vbp0 vcp0 vbn0 vcn0 vsw0 vbd0 vdd 0 biasbank
+Xbank0 ibias0 0 vdd vbp0 vcp0 vbn0 vcn0 vbd0 vdd 0 biasbank
+Xswref0 ibias0 vsw0 vdd 0 switchref
 Xdac0  vdd 0 0 0 0 0 vdd vdd vdd vdd 0 vdd vbd0 vcp0 itrp0 itrn0 vdd 0 trimdac
 Xota0  vin inn0 aout0 itrp0 itrn0 vbp0 vcp0 vbn0 vcn0 vsw0 vdd 0 ota
 Xfb0   aout0 inn0 vdd 0 vdd 0 tgate

@@ -1,5 +1,6 @@
 flushrail quiescent current, drive with the switch closed and the trim at mid-code
 .include spice/flushrail.sp
+.include spice/channel.sp
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS

@@ -17,7 +17,8 @@ Von  on  0 {vdd}
 Voff off 0 0
 
 * The ota_probe copy carries Vtail at the tail cascode's drain.
-Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast fastb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin aout aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota_probe
 Vcm   vin 0 dc {vdd/2}

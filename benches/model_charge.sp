@@ -18,7 +18,8 @@ Vfastb fastb 0 0
 Von  on  0 {vdd}
 Voff off 0 0
 
-Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast fastb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  off off off off off on on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 
 * END OF A RISING STEP

@@ -15,7 +15,8 @@ Cbias vdd ibias 0.2p
 Von  on  0 {vdd}
 Voff off 0 0
 
-Xbank ibias on off vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias on off vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout inn on off vdd 0 tgate

@@ -19,7 +19,8 @@ Voff off 0 0
 
 * The ota_probe copy carries Vtail at the tail cascode's drain and Vswitch at the current
 * switch's drain, so I_T and the NMOS pair's share can be read.
-Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast fastb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aota itrp itrn vbp vcp vbn vcn vsw vdd 0 ota_probe
 Xfb   aout inn on off vdd 0 tgate

@@ -30,7 +30,8 @@ Vs   s   0 0
 Vsb  sb  0 {vdd}
 
 * The DAC's currents are read in Vitrp and Vitrn on their way into the ota.
-Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast fastb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 s sb vbd vcp dac_p dac_n vdd 0 trimdac
 Vitrp dac_p itrp dc 0
 Vitrn dac_n itrn dc 0

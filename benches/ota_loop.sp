@@ -1,5 +1,6 @@
 flushrail drawn ota alone, unity-gain loop at 10 pF and mid-supply, both ranges, around the schematic bank
 .include spice/biasbank.sp
+.include spice/switchref.sp
 .include spice/trimdac.sp
 .include spice/tgate.sp
 .include spice/outsw.sp
@@ -20,7 +21,8 @@ Vfastb fastb 0 0
 Von  on  0 {vdd}
 Voff off 0 0
 
-Xbank ibias fast fastb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast fastb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota
 Xfb   aout fbb on off vdd 0 tgate

@@ -1,5 +1,6 @@
 flushrail settling, 0.3 V to VDD - 0.3 V and back into the column, both ranges, trim codes 16, 0 and 31
 .include spice/flushrail.sp
+.include spice/channel.sp
 .csparam vddc={vdd}
 .option method=gear reltol=1e-4
 * KLU takes about a quarter less time a step than the default solver on the extracted core,
@@ -53,7 +54,7 @@ Cc3 col 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(col) v(xdut.xota.gbp)
+save v(col) v(xdut.xchan.xota.gbp)
 
 * mid-code, then the two ends that a calibrated part can hold
 foreach code 16 0 31
@@ -74,7 +75,7 @@ foreach code 16 0 31
   alter vt0 dc=$&level
   * steps of up to 50 ns move each settling time by less than 20 ns against steps of 10 ns
   tran 50n 144u
-  wrdata column_{$code}.txt v(col) v(xdut.xota.gbp)
+  wrdata column_{$code}.txt v(col) v(xdut.xchan.xota.gbp)
 end
 
 * settling windows, each from its step to just before the next

@@ -1,5 +1,6 @@
 flushrail start-up, supplies together, VDD ahead of VDDD, and a reset inside a calibration
 .include spice/flushrail.sp
+.include spice/channel.sp
 .include spice/cal_sar_cosim.sp
 .csparam vddc={vdd}
 .csparam vdddc={vddd}

@@ -1,5 +1,6 @@
 flushrail whole channel, calibration with a RANGE edge during the search, then three steps in each range
 .include spice/flushrail.sp
+.include spice/channel.sp
 .include spice/cal_sar_cosim.sp
 .csparam vddc={vdd}
 .csparam vdddc={vddd}

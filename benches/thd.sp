@@ -1,5 +1,6 @@
 flushrail THD at 10 kHz, 2.4 Vpp about VDD/2, fast range, 30 pF column
 .include spice/flushrail.sp
+.include spice/channel.sp
 .option method=gear reltol=1e-4
 * KLU takes about a quarter less time a step than the default solver on the extracted core,
 * with the same figures.

@@ -1,5 +1,6 @@
 flushrail offset trim, the logic's search on the transistor buffer, then closed-loop offsets in both ranges
 .include spice/flushrail.sp
+.include spice/channel.sp
 .include spice/cal_sar_cosim.sp
 .csparam vddc={vdd}
 .csparam vdddc={vddd}

@@ -56,7 +56,8 @@ Xls_out   sw_out   out_en  out_enb  vdd vddd 0 lvlup set=1
 Xls_fb    sw_fb    fb_req  fb_reqb  vdd vddd 0 lvlup set=1
 Xls_cal   sw_cal   cal_req cal_reqb vdd vddd 0 lvlup set=0
 Xls_sense sense_en sense_h sense_hb vdd vddd 0 lvlup set=0
-Xbank ibias fast_h fast_hb vbp vcp vbn vcn vsw vbd vdd 0 biasbank
+Xbank ibias fast_h fast_hb vbp vcp vbn vcn vbd vdd 0 biasbank
+Xswref ibias vsw vdd 0 switchref
 Xdac  d4 d3 d2 d1 d0 db4 db3 db2 db1 db0 sense_h sense_hb vbd vcp itrp itrn vdd 0 trimdac
 Voffset inp vin dc {offset}
 Xota  inp inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota

@@ -313,7 +313,7 @@ def settle(folder):
 
 def gate_lows(table, values):
     """Lowest level of the top booster's gate (gbp) over each rising step."""
-    gate = column(table, "v(xdut.xota.gbp)")
+    gate = column(table, "v(xdut.xchan.xota.gbp)")
     figures = {}
     for speed in ("fast", "lp"):
         start, end = need(values, f"up_{speed}_start", f"up_{speed}_end")

@@ -12,6 +12,7 @@ from flushrail import boost, measure, model
 
 BENCHES = pathlib.Path("benches")
 TOP = pathlib.Path("spice/flushrail.sp")
+CHANNEL = pathlib.Path("spice/channel.sp")
 RANGES = {"fast": 1, "lp": 0}
 EDGES = ("up", "down")
 CODES = (0, 31, model.MID_CODE)  # full steps at each, small steps at mid-code
@@ -79,7 +80,7 @@ def run_deck(folder, name, header, cells, top=False):
     (work / "cells.spice").write_text(cells)
     includes = [f".include {header}", ".include cells.spice", model.deck_parameters()]
     if top:
-        includes.append(f".include {TOP.resolve()}")
+        includes += [f".include {TOP.resolve()}", f".include {CHANNEL.resolve()}"]
     (work / "run.sp").write_text("\n".join([title] + includes + [rest]))
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)

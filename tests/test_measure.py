@@ -388,7 +388,7 @@ def write_settle(folder, taus, dips=None):
             dip = [level for name, level in dips.get(code, {}).items()
                    if SETTLE_WINDOWS[name][0] + 1e-6 < t < SETTLE_WINDOWS[name][0] + 2e-6]
             gate.append(dip[0] if dip else 2.4)
-        write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column, "v(xdut.xota.gbp)": gate})
+        write_table(folder / f"column_{code}.txt", {"time": time, "v(col)": column, "v(xdut.xchan.xota.gbp)": gate})
     lines = [f"{name}_{edge} = {value}" for name, window in SETTLE_WINDOWS.items()
              for edge, value in zip(("start", "end"), window)] + ["level_low = 0.3", "level_high = 3.0"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
