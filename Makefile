@@ -5,7 +5,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 RECORDS           := records/crossings.toml
-CROSSING_BENCHES  := gain stability boost boostup settle iq system
+CROSSING_BENCHES  := gain stability boost boostup settle iq system startup trim trim_forced
 JOBS              ?= 4
 CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
 
@@ -13,7 +13,7 @@ CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,
 
 include logic.mk model.mk flow.mk
 
-.PHONY: all netlists gds tt check test clean kitrules layout-png area matching crossings datasheet-plots datasheet-table
+.PHONY: all netlists gds tt check test clean kitrules layout-png area matching crossings trim-slow-cold ibias-range datasheet-plots datasheet-table
 
 all: netlists cosim gds
 
@@ -48,6 +48,22 @@ crossings: all
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; \
 		mkdir -p build/crossings; cp build/crossings.txt build/crossings/summary.txt; \
 		cat build/crossings/summary.txt; exit $$status
+
+# the trim's 20 mismatch samples at slow_cold, outside CI; the datasheet's slow_cold offsets come
+# from this record
+trim-slow-cold: all
+	signoff sim $(CONFIG) trim --corner slow_cold --samples 20 -j $(JOBS) --out build/trim_slow_cold \
+		> build/trim_slow_cold.txt 2>&1; status=$$?; \
+		mkdir -p build/trim_slow_cold; cp build/trim_slow_cold.txt build/trim_slow_cold/summary.txt; \
+		cat build/trim_slow_cold/summary.txt; exit $$status
+
+# quiescent current and settling with IBIAS 10% either side of 1 uA, at the three corners, outside CI
+IBIAS_LEVELS ?= 0.9u,1.1u
+ibias-range: all
+	signoff sim $(CONFIG) iq settle --corner tt,slow_cold,fast_hot --at ibias=$(IBIAS_LEVELS) -j $(JOBS) \
+		--out build/ibias_range > build/ibias_range.txt 2>&1; status=$$?; \
+		mkdir -p build/ibias_range; cp build/ibias_range.txt build/ibias_range/summary.txt; \
+		cat build/ibias_range/summary.txt; exit $$status
 
 # the project's own reading of LU.b and the wide-metal spaces on the drawn core
 kitrules: build/gds/ota.gds

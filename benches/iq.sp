@@ -6,7 +6,8 @@ flushrail quiescent current, drive with the switch closed and the trim at mid-co
 * SUPPLIES AND BIAS
 VDD  vdd  0 {vdd}
 VDDD vddd 0 {vddd}
-Ibias vdd ibias 1u
+.param ibias=1u
+Ibias vdd ibias {ibias}
 Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
 

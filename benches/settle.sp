@@ -10,7 +10,8 @@ flushrail settling, 0.3 V to VDD - 0.3 V and back into the column, both ranges, 
 * SUPPLIES AND BIAS
 VDD  vdd  0 {vdd}
 VDDD vddd 0 {vddd}
-Ibias vdd ibias 1u
+.param ibias=1u
+Ibias vdd ibias {ibias}
 Rbias vdd ibias 100Meg
 Cbias vdd ibias 0.2p
 

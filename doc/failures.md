@@ -7,7 +7,7 @@ sources now carry. Figures come from schematic runs at tt unless an entry names 
 
 - **Gain near 55 dB at the swing ends.** The bottom folding nodes sat at 50 mV, so the lower
   mirror devices were in triode. VCN was one diode at a density far above the cascodes'.
-  We widened the bottom devices (600 um and 400 um at L = 2 um) and raised VCN.
+  The bottom devices were widened (600 um and 400 um at L = 2 um) and VCN was raised.
 - **Biases that held in one range only.** With plain diodes for VCN and VCP, the devices
   that the biases protect had 130 mV of margin in the fast range and none in low power, because
   a diode in strong inversion moves more with a 6:1 current change than a cascode near weak
