@@ -1,6 +1,6 @@
 CONFIG  := signoff/flushrail.toml
 CONFIGS := signoff/flushrail.toml signoff/ota.toml
-BENCHES := settle stability gain thd iq trim trim_forced system startup boost boostup model logic flow
+BENCHES := settle stability gain swing thd iq trim trim_forced system startup boost boostup model logic flow
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 

@@ -486,7 +486,52 @@ def trial_gates(table, values):
     return {"gbn_max_v": max(highs), "gbn_drive_v": window_mean(table["time"], gate, start, end)}
 
 
+SWING_BOUND = 1e-3  # static error allowed away from its value at VDD/2, V
+
+
+def swing_edges(level, error, middle, bound=SWING_BOUND):
+    """Input levels below and above middle where the error first moves bound from its value there."""
+    if any(b <= a for a, b in zip(level, level[1:])):
+        raise MeasureError("the sweep's levels do not rise")
+    if not level[0] < middle < level[-1]:
+        raise MeasureError(f"the sweep does not hold {middle:g} V")
+    reference = sample(level, error, middle)
+    start = next(index for index, value in enumerate(level) if value > middle)
+
+    def edge(indices):
+        previous = None
+        for index in indices:
+            deviation = abs(error[index] - reference)
+            if deviation > bound:
+                if previous is None:
+                    return level[index]
+                d0 = abs(error[previous] - reference)
+                share = (bound - d0) / (deviation - d0)
+                return level[previous] + share * (level[index] - level[previous])
+            previous = index
+        raise MeasureError(f"the error stays within {1e3 * bound:g} mV to the end of the sweep")
+
+    return edge(range(start - 1, -1, -1)), edge(range(start, len(level)))
+
+
+def swing(folder):
+    """Output range over which the static error of the unity-gain loop stays within the bound."""
+    (vdd,) = need(read_values(folder / "run.log"), "vddc")
+    cases_low, cases_high = [], []
+    for speed, name in ((1, "fast"), (0, "lp")):
+        table = read_table(folder / f"swing_{speed}.txt")
+        low, high = swing_edges(column(table, "v-sweep"), column(table, "error"), vdd / 2)
+        cases_low.append((name, low))
+        cases_high.append((name, vdd - high))
+    figures = {f"low_{name}_v": figure for name, figure in cases_low}
+    figures.update((f"high_margin_{name}_v", figure) for name, figure in cases_high)
+    figures["low_v"] = highest(cases_low)[1]
+    figures["high_margin_v"] = highest(cases_high)[1]
+    return figures
+
+
 BENCHES = {
+    "swing": swing,
     "settle": settle, "thd": thd, "iq": iq, "gain": gain, "stability": stability,
     "trim": trim, "system": system, "startup": startup, "boostup": boostup,
     "trim_forced": trim_forced,

@@ -1,4 +1,4 @@
-"""Area of one channel: the ota as drawn, the undrawn cells estimated from their netlists."""
+"""Area of flushrail and of one channel: the ota as drawn, the undrawn cells estimated from their netlists."""
 
 import pathlib
 import re
@@ -11,6 +11,8 @@ import ota  # noqa: E402  draws the cell with the kit's PCells
 
 DEVICE = re.compile(r"^X\S+\s.*?\s(sg13_\w+|cap_cmim)\s+(.*)$")
 CHOICE = re.compile(r"\{set \? ([\d.]+)u : ([\d.]+)u\}")
+SCALED = re.compile(r"\{([\d.]+)u\*scale\}")  # the bank's widths at scale = 1
+LEVELS = ("flushrail", "channel")  # cells of instances only, expanded in place
 SIZE = re.compile(r"\b([wl])=([\d.]+)u")
 
 
@@ -22,6 +24,9 @@ def parameter(text, name, set_value):
     choice = CHOICE.fullmatch(value)
     if choice:
         return float(choice.group(1) if set_value else choice.group(2))
+    scaled = SCALED.fullmatch(value)
+    if scaled:
+        return float(scaled.group(1))
     return float(value[:-1])
 
 
@@ -43,16 +48,20 @@ def device_area(cell, set_value=0):
     return mos, mim
 
 
-def instances():
-    """Leaf cells of the top cell with their set parameter, in order."""
+def instances(cell="flushrail"):
+    """Leaf cells below a cell with their set parameter, in order."""
     found = []
-    for line in (ROOT / "spice" / "flushrail.sp").read_text().splitlines():
+    text = (ROOT / "spice" / f"{cell}.sp").read_text().replace("\n+", " ")
+    for line in text.splitlines():
         if not line.startswith("X"):
             continue
         tokens = line.split()
         names = [token for token in tokens[1:] if "=" not in token]
         set_value = next((int(token.split("=")[1]) for token in tokens if token.startswith("set=")), 0)
-        found.append((names[-1], set_value))
+        if names[-1] in LEVELS:
+            found += instances(names[-1])
+        else:
+            found.append((names[-1], set_value))
     return found
 
 
@@ -63,7 +72,7 @@ def main():
     factor = drawn / ota_mos
 
     cells = {}
-    for cell, set_value in instances():
+    for cell, set_value in instances("flushrail"):
         if cell == "ota":
             continue
         mos, mim = device_area(cell, set_value)
@@ -83,8 +92,12 @@ def main():
         undrawn += estimate
         print(f"{cell:<10} {count:>6}  {mos:>15.1f}  {mim:>9.1f}  {estimate:>14.0f}")
     print()
+    channel = factor * sum(device_area(cell, set_value)[0] + device_area(cell, set_value)[1]
+                           for cell, set_value in instances("channel") if cell != "ota")
     print(f"undrawn cells, estimate: {undrawn:.0f} um2")
-    print(f"channel's analog part, ota drawn and the other cells estimated: {drawn + undrawn:.0f} um2")
+    print(f"flushrail's analog part (bank, FAST shifter and one channel), ota drawn and the other cells "
+          f"estimated: {drawn + undrawn:.0f} um2")
+    print(f"one channel's analog part, without the bank and its shifter: {drawn + channel:.0f} um2")
 
 
 if __name__ == "__main__":
