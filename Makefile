@@ -85,11 +85,13 @@ matching:
 PLOT_RUN    ?= build/signoff/flushrail
 PLOT_RECORD ?= build/model_record
 SHEET_RUN   ?= a signoff run in $(PLOT_RUN)
+# corners that the signoff run leaves out (the trim at slow_cold) come from these records
+SHEET_RECORDS ?= build/trim_slow_cold
 datasheet-plots:
 	$(PYTHON) -m flushrail.plots $(PLOT_RUN) doc/plots "$(SHEET_RUN)" $(PLOT_RECORD)
 
 datasheet-table:
-	$(PYTHON) -m flushrail.sheet $(PLOT_RUN) "$(SHEET_RUN)" doc/datasheet.md
+	$(PYTHON) -m flushrail.sheet $(PLOT_RUN) "$(SHEET_RUN)" doc/datasheet.md $(SHEET_RECORDS)
 
 clean:
 	rm -rf build

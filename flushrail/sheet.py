@@ -100,10 +100,24 @@ class Row:
     def corner_figure(self, values):
         return self.worst(values)
 
-    def line(self, run):
+    def line(self, run, records=()):
         found = self.gather(run)
         samples = sample_count(run, self.bench)
-        cells = [self.cell(found[corner], samples[corner]) if found.get(corner) else "not run" for corner in CORNERS]
+        cells = {corner: self.cell(found[corner], samples[corner]) for corner in CORNERS if found.get(corner)}
+
+        # corners that the run left out, from the records of the long runs
+        for record in records:
+            if not (pathlib.Path(record) / "spec" / self.bench).is_dir():
+                continue
+            extra = self.gather(record)
+            counts = sample_count(record, self.bench)
+            for corner in CORNERS:
+                if corner not in cells and extra.get(corner):
+                    found[corner] = extra[corner]
+                    cells[corner] = self.cell(extra[corner], counts[corner]).replace(")", ", records)")
+                    if "(" not in cells[corner]:
+                        cells[corner] += " (records)"
+        cells = [cells.get(corner, "not run") for corner in CORNERS]
         worst_corner = self.worst(found, key=lambda corner: self.corner_figure(found[corner]))
         worst = f"{number(self.corner_figure(found[worst_corner]), self.digits)} ({worst_corner})"
         source = self.source.format(netlist=netlist_of(run, self.bench))
@@ -193,8 +207,12 @@ ROWS = [
         "stability.psrr_lp_db", min, "dB", 3),
     Row("Open-loop DC gain", "output 0.3 V to VDD - 0.3 V, both ranges, 30 pF lumped",
         "at least 60 dB (66 dB stretch)", "gain.min_db", min, "dB", 3),
-    Row("Output swing, 0.3 V to VDD - 0.3 V", "open-loop DC gain at both ends, both ranges, 30 pF lumped",
-        "at least 60 dB", GAIN_ENDS, min, "dB", 3),
+    Row("Open-loop DC gain at 0.3 V and VDD - 0.3 V", "both ranges, 30 pF lumped", "at least 60 dB",
+        GAIN_ENDS, min, "dB", 3),
+    Row("Output swing, lowest level", "unity gain, static error within 1 mV of its value at VDD/2, both ranges",
+        "not specified", "swing.low_v", max, "V", 3),
+    Row("Output swing, highest level below VDD", "as above", "not specified",
+        "swing.high_margin_v", max, "V", 3),
     Row("THD", "10 kHz, 2.4 Vpp about VDD/2, fast range, column", "at most -50 dBc",
         "thd.thd_dbc", max, "dBc", 3),
     NoiseDensity("Input noise density at 1 kHz, fast range", "closed loop into the column, VDD/2",
@@ -241,10 +259,10 @@ ROWS = [
 ]
 
 
-def table(run):
+def table(run, records=()):
     lines = ["| Parameter | Condition | Limit | tt | slow_cold | fast_hot | Worst | Unit | Source |",
              "|---|---|---|---|---|---|---|---|---|"]
-    lines += [row.line(run) for row in ROWS]
+    lines += [row.line(run) if isinstance(row, Area) else row.line(run, records) for row in ROWS]
     return "\n".join(lines)
 
 
@@ -265,12 +283,16 @@ def name_run(document, run):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: python3 -m flushrail.sheet RUN_FOLDER RUN_NAME DATASHEET", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: python3 -m flushrail.sheet RUN_FOLDER RUN_NAME DATASHEET [RECORD_FOLDER,...]", file=sys.stderr)
         return 2
     run, name, path = pathlib.Path(argv[1]), argv[2], pathlib.Path(argv[3])
+    records = [pathlib.Path(folder) for folder in argv[4].split(",") if folder] if len(argv) == 5 else []
     try:
-        path.write_text(name_run(splice(path.read_text(), name, table(run)), name))
+        missing = [str(folder) for folder in records if not folder.is_dir()]
+        if missing:
+            raise measure.MeasureError("no such record folder: " + ", ".join(missing))
+        path.write_text(name_run(splice(path.read_text(), name, table(run, records)), name))
     except (measure.MeasureError, OSError) as error:
         print(f"sheet: {error}", file=sys.stderr)
         return 1

@@ -106,10 +106,38 @@ def test_iq_is_printed_at_every_corner(lines):
     assert cells[3:7] == ["115.2", "113.9", "116.4", "116.4 (fast_hot)"]
 
 
-def test_swing_takes_the_lowest_gain_at_either_end(lines):
-    cells = row_line(lines, "Output swing, 0.3 V to VDD - 0.3 V")
+def test_gain_at_the_ends_takes_the_lowest_at_either_end(lines):
+    cells = row_line(lines, "Open-loop DC gain at 0.3 V and VDD - 0.3 V")
     # the low-power top end of each corner is 0.7 dB under the other ends
     assert cells[3:7] == ["85.3", "89.3", "82.3", "82.3 (fast_hot)"]
+
+
+def test_swing_rows_take_the_narrowest_corner(lines):
+    assert row_line(lines, "Output swing, lowest level")[3:7] == ["0.16", "0.15", "0.18", "0.18 (fast_hot)"]
+    assert row_line(lines, "Output swing, highest level below VDD")[3:7] == ["0.15", "0.13", "0.17",
+                                                                             "0.17 (fast_hot)"]
+
+
+# RECORDS OF THE LONG RUNS
+
+def test_records_fill_a_corner_that_the_run_left_out(tmp_path):
+    write_run(tmp_path / "run", "trim", {"tt_sample_1": {"offset_mv": 0.4}, "tt_sample_2": {"offset_mv": 0.9},
+                                         "fast_hot_sample_1": {"offset_mv": 0.6}})
+    write_run(tmp_path / "record", "trim", {"slow_cold_sample_1": {"offset_mv": 1.1},
+                                            "slow_cold_sample_2": {"offset_mv": 0.2},
+                                            "tt_sample_1": {"offset_mv": 7.0}})
+    row = sheet.Row("x", "", "", "trim.offset_mv", max, "mV", 3)
+    cells = [cell.strip() for cell in row.line(tmp_path / "run", [tmp_path / "record"]).strip("|").split("|")]
+    # the record's tt sample is not taken, because the run has tt
+    assert cells[3:7] == ["0.9 (2 samples)", "1.1 (2 samples, records)", "0.6", "1.1 (slow_cold)"]
+    cells = [cell.strip() for cell in row.line(tmp_path / "run").strip("|").split("|")]
+    assert cells[3:7] == ["0.9 (2 samples)", "not run", "0.6", "0.9 (tt)"]
+
+
+def test_a_missing_record_folder_fails(tmp_path, monkeypatch):
+    document = tmp_path / "sheet.md"
+    document.write_text("x")
+    assert sheet.main(["sheet", str(RUN), "a run", str(document), str(tmp_path / "none")]) == 1
 
 
 def test_trim_span_is_the_lowest_and_step_the_highest(lines):
