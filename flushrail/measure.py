@@ -14,6 +14,8 @@ BAND = 5e-3  # settling band, V
 # and the systematic offset adds little, so a column further than this from VIN stopped short.
 REACH = 25e-3
 LEAD = 0.9  # share of the step that a settling record must start away from its end
+TAIL = 0.3  # share of a settling window at its end that must hold still
+DRIFT = 0.2  # movement allowed over that tail, as a share of the band
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -167,6 +169,14 @@ def settle_time(time, value, start, end, driven_from, driven_to, band=BAND, reac
     if travel * step > 0 or abs(travel) < LEAD * abs(step):
         raise MeasureError(f"the record moves {1e3 * -travel:+.1f} mV in a window driven "
                            f"{1e3 * step:+.1f} mV: it does not start at the step")
+
+    # A column still creeping at the window's end has no level of its own to settle into, and
+    # a band taken about where it happens to stop would pass it early.
+    low, high = window_extremes(time, value, end - TAIL * (end - start), end)
+    if high - low > DRIFT * band:
+        raise MeasureError(f"the record still moves {1e3 * (high - low):.3g} mV over the last "
+                           f"{100 * TAIL:g}% of its window, more than {1e3 * DRIFT * band:.3g} mV "
+                           f"({100 * DRIFT:g}% of the band)")
     return last_outside(time, value, start, end, final, band)
 
 
@@ -246,8 +256,22 @@ def unity_crossing(loop):
     raise MeasureError("the loop gain never falls through 1")
 
 
+def check_sign(frequency, loop):
+    """Refuse a loop gain that is not positive at the lowest frequency.
+
+    The phase is unwrapped from its value there, so an inverted loop starts at +180 degrees and
+    its margins read 180 degrees and tens of dB too high.
+    """
+    if not loop:
+        raise MeasureError("an empty loop gain")
+    if not loop[0].real > 0:
+        raise MeasureError(f"the loop gain at {frequency[0]:.3g} Hz is not positive "
+                           f"({complex(loop[0]):.4g}): a loop of the wrong sign")
+
+
 def phase_margin(frequency, loop):
     """Phase margin in degrees at the first unity crossing of a loop gain T(f)."""
+    check_sign(frequency, loop)
     phase = unwrapped_phase(loop)
     index, share = unity_crossing(loop)
     crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
@@ -256,6 +280,7 @@ def phase_margin(frequency, loop):
 
 def gain_margin(frequency, loop):
     """Gain margin in dB where the phase of T(f) first reaches -180 degrees above unity gain."""
+    check_sign(frequency, loop)
     phase = unwrapped_phase(loop)
     start, _ = unity_crossing(loop)
     for index in range(start, len(loop)):

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from flushrail import boost
+from flushrail import boost, measure
 
 NETLIST = """* two cells
 .subckt ota INP INN AOUT ITRP ITRN VDD VSS
@@ -40,3 +42,37 @@ def test_break_fails_when_nothing_matches():
         boost.break_loop(NETLIST, "itrn", "gbp")
     with pytest.raises(boost.BenchError):
         boost.break_loop(".subckt other A B\n.ends other\n", "itrn", "gbn")
+
+
+# LOOP SIGN
+
+def write_booster_loops(folder, gain):
+    """Tables of a loop gain over poles at 10 Hz, 5 MHz, 100 MHz, 300 MHz and 1 GHz."""
+    frequency = [10 ** (1 + k / 50) for k in range(401)]
+    loop = []
+    for f in frequency:
+        value = gain
+        for pole in (10.0, 5e6, 100e6, 300e6, 1e9):
+            value /= 1 + 1j * f / pole
+        loop.append(value)
+    # the break's source side reads -T with the gate side at 1
+    rows = [f"{f:.12e} {-t.real:.12e} {-t.imag:.12e} 1 0" for f, t in zip(frequency, loop)]
+    for speed in range(boost.RANGES):
+        for index in range(1, boost.LEVELS + 1):
+            (folder / f"loop_{speed}_{index}.txt").write_text(
+                "frequency v(xota.brk_out) v(xota.brk_out) v(xota.brk_in) v(xota.brk_in)\n"
+                + "\n".join(rows) + "\n")
+
+
+def test_loop_figures_of_the_five_pole_loop(tmp_path):
+    write_booster_loops(tmp_path, 1e4)
+    figures, margins, gains = boost.loop_figures(tmp_path, "top")
+    assert len(margins) == boost.RANGES * boost.LEVELS
+    assert figures["pm_top_1_2"] == pytest.approx(88.78, abs=0.05)
+    assert figures["gain_top_0_1_db"] == pytest.approx(20 * math.log10(1e4 / math.sqrt(2)), abs=0.01)
+
+
+def test_loop_figures_refuse_an_inverted_loop(tmp_path):
+    write_booster_loops(tmp_path, -1e4)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        boost.loop_figures(tmp_path, "bottom")

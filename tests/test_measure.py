@@ -21,21 +21,21 @@ def write_table(path, columns):
 def test_settle_time_of_a_rising_exponential():
     time = grid(20e-6, 20001)
     value = [0.3 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
-    expected = 1e-6 * math.log(2.7 / measure.BAND)
+    expected = 1e-6 * math.log(2.7 / 5e-3)
     assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settle_time_of_a_falling_edge_counts_from_its_start():
     time = grid(40e-6, 40001)
     value = [3.0 if t < 10e-6 else 0.3 + 2.7 * math.exp(-(t - 10e-6) / 2e-6) for t in time]
-    expected = 2e-6 * math.log(2.7 / measure.BAND)
+    expected = 2e-6 * math.log(2.7 / 5e-3)
     assert measure.settle_time(time, value, 10e-6, 40e-6, 3.0, 0.3) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settle_time_takes_the_band_about_an_offset_end():
     time = grid(20e-6, 20001)
     value = [0.312 + 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
-    expected = 1e-6 * math.log(2.7 / measure.BAND)
+    expected = 1e-6 * math.log(2.7 / 5e-3)
     assert measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0) == pytest.approx(expected, rel=1e-3)
 
 
@@ -58,6 +58,29 @@ def test_settle_time_refuses_a_step_the_wrong_way():
     value = [3.0 - 2.7 * (1 - math.exp(-t / 1e-6)) for t in time]
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, value, 0, 20e-6, 0.3, 3.0)
+
+
+def creeping_record(stop):
+    """A rise that settles fast to 8 mV above 3.0 V, then creeps down to 3.0 V over 100 us."""
+    time = grid(stop, int(stop / 10e-9) + 1)
+    value = []
+    for t in time:
+        creep = 8e-3 * min(max(t - 9.5e-6, 0.0), 100e-6) / 100e-6
+        value.append(3.008 - 2.708 * math.exp(-t / 0.5e-6) - creep)
+    return time, value
+
+
+def test_settle_time_refuses_a_column_that_creeps():
+    # in a low-power window of 49.9 us the band about the end would be met at 2.9 us
+    time, value = creeping_record(49.9e-6)
+    assert measure.last_outside(time, value, 0, 49.9e-6, 3.0, 5e-3) == pytest.approx(47e-6, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.settle_time(time, value, 0, 49.9e-6, 0.3, 3.0)
+
+
+def test_settle_time_of_a_creep_that_ends_inside_its_window():
+    time, value = creeping_record(144e-6)
+    assert measure.settle_time(time, value, 0, 144e-6, 0.3, 3.0) == pytest.approx(47e-6, rel=1e-3)
 
 
 def test_last_outside_sees_a_late_excursion():
@@ -129,9 +152,64 @@ def test_phase_margin_of_a_two_pole_loop():
 
 
 def test_phase_margin_unwraps_past_180_degrees():
-    frequency = [10 ** (3 + index / 50) for index in range(300)]
+    frequency = [10 ** (1 + index / 50) for index in range(400)]
     loop = [1e6 / (1 + 1j * f / 1e3) ** 3 for f in frequency]
     assert measure.phase_margin(frequency, loop) < 0
+    # from 1 kHz, the poles' own frequency, the sweep starts at -135 degrees and its sign is unknown
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(frequency[100:], loop[100:])
+
+
+FIVE_POLES = (10.0, 5e6, 100e6, 300e6, 1e9)
+
+
+def five_pole_loop(gain, frequency):
+    loop = []
+    for f in frequency:
+        value = gain
+        for pole in FIVE_POLES:
+            value /= 1 + 1j * f / pole
+        loop.append(value)
+    return loop
+
+
+def five_pole_margins():
+    """Phase and gain margins of 1e4 over the five poles, from the function itself."""
+    def phase(f):
+        return -sum(math.atan(f / pole) for pole in FIVE_POLES)
+
+    def magnitude(f):
+        return 1e4 / math.prod(math.hypot(1, f / pole) for pole in FIVE_POLES)
+
+    def bisect(falling, low, high):
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if falling(middle) > 0 else (low, middle)
+        return low
+
+    crossing = bisect(lambda f: magnitude(f) - 1, 10.0, 1e9)
+    turn = bisect(lambda f: phase(f) + math.pi, 10.0, 1e9)
+    return 180 + math.degrees(phase(crossing)), -20 * math.log10(magnitude(turn))
+
+
+def test_margins_of_the_five_pole_loop():
+    frequency = [10 ** (1 + k / 50) for k in range(401)]
+    margin, gain_margin = five_pole_margins()
+    assert margin == pytest.approx(88.78, abs=0.01)
+    assert gain_margin == pytest.approx(57.21, abs=0.01)
+    loop = five_pole_loop(1e4, frequency)
+    assert measure.phase_margin(frequency, loop) == pytest.approx(margin, abs=0.05)
+    assert measure.gain_margin(frequency, loop) == pytest.approx(gain_margin, abs=0.05)
+
+
+def test_margins_refuse_an_inverted_loop():
+    # unwrapped from +180 degrees, this loop read 268.8 degrees and 144.6 dB
+    frequency = [10 ** (1 + k / 50) for k in range(401)]
+    loop = five_pole_loop(-1e4, frequency)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(frequency, loop)
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.gain_margin(frequency, loop)
 
 
 def test_phase_margin_fails_without_a_crossing():
@@ -234,6 +312,42 @@ def test_stability_takes_the_lowest_margins(tmp_path):
         measure.stability(tmp_path, expected=2)
 
 
+def write_loop_tables(folder, gain, cases):
+    frequency = [10 ** (1 + k / 50) for k in range(401)]
+    for case in cases:
+        voltage, current = broken_loop(frequency, five_pole_loop(gain, frequency),
+                                       [1e12] * len(frequency), [1e-3] * len(frequency))
+        write_table(folder / f"loop_{case}.txt", {
+            "frequency": frequency,
+            "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
+            "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
+        write_table(folder / f"current_{case}.txt", {
+            "frequency": frequency,
+            "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+
+
+STABILITY_CASES = [f"{speed}_{load}_{index}" for speed in (1, 0) for load in ("10p", "30p", "100p")
+                   for index in (1, 2, 3)]
+
+
+def test_stability_of_the_five_pole_loop(tmp_path):
+    write_loop_tables(tmp_path, 1e4, STABILITY_CASES)
+    figures = measure.stability(tmp_path, supply=False)
+    margin, gain_margin = five_pole_margins()
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["gm_db"] == pytest.approx(gain_margin, abs=0.05)
+
+
+@pytest.mark.parametrize("bench, cases", [("stability", STABILITY_CASES), ("ota_loop", ["1_30p_2", "0_30p_2"])])
+def test_stability_refuses_an_inverted_loop(tmp_path, bench, cases):
+    write_loop_tables(tmp_path, -1e4, cases)
+    for code in ("1", "0"):
+        write_table(tmp_path / f"psrr_{code}.txt", {"frequency": [1e2, 1e3], "v(out)": [0.01] * 2,
+                                                    "v(out) ": [0.0] * 2})
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.BENCHES[bench](tmp_path)
+
+
 def test_worst_case_in_both_orders():
     assert measure.lowest([("a", 61.0), ("b", 74.0)]) == ("a", 61.0)
     assert measure.lowest([("b", 74.0), ("a", 61.0)]) == ("a", 61.0)
@@ -283,6 +397,101 @@ def test_system_reports_the_worst_step_in_either_order(tmp_path):
         lines = [f"{name}_at = {at}" for name, at in times.items()]
         (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 120e-6"]))
         assert measure.system(tmp_path)["error_mv"] == pytest.approx(size * 1e3)
+
+
+SYSTEM_STEPS = {"lp1": 165e-6, "lp2": 210e-6, "lp3": 255e-6, "fast1": 268e-6, "fast2": 276e-6,
+                "fast3": 284e-6}
+
+
+def test_system_reads_a_step_short_of_its_level_as_a_magnitude(tmp_path):
+    time = grid(286e-6, 28601)
+    error = [-6e-3 if abs(t - SYSTEM_STEPS["fast2"]) < 0.5e-6 else 1e-4 for t in time]
+    done = [1.2 if t > 113e-6 else 0.0 for t in time]
+    write_table(tmp_path / "error.txt", {"time": time, "error": error, "v(done)": done})
+    lines = [f"{name}_at = {at}" for name, at in SYSTEM_STEPS.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "done_by = 120e-6"]))
+    figures = measure.system(tmp_path)
+    assert figures["error_fast2"] == pytest.approx(6.0)
+    assert figures["error_mv"] == pytest.approx(6.0)
+    assert figures["error_mv"] > 5  # the function row's limit, max 5 mV
+
+
+# QUIESCENT CURRENT
+
+def write_supply(folder, fast, low_power):
+    """VDD's current, negative as it delivers, with other levels outside the two windows."""
+    time = grid(100e-6, 10001)
+    current = []
+    for t in time:
+        if 25e-6 <= t <= 45e-6:
+            current.append(-fast)
+        elif 85e-6 <= t <= 100e-6:
+            current.append(-low_power)
+        else:
+            current.append(-400e-6)
+    write_table(folder / "supply.txt", {"time": time, "i(vdd)": current})
+    (folder / "run.log").write_text("fast_start = 30e-6\nfast_end = 40e-6\nlp_start = 90e-6\nlp_end = 100e-6\n")
+
+
+def test_iq_reads_the_delivered_current_in_each_window(tmp_path):
+    write_supply(tmp_path, 115e-6, 21.7e-6)
+    figures = measure.iq(tmp_path)
+    assert figures["fast_ua"] == pytest.approx(115.0, rel=1e-6)
+    assert figures["lp_ua"] == pytest.approx(21.7, rel=1e-6)
+
+
+def test_iq_of_a_ramp_is_its_mean():
+    # a current that falls through the window: the mean, neither end nor half of it
+    time = grid(100e-6, 10001)
+    current = [-(130e-6 - 0.5 * t) for t in time]
+    assert -1e6 * measure.window_mean(time, current, 30e-6, 40e-6) == pytest.approx(112.5, rel=1e-6)
+
+
+def test_iq_fails_without_a_window(tmp_path):
+    write_supply(tmp_path, 115e-6, 21.7e-6)
+    (tmp_path / "run.log").write_text("fast_start = 30e-6\nfast_end = 40e-6\nlp_start = 90e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.iq(tmp_path)
+
+
+# START-UP
+
+STARTUP_WINDOWS = {"together": (0.0, 59e-6), "vdd_first": (80e-6, 159e-6), "reset": (215e-6, 269e-6)}
+
+
+def write_startup(folder, taus, busy_at_reset=True):
+    """An error that decays from 0.5 V with one time constant a window, zero between them."""
+    time = grid(270e-6, 27001)
+    error = []
+    for t in time:
+        level = 0.0
+        for name, (start, end) in STARTUP_WINDOWS.items():
+            if start <= t <= end:
+                level = 0.5 * math.exp(-(t - start) / taus[name])
+        error.append(level)
+    busy = [1.2 if busy_at_reset and 200e-6 < t < 230e-6 else 0.0 for t in time]
+    write_table(folder / "error.txt", {"time": time, "error": error, "v(busy)": busy})
+    lines = [f"{name}_{edge} = {at}" for name, window in STARTUP_WINDOWS.items()
+             for edge, at in zip(("start", "end"), window)]
+    (folder / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "reset_at = 214e-6"]) + "\n")
+
+
+def test_startup_takes_the_slowest_case_into_5_mv(tmp_path):
+    # 0.5 V falls into 5 mV in ln(100) time constants, into 10 mV in ln(50)
+    for taus in ({"together": 2e-6, "vdd_first": 5e-6, "reset": 1e-6},
+                 {"together": 5e-6, "vdd_first": 1e-6, "reset": 2e-6},
+                 {"together": 1e-6, "vdd_first": 2e-6, "reset": 5e-6}):
+        write_startup(tmp_path, taus)
+        figures = measure.startup(tmp_path)
+        for name, tau in taus.items():
+            assert figures[f"settle_{name}_us"] == pytest.approx(1e6 * tau * math.log(100), rel=1e-3)
+        assert figures["settle_us"] == pytest.approx(5 * math.log(100), rel=1e-3)
+
+
+def test_startup_fails_when_the_reset_misses_a_search(tmp_path):
+    write_startup(tmp_path, {"together": 2e-6, "vdd_first": 5e-6, "reset": 1e-6}, busy_at_reset=False)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(tmp_path)
 
 
 def write_gain_tables(folder, gains):
@@ -398,8 +607,8 @@ def test_settle_takes_the_slowest_code_in_each_range(tmp_path):
     taus = {16: (0.4e-6, 3e-6), 0: (0.5e-6, 2e-6), 31: (0.3e-6, 4e-6)}
     write_settle(tmp_path, taus)
     figures = measure.settle(tmp_path)
-    assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / measure.BAND), rel=2e-3)
-    assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / measure.BAND), rel=2e-3)
+    assert figures["fast_us"] == pytest.approx(0.5 * math.log(2.7 / 5e-3), rel=2e-3)
+    assert figures["lp_us"] == pytest.approx(4 * math.log(2.7 / 5e-3), rel=2e-3)
     assert figures["up_fast_0_us"] == pytest.approx(figures["down_fast_0_us"], rel=2e-3)
 
 
