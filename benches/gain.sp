@@ -29,6 +29,14 @@ Xsense aout off cmp vdd vddd 0 sense
 * 1 Hz is the open-loop gain at that output level with no common-mode term in it.
 Vinj inn fbb dc 0 ac 1
 
+* STARTING POINT
+* At slow_cold the fast range's operating point at the lowest output level fails gmin and source
+* stepping and falls back on a transient one. A guess of the bias lines and the column, from the
+* fast range's point there, lets gmin stepping reach it. ngspice lets the guesses go before the
+* point converges, so the same guesses serve both ranges and every level.
+.nodeset v(vbp)={vdd-0.73} v(vcp)={vdd-1.01} v(vbn)=0.80 v(vcn)=0.91 v(vsw)={vdd-1.63} v(vbd)={vdd-0.98}
+.nodeset v(aout)={vdd/2} v(inn)={vdd/2} v(fbb)={vdd/2} v(out)={vdd/2}
+
 Vin vin 0 {vdd/2}
 Cl out 0 30p
 

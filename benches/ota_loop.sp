@@ -47,11 +47,12 @@ foreach range 1 0
     alter vfast dc=0
     alter vfastb dc=$&vddc
   end
-  ac dec 50 1k 500Meg
+  * from 1 mHz, below the dominant pole, where the loop gain's sign can be read
+  ac dec 50 1m 500Meg
   wrdata loop_{$range}_10p_2.txt v(fbb) v(inn)
   alter vinj ac=0
   alter iinj ac=1
-  ac dec 50 1k 500Meg
+  ac dec 50 1m 500Meg
   wrdata current_{$range}_10p_2.txt i(vinj)
   alter iinj ac=0
   alter vinj ac=1

@@ -31,6 +31,14 @@ Xsense aout off cmp vdd vddd 0 sense
 Vinj inn fbb dc 0 ac 1
 Iinj 0 fbb dc 0 ac 0
 
+* STARTING POINT
+* At slow_cold the fast range's operating point at the lowest output level fails gmin and source
+* stepping and falls back on a transient one. A guess of the bias lines and the column, from the
+* fast range's point there, lets gmin stepping reach it. ngspice lets the guesses go before the
+* point converges, so the same guesses serve both ranges and every level.
+.nodeset v(vbp)={vdd-0.73} v(vcp)={vdd-1.01} v(vbn)=0.80 v(vcn)=0.91 v(vsw)={vdd-1.63} v(vbd)={vdd-0.98}
+.nodeset v(aout)={vdd/2} v(inn)={vdd/2} v(fbb)={vdd/2} v(out)={vdd/2}
+
 Vin vin 0 {vdd/2}
 Cl out 0 10p
 
@@ -44,16 +52,18 @@ foreach range 1 0
     alter vfast dc=0
     alter vfastb dc=$&vddc
   end
+  * The sweep starts at 1 mHz, below the dominant pole, so that the loop gain's sign can be
+  * read at its lowest frequency. At 1 kHz the loop is an integrator within a degree of -90.
   foreach load 10p 30p 100p
     alter cl $load
     foreach index 1 2 3
       let level = 0.3 + ($index - 1) * (vddc - 0.6) / 2
       alter vin dc=$&level
-      ac dec 50 1k 500Meg
+      ac dec 50 1m 500Meg
       wrdata loop_{$range}_{$load}_{$index}.txt v(fbb) v(inn)
       alter vinj ac=0
       alter iinj ac=1
-      ac dec 50 1k 500Meg
+      ac dec 50 1m 500Meg
       wrdata current_{$range}_{$load}_{$index}.txt i(vinj)
       alter iinj ac=0
       alter vinj ac=1
