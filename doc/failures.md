@@ -110,6 +110,18 @@ no deck or record keeps.
   behind 1e15 H the slow_cold pole in low power lay within a decade of 1 Hz, which the bench
   refuses (commit a43c89d). The sweeps now start at 0.01 Hz behind 1e18 H.
 
+- **Operating points at slow_cold from the transient fallback.** At slow_cold the fast range's
+  operating point with the output at 0.3 V failed gmin and source stepping, and ngspice fell back
+  on a transient one: three of the stability bench's 38 points (one at each load) and one of the
+  gain bench's ten (`signoff sim signoff/flushrail.toml stability --corner slow_cold`, and `gain`,
+  commit 5142643, extracted ota). At 0.3 V the NMOS pair and its tail device are both off, and the
+  fallback left the pair's common source (ntail) at 1.63 V where the DC solution has 0.56 V, and
+  swd at 0.34 V against 0.08 V (not recorded: an operating point of the stability deck alone).
+  Those three cases read their gain margins up to 1.7 dB apart from the DC point (36.35 dB
+  against 37.83 dB at 10 pF). Both decks now carry a `.nodeset` of the bias lines and the column
+  from the fast range's point at slow_cold, and every point converges by dynamic gmin stepping at
+  slow_cold, tt and fast_hot (commit 5b87a00). The rows' figures are unchanged: 74.31 deg of phase
+  margin, 30.44 dB of gain margin and 104.59 dB of DC gain at slow_cold.
 - **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
   in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
   small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
