@@ -450,7 +450,7 @@ def startup(folder):
     table, values = logic_record(folder, "v(busy)", "reset_at",
                                  "the reset did not land inside a search")
     cases = []
-    for name in ("together", "vdd_first", "reset"):
+    for name in ("together", "vddd_first", "vdd_first", "reset"):
         start, end = need(values, name + "_start", name + "_end")
         cases.append((name, 1e6 * last_outside(table["time"], table["error"], start, end, 0.0)))
     figures = dict(("settle_" + name + "_us", figure) for name, figure in cases)

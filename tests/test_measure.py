@@ -456,12 +456,13 @@ def test_iq_fails_without_a_window(tmp_path):
 
 # START-UP
 
-STARTUP_WINDOWS = {"together": (0.0, 59e-6), "vdd_first": (80e-6, 159e-6), "reset": (215e-6, 269e-6)}
+STARTUP_WINDOWS = {"together": (0.0, 59e-6), "vddd_first": (100e-6, 159e-6), "vdd_first": (180e-6, 259e-6),
+                   "reset": (315e-6, 369e-6)}
 
 
 def write_startup(folder, taus, busy_at_reset=True):
     """An error that decays from 0.5 V with one time constant a window, zero between them."""
-    time = grid(270e-6, 27001)
+    time = grid(370e-6, 37001)
     error = []
     for t in time:
         level = 0.0
@@ -469,18 +470,19 @@ def write_startup(folder, taus, busy_at_reset=True):
             if start <= t <= end:
                 level = 0.5 * math.exp(-(t - start) / taus[name])
         error.append(level)
-    busy = [1.2 if busy_at_reset and 200e-6 < t < 230e-6 else 0.0 for t in time]
+    busy = [1.2 if busy_at_reset and 300e-6 < t < 330e-6 else 0.0 for t in time]
     write_table(folder / "error.txt", {"time": time, "error": error, "v(busy)": busy})
     lines = [f"{name}_{edge} = {at}" for name, window in STARTUP_WINDOWS.items()
              for edge, at in zip(("start", "end"), window)]
-    (folder / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "reset_at = 214e-6"]) + "\n")
+    (folder / "run.log").write_text("\n".join(lines + ["vdddc = 1.2", "reset_at = 314e-6"]) + "\n")
 
 
 def test_startup_takes_the_slowest_case_into_5_mv(tmp_path):
     # 0.5 V falls into 5 mV in ln(100) time constants, into 10 mV in ln(50)
-    for taus in ({"together": 2e-6, "vdd_first": 5e-6, "reset": 1e-6},
-                 {"together": 5e-6, "vdd_first": 1e-6, "reset": 2e-6},
-                 {"together": 1e-6, "vdd_first": 2e-6, "reset": 5e-6}):
+    for taus in ({"together": 2e-6, "vddd_first": 1.5e-6, "vdd_first": 5e-6, "reset": 1e-6},
+                 {"together": 5e-6, "vddd_first": 1.5e-6, "vdd_first": 1e-6, "reset": 2e-6},
+                 {"together": 1e-6, "vddd_first": 5e-6, "vdd_first": 2e-6, "reset": 1.5e-6},
+                 {"together": 1e-6, "vddd_first": 1.5e-6, "vdd_first": 2e-6, "reset": 5e-6}):
         write_startup(tmp_path, taus)
         figures = measure.startup(tmp_path)
         for name, tau in taus.items():
@@ -489,7 +491,8 @@ def test_startup_takes_the_slowest_case_into_5_mv(tmp_path):
 
 
 def test_startup_fails_when_the_reset_misses_a_search(tmp_path):
-    write_startup(tmp_path, {"together": 2e-6, "vdd_first": 5e-6, "reset": 1e-6}, busy_at_reset=False)
+    write_startup(tmp_path, {"together": 2e-6, "vddd_first": 1.5e-6, "vdd_first": 5e-6, "reset": 1e-6},
+                  busy_at_reset=False)
     with pytest.raises(measure.MeasureError):
         measure.startup(tmp_path)
 
