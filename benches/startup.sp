@@ -12,6 +12,10 @@ flushrail start-up from cold, supplies together, VDDD ahead of VDD, VDD ahead of
 * analog part does not need.
 * At 4 the settling times match those at 2 within 1 ns (tt) with a sixth fewer time points.
 .option xtrtol=4
+* At the default abstol of 1 pA one trim sample at slow_cold (seed 14) stopped with 'timestep too
+* small' on node ibias at 30.4 us, and the system deck of commit 5142643 at ss, 3.6 V, -20 C at
+* 272.6 us. At 0.1 pA both run through in the same CPU time.
+.option abstol=1e-13
 
 * SUPPLIES
 * Together from 0 us and both off at 60 us, VDDD at 80 us and VDD 20 us later, both off at

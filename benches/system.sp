@@ -13,6 +13,10 @@ flushrail whole channel, calibration with a RANGE edge during the search, then t
 * At 4 the column errors match those at 2 within 0.2 uV at every corner, with 18% fewer time
 * points.
 .option xtrtol=4
+* At the default abstol of 1 pA one trim sample at slow_cold (seed 14) stopped with 'timestep too
+* small' on node ibias at 30.4 us, and the system deck of commit 5142643 at ss, 3.6 V, -20 C at
+* 272.6 us. At 0.1 pA both run through in the same CPU time.
+.option abstol=1e-13
 
 * SUPPLIES AND BIAS
 * Ramped from zero, because the operating point of the latches with the logic around them

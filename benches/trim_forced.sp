@@ -14,6 +14,10 @@ flushrail trim with offsets forced in the bench, the logic's search on the leaf 
 * At 4 the codes, offsets and gate levels match those at 2 (fast_hot, both forced offsets) with
 * a sixth fewer time points.
 .option xtrtol=4
+* At the default abstol of 1 pA one trim sample at slow_cold (seed 14) stopped with 'timestep too
+* small' on node ibias at 30.4 us, and the system deck of commit 5142643 at ss, 3.6 V, -20 C at
+* 272.6 us. At 0.1 pA both run through in the same CPU time.
+.option abstol=1e-13
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 pwl(0 0 5u {vdd})
