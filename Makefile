@@ -17,10 +17,12 @@ include logic.mk model.mk flow.mk
 
 all: netlists cosim gds
 
-# trimdac.sp is typed out by its script and committed; rebuilding it must leave it unchanged
+# trimdac.sp and cal_sar_cosim8.sp are typed out by their scripts and committed; rebuilding
+# them must leave them unchanged
 netlists:
 	$(PYTHON) spice/trimdac.py
-	git diff --exit-code -- spice/trimdac.sp
+	$(PYTHON) spice/cal_sar_cosim8.py
+	git diff --exit-code -- spice/trimdac.sp spice/cal_sar_cosim8.sp
 
 # the whole channel at the typical corner, every bench in one call spread over the cores
 TT_JOBS ?= $(shell nproc)

@@ -18,3 +18,17 @@ foreach net [[ord::get_db_block] getNets] {
 }
 puts "routed_nets = $routed"
 puts "unrouted_nets = $unrouted"
+
+# SIZE
+# Fillers and tap cells are left out of the cell count.
+set block [ord::get_db_block]
+set cells 0
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getType] in {CORE_SPACER CORE_WELLTAP ENDCAP}} continue
+  incr cells
+}
+set core [$block getCoreArea]
+set micron [[ord::get_db_tech] getDbUnitsPerMicron]
+puts "cells = $cells"
+puts "core_width_um = [format %.2f [expr {double([$core dx]) / $micron}]]"
+puts "core_height_um = [format %.2f [expr {double([$core dy]) / $micron}]]"

@@ -5,6 +5,11 @@ HERE := $(abspath $(dir $(DESIGN_CONFIG)))
 
 # SOURCES
 export VERILOG_FILES      = $(HERE)/../rtl/cal_sar.sv
+# CHANNELS = 8 builds bank8's logic under the same module name.
+CHANNELS ?= 1
+ifneq ($(CHANNELS),1)
+export VERILOG_TOP_PARAMS = CHANNELS $(CHANNELS)
+endif
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(HERE)/cal_sar.sdc
 # The flow drops SDC_FILE after synthesis, so the post-tree step gets the path under its own name.

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 OUTPUTS = ("logs", "objects", "reports", "results")
 VARIABLES = ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES")
+SIZES = (1, 8)  # flushrail's one channel and bank8's eight
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -181,14 +183,8 @@ def openroad(script, log, work, **variables):
     return run(command, log, work, env)
 
 
-def main():
-    flow_home = os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    if not (Path(flow_home) / "Makefile").is_file():
-        raise FlowError(f"no OpenROAD flow at {flow_home}")
-    bench = os.environ.get("SIGNOFF_DIR")
-    work = (Path(bench) / "orfs" if bench else ROOT / "build" / "flow").resolve()
-
+def run_flow(work, channels, flow_home):
+    """The stock flow and the checks for one size of cal_sar; its figures, named as for one channel."""
     # STOCK FLOW
     # make only reruns what it sees as stale, and it can't see a change of
     # the configuration, so every run starts empty.
@@ -196,7 +192,7 @@ def main():
     for name in OUTPUTS:
         shutil.rmtree(work / name, ignore_errors=True)
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", "NUM_CORES=1"]
+            f"WORK_HOME={work}", "NUM_CORES=1", f"CHANNELS={channels}"]
     run(make + ["finish"], work / "flow.log", work)
     variables = flow_variables(make, work)
     results, reports, logs = (Path(variables[name]) for name in ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"))
@@ -210,7 +206,7 @@ def main():
     checks = read_figures(
         openroad("checks.tcl", work / "checks.log", work, ROUTED_ODB=str(odb),
                  ANTENNA_REPORT=str(work / "antennas.rpt")),
-        ("antenna_nets", "unrouted_nets", "routed_nets"))
+        ("antenna_nets", "unrouted_nets", "routed_nets", "cells", "core_width_um", "core_height_um"))
     nets = read_spef(read(spef))
     if len(nets) < checks["routed_nets"]:
         raise FlowError(f"the SPEF holds {len(nets)} nets of {int(checks['routed_nets'])} routed")
@@ -234,14 +230,50 @@ def main():
         "unrouted_nets": int(checks["unrouted_nets"]),
         "open_nets": len(opens) + partial,
     }
-    for name, count in counts.items():
-        print(f"{name} = {count}")
-    for corner, figures in slacks.items():
-        print(f"setup_{corner}_ns = {figures['setup_ns']:.4f}")
-        print(f"hold_{corner}_ns = {figures['hold_ns']:.4f}")
-    print(f"violations = {sum(counts.values())}")
-    print(f"slack_slow_ns = {worst(slacks['slow']):.4f}")
-    print(f"slack_fast_ns = {worst(slacks['fast']):.4f}")
+    figures = [(name, str(count)) for name, count in counts.items()]
+    for corner, corner_slacks in slacks.items():
+        figures.append((f"setup_{corner}_ns", f"{corner_slacks['setup_ns']:.4f}"))
+        figures.append((f"hold_{corner}_ns", f"{corner_slacks['hold_ns']:.4f}"))
+    figures += [
+        ("violations", str(sum(counts.values()))),
+        ("slack_slow_ns", f"{worst(slacks['slow']):.4f}"),
+        ("slack_fast_ns", f"{worst(slacks['fast']):.4f}"),
+        ("cells", str(int(checks["cells"]))),
+        ("core_width_um", f"{checks['core_width_um']:.2f}"),
+        ("core_height_um", f"{checks['core_height_um']:.2f}"),
+    ]
+    return figures
+
+
+def sized(name, channels):
+    """A figure's name for a size: as it is for one channel, with _8ch before any unit for eight."""
+    if channels == 1:
+        return name
+    head, unit = (name.rsplit("_", 1) if name.endswith(("_ns", "_um")) else (name, ""))
+    return f"{head}_{channels}ch" + (f"_{unit}" if unit else "")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    flow_home = os.environ.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    if not (Path(flow_home) / "Makefile").is_file():
+        raise FlowError(f"no OpenROAD flow at {flow_home}")
+    bench = os.environ.get("SIGNOFF_DIR")
+
+    # one work folder a size: flushrail's one channel, then bank8's eight
+    base, folder = (Path(bench), "orfs") if bench else (ROOT / "build", "flow")
+    for channels in SIZES:
+        work = (base / (folder if channels == 1 else f"{folder}{channels}")).resolve()
+        start = cpu_seconds()
+        figures = run_flow(work, channels, flow_home)
+        print(f"flow: {channels} channel(s) in {work}, {cpu_seconds() - start:.1f} CPU-s", file=sys.stderr)
+        for name, value in figures:
+            print(f"{sized(name, channels)} = {value}")
 
 
 if __name__ == "__main__":

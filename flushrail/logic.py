@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = ["rtl/cal_sar.sv"]
+SIZES = (1, 8)  # flushrail's one channel and bank8's eight
 
 COUNT_LINE = re.compile(r"(\w+) = (.*)")
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
@@ -49,7 +50,7 @@ def parse_output(text, bench):
             finishes += 1
             continue
         match = COUNT_LINE.fullmatch(line)
-        if not match or match.group(1) not in (bench.count, bench.total):
+        if not match or match.group(1) not in (bench.count, bench.total, "channels"):
             raise LogicError(f"{bench.top}: unparsed line {number}: {line}")
         name, value = match.groups()
         if name in figures:
@@ -73,29 +74,37 @@ def parse_output(text, bench):
 
 # RUNNING
 
-def compile_bench(bench, folder):
-    image = folder / f"{bench.top}.vvp"
+def compile_bench(bench, folder, channels=1):
+    name = f"{bench.top}_{channels}ch"
+    image = folder / f"{name}.vvp"
     sources = [str(ROOT / source) for source in DESIGN + [bench.source]]
-    command = ["iverilog", "-g2012", "-s", bench.top, "-o", str(image)] + sources
+    command = ["iverilog", "-g2012", "-s", bench.top, f"-P{bench.top}.CHANNELS={channels}",
+               "-o", str(image)] + sources
     result = subprocess.run(command, capture_output=True, text=True)
-    (folder / f"{bench.top}.compile.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode:
-        raise LogicError(f"{bench.top}: iverilog exited with {result.returncode}\n{result.stderr.strip()}")
+        raise LogicError(f"{name}: iverilog exited with {result.returncode}\n{result.stderr.strip()}")
     return image
 
 
-def run_bench(bench, folder):
-    image = compile_bench(bench, folder)
+def run_bench(bench, folder, channels=1):
+    image = compile_bench(bench, folder, channels)
+    name = image.stem
 
     # -N turns a $stop into exit code 1
     result = subprocess.run(["vvp", "-N", image.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{bench.top}.log").write_text(result.stdout)
-    (folder / f"{bench.top}.err").write_text(result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout)
+    (folder / f"{name}.err").write_text(result.stderr)
     if result.returncode:
-        raise LogicError(f"{bench.top}: vvp exited with {result.returncode}, see {folder / (bench.top + '.log')}")
+        raise LogicError(f"{name}: vvp exited with {result.returncode}, see {folder / (name + '.log')}")
     if result.stderr.strip():
-        raise LogicError(f"{bench.top}: vvp wrote to stderr: {result.stderr.strip().splitlines()[0]}")
-    return parse_output(result.stdout, bench)
+        raise LogicError(f"{name}: vvp wrote to stderr: {result.stderr.strip().splitlines()[0]}")
+    figures = parse_output(result.stdout, bench)
+
+    # The testbench states its own size, so one that ignores CHANNELS is caught.
+    if figures.pop("channels", None) != channels:
+        raise LogicError(f"{name}: the testbench does not report channels = {channels}")
+    return figures
 
 
 def main():
@@ -104,10 +113,16 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
+    for channels in SIZES:
+        for bench in TESTBENCHES:
+            counts = run_bench(bench, folder, channels)
+            for name in (bench.count, bench.total):
+                figures[f"{name}_{channels}ch"] = counts[name]
+
+    # the locked figures cover every size
     for bench in TESTBENCHES:
-        counts = run_bench(bench, folder)
-        figures[bench.count] = counts[bench.count]
-        figures[bench.total] = counts[bench.total]
+        for name in (bench.count, bench.total):
+            figures[name] = sum(figures[f"{name}_{channels}ch"] for channels in SIZES)
     return figures
 
 

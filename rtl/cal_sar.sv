@@ -1,18 +1,20 @@
-// Offset trim search for the channel buffer, run once per cal_start pulse.
-module cal_sar (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cal_start,
-    input  logic       range,
-    input  logic       cmp,
-    output logic [4:0] trim,
-    output logic       fast,
-    output logic       sw_out,
-    output logic       sw_fb,
-    output logic       sw_cal,
-    output logic       sense_en,
-    output logic       busy,
-    output logic       done
+// Offset trim search for one or more buffer channels, run once per cal_start pulse.
+module cal_sar #(
+    parameter int CHANNELS = 1
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  cal_start,
+    input  logic                  range,
+    input  logic [CHANNELS-1:0]   cmp,       // one comparator a channel
+    output logic [5*CHANNELS-1:0] trim,      // channel n on trim[5n+4:5n]
+    output logic                  fast,
+    output logic                  sw_out,
+    output logic                  sw_fb,
+    output logic                  sw_cal,
+    output logic                  sense_en,
+    output logic                  busy,
+    output logic                  done
 );
 
   typedef enum logic [2:0] {
@@ -31,7 +33,6 @@ module cal_sar (
   logic [4:0] trial_bit;     // one-hot, bit under test
   logic [2:0] start_sync;
   logic [1:0] start_busy;    // busy when each stage of start_sync was sampled
-  logic [1:0] cmp_sync;
   logic       drive_q;
   logic       sense_q;
 
@@ -42,16 +43,13 @@ module cal_sar (
     if (!rst_n) begin
       start_sync <= '0;
       start_busy <= '0;
-      cmp_sync   <= '0;
     end else begin
       start_sync <= {start_sync[1:0], cal_start};
       start_busy <= {start_busy[0], busy};
-      cmp_sync   <= {cmp_sync[0], cmp};
     end
   end
 
   wire start_edge = start_sync[1] & ~start_sync[2] & ~start_busy[1];
-  wire under_trim = cmp_sync[1];
   wire last_clock = (clocks == 4'd15);
   wire last_bit   = last_clock & trial_bit[0];
 
@@ -79,19 +77,40 @@ module cal_sar (
   end
 
   // SUCCESSIVE APPROXIMATION
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      trial_bit <= '0;
+    else if (step == DRIVE && start_edge)
+      trial_bit <= MID_CODE;
+    else if (step == SEARCH && last_clock)
+      trial_bit <= trial_bit >> 1;
+  end
+
+  // Every channel has its own synchroniser and code, and all of them follow trial_bit.
   // A bit stays set while cmp still reads the amplifier high (under-trimmed),
   // then the next lower bit is tried.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      trim      <= MID_CODE;
-      trial_bit <= '0;
-    end else if (step == DRIVE && start_edge) begin
-      trim      <= MID_CODE;
-      trial_bit <= MID_CODE;
-    end else if (step == SEARCH && last_clock) begin
-      trim      <= (under_trim ? trim : trim & ~trial_bit) | (trial_bit >> 1);
-      trial_bit <= trial_bit >> 1;
+  for (genvar channel = 0; channel < CHANNELS; channel++) begin : search
+    logic [1:0] cmp_sync;
+    logic [4:0] code;
+    wire        under_trim = cmp_sync[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)
+        cmp_sync <= '0;
+      else
+        cmp_sync <= {cmp_sync[0], cmp[channel]};
     end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)
+        code <= MID_CODE;
+      else if (step == DRIVE && start_edge)
+        code <= MID_CODE;
+      else if (step == SEARCH && last_clock)
+        code <= (under_trim ? code : code & ~trial_bit) | (trial_bit >> 1);
+    end
+
+    assign trim[5*channel +: 5] = code;
   end
 
   // SWITCH AND STATUS FLOPS

@@ -47,6 +47,26 @@ def test_checks_on_the_routed_block():
     assert figures == {"antenna_nets": 0, "unrouted_nets": 0, "routed_nets": 133}
 
 
+def test_size_of_the_routed_block():
+    figures = flow.read_figures(case("checks_clean"), ("cells", "core_width_um", "core_height_um"))
+    assert figures == {"cells": 130, "core_width_um": pytest.approx(72.96), "core_height_um": pytest.approx(71.82)}
+
+
+# FIGURE NAMES BY SIZE
+
+def test_one_channel_keeps_the_locked_names():
+    for name in ("violations", "slack_slow_ns", "slack_fast_ns", "drc_markers", "cells"):
+        assert flow.sized(name, 1) == name
+
+
+def test_eight_channels_name_the_size_before_the_unit():
+    assert flow.sized("violations", 8) == "violations_8ch"
+    assert flow.sized("slack_slow_ns", 8) == "slack_slow_8ch_ns"
+    assert flow.sized("slack_fast_ns", 8) == "slack_fast_8ch_ns"
+    assert flow.sized("hold_fast_ns", 8) == "hold_fast_8ch_ns"
+    assert flow.sized("core_width_um", 8) == "core_width_8ch_um"
+
+
 def test_timing_figures_keep_their_sign():
     figures = flow.read_figures(case("timing_clean"), ("setup_ns", "hold_ns"))
     assert figures == {"setup_ns": pytest.approx(4.3715), "hold_ns": pytest.approx(-0.025)}

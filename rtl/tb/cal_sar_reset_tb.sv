@@ -1,19 +1,25 @@
 // Reset test of cal_sar: every output known once reset is asserted and the inputs are driven.
 `timescale 1ns/1ps
 
-module cal_sar_reset_tb;
+module cal_sar_reset_tb #(
+    parameter int CHANNELS = 1
+);
 
   localparam real PERIOD       = 1000.0;  // ns, 1 MHz
   localparam int  RESET_CLOCKS = 4;
   localparam int  RUN_CLOCKS   = 120;     // a whole search fits
-  localparam int  OUTPUT_BITS  = 12;
+  localparam int  CODE_BITS    = 5 * CHANNELS;
+  localparam int  OUTPUT_BITS  = CODE_BITS + 7;
+
+  // Channels past the first take the opposite CMP level on every other channel.
+  localparam logic [CHANNELS-1:0] CMP_PATTERN = CHANNELS'({16{2'b10}});
 
   logic       clk;
   logic       rst_n;
   logic       cal_start;
   logic       range;
-  logic       cmp;
-  wire  [4:0] trim;
+  logic [CHANNELS-1:0]  cmp;
+  wire  [CODE_BITS-1:0] trim;
   wire        fast;
   wire        sw_out;
   wire        sw_fb;
@@ -22,7 +28,9 @@ module cal_sar_reset_tb;
   wire        busy;
   wire        done;
 
-  cal_sar dut (
+  cal_sar #(
+      .CHANNELS(CHANNELS)
+  ) dut (
       .clk      (clk),
       .rst_n    (rst_n),
       .cal_start(cal_start),
@@ -100,7 +108,8 @@ module cal_sar_reset_tb;
     rst_n = 1'b0;
     #(PERIOD);
 
-    {cal_start, range, cmp} = levels;
+    {cal_start, range} = levels[2:1];
+    cmp = {CHANNELS{levels[0]}} ^ CMP_PATTERN;
     #(PERIOD / 4);
     sampling = 1'b1;
     clock_index = -RESET_CLOCKS;
@@ -137,6 +146,7 @@ module cal_sar_reset_tb;
         run_case(levels[2:0], pattern);
         case_index++;
       end
+    $display("channels = %0d", CHANNELS);
     $display("reset_samples = %0d", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -1,7 +1,9 @@
 // Self-checking testbench of cal_sar around a behavioural model of the comparator.
 `timescale 1ns/1ps
 
-module cal_sar_tb;
+module cal_sar_tb #(
+    parameter int CHANNELS = 1
+);
 
   localparam real PERIOD         = 1000.0;  // ns, 1 MHz
   localparam real STEP_UV        = 1060.0;  // one LSB, fast range at tt
@@ -16,6 +18,7 @@ module cal_sar_tb;
   localparam int  AFTER_CLOCKS   = 6;       // drive clocks watched after done
   localparam int  RESET_CLOCKS   = 3;
   localparam int  MAX_CLOCKS     = 2000000;
+  localparam int  CODE_BITS      = 5 * CHANNELS;
 
   // clock counts from the edge where busy rises
   localparam int SHORT_FROM   = OPEN_CLOCKS;
@@ -27,8 +30,8 @@ module cal_sar_tb;
   logic       rst_n;
   logic       cal_start = 1'b0;
   logic       range = 1'b0;
-  wire        cmp;
-  wire  [4:0] trim;
+  wire  [CHANNELS-1:0]  cmp;
+  wire  [CODE_BITS-1:0] trim;
   wire        fast;
   wire        sw_out;
   wire        sw_fb;
@@ -37,7 +40,9 @@ module cal_sar_tb;
   wire        busy;
   wire        done;
 
-  cal_sar dut (
+  cal_sar #(
+      .CHANNELS(CHANNELS)
+  ) dut (
       .clk      (clk),
       .rst_n    (rst_n),
       .cal_start(cal_start),
@@ -69,6 +74,7 @@ module cal_sar_tb;
   endtask
 
   task automatic finish_run;
+    $display("channels = %0d", CHANNELS);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
@@ -85,25 +91,57 @@ module cal_sar_tb;
     end
   end
 
-  // COMPARATOR MODEL
+  // COMPARATOR MODELS
   // The trim moves the amplifier's level by one step a code. The half step sits on ITRN while
   // sense_en is high and on ITRP in drive, a quarter step either side of the code's centre.
-  real  offset_uv = 0.0;
+  real  offsets_uv[CHANNELS];
+  real  residues_uv[CHANNELS];
   real  delay_ns = TYPICAL_NS;
-  real  residue_uv;
-  logic model_cmp = 1'b0;
-  logic probe_cmp = 1'b0;
+  logic [CHANNELS-1:0] model_cmp = '0;
+  logic [CHANNELS-1:0] probe_cmp = '0;
   bit   probing = 1'b0;
 
   function automatic real trim_shift(input int code, input bit sensing);
     return STEP_UV * (code - 15.5) + (sensing ? -STEP_UV / 4 : STEP_UV / 4);
   endfunction
 
-  always @* residue_uv = offset_uv - trim_shift(trim, sense_en === 1'b1);
+  // Each channel's offset is the case's offset plus a whole number of steps, so every channel
+  // meets the same position against its search levels. At the case offset 0 the second channel
+  // sits below the trim range and the seventh above it.
+  function automatic int spread_steps(input int channel);
+    if (CHANNELS == 1) return 0;
+    case (channel % 8)
+      1: return -23;
+      2: return 5;
+      3: return -9;
+      4: return 12;
+      5: return -4;
+      6: return 26;
+      7: return 8;
+      default: return 0;
+    endcase
+  endfunction
+
+  function automatic real channel_offset(input real offset, input int channel);
+    return offset + STEP_UV * spread_steps(channel);
+  endfunction
+
+  task automatic set_offsets(input real offset);
+    for (int channel = 0; channel < CHANNELS; channel++)
+      offsets_uv[channel] = channel_offset(offset, channel);
+  endtask
+
+  initial set_offsets(0.0);
 
   // Non-blocking with an intra-assignment delay keeps every scheduled change, so CMP follows
   // the trim with a pure transport delay, asynchronous to the clock.
-  always @(residue_uv or sense_en) model_cmp <= #(delay_ns) (sense_en === 1'b1) && (residue_uv > 0.0);
+  for (genvar channel = 0; channel < CHANNELS; channel++) begin : comparator
+    always @(offsets_uv[channel] or trim or sense_en)
+      residues_uv[channel] = offsets_uv[channel] - trim_shift(trim[5*channel +: 5], sense_en === 1'b1);
+
+    always @(residues_uv[channel] or sense_en)
+      model_cmp[channel] <= #(delay_ns) (sense_en === 1'b1) && (residues_uv[channel] > 0.0);
+  end
 
   assign cmp = probing ? probe_cmp : model_cmp;
 
@@ -147,6 +185,13 @@ module cal_sar_tb;
     return code;
   endfunction
 
+  function automatic logic [CODE_BITS-1:0] expected_codes(input real offset);
+    logic [CODE_BITS-1:0] codes;
+    for (int channel = 0; channel < CHANNELS; channel++)
+      codes[5*channel +: 5] = expected_code(channel_offset(offset, channel));
+    return codes;
+  endfunction
+
   function automatic bit inside_range(input real offset);
     return offset > trim_shift(0, 1'b1) && offset <= trim_shift(31, 1'b1) + STEP_UV;
   endfunction
@@ -167,6 +212,13 @@ module cal_sar_tb;
     return ((code >> (bit_index + 1)) << (bit_index + 1)) | (1 << bit_index);
   endfunction
 
+  function automatic logic [CODE_BITS-1:0] step_trims(input int n, input logic [CODE_BITS-1:0] codes);
+    logic [CODE_BITS-1:0] trims;
+    for (int channel = 0; channel < CHANNELS; channel++)
+      trims[5*channel +: 5] = step_trim(n, codes[5*channel +: 5]);
+    return trims;
+  endfunction
+
   // edge after sense_en rises whose CMP decides each bit, through the synchroniser
   function automatic int probe_code(input int edge_index);
     int code = 0;
@@ -178,21 +230,24 @@ module cal_sar_tb;
 
   // CALIBRATION
   // One search from a CAL_START pulse, checked clock by clock against the step table. A second
-  // pulse can be given at clock extra_start, CMP can be driven high around one edge (probe_edge)
-  // in place of the model, and RANGE can toggle throughout.
-  task automatic calibrate(input real offset, input int expected, input string label,
-                           input int extra_start, input int probe_edge, input bit toggle_range,
-                           output logic [4:0] result);
+  // pulse can be given at clock extra_start, one channel's CMP can be driven high around one edge
+  // (probe_edge) with every CMP taken from the probe in place of the models, and RANGE can toggle
+  // throughout.
+  task automatic calibrate(input real offset, input logic [CODE_BITS-1:0] expected, input string label,
+                           input int extra_start, input int probe_edge, input int probe_channel,
+                           input bit toggle_range, output logic [CODE_BITS-1:0] result);
     int waited;
-    logic [4:0] previous_trim;
+    logic [CODE_BITS-1:0] previous_trim;
     logic previous_done;
     logic [5:0] want;
     string mismatch;
+    string where;
+    real channel_uv;
 
     @(negedge clk);
-    offset_uv = offset;
+    set_offsets(offset);
     probing = probe_edge >= 0;
-    probe_cmp = 1'b0;
+    probe_cmp = '0;
     range_toggling = toggle_range;
     previous_trim = trim;
     previous_done = done;
@@ -225,39 +280,51 @@ module cal_sar_tb;
       if (n > 0) @(negedge clk);
       want = step_outputs(n);
       if (mismatch == "" && ({sw_out, sw_fb, sw_cal, sense_en, busy, done} !== want
-                             || trim !== step_trim(n, expected)
+                             || trim !== step_trims(n, expected)
                              || (n < DRIVE_FROM && fast !== 1'b1)))
         mismatch = $sformatf("clock %0d: outputs %b%b%b%b%b%b trim %b fast %b, expected %b trim %b fast 1",
                              n, sw_out, sw_fb, sw_cal, sense_en, busy, done, trim, fast,
-                             want, step_trim(n, expected));
+                             want, step_trims(n, expected));
       if (n == extra_start) cal_start = 1'b1;
       if (n == extra_start + 2) cal_start = 1'b0;
-      probe_cmp = (n == probe_edge);
+      probe_cmp[probe_channel] = (n == probe_edge);
     end
     check(mismatch == "", $sformatf("%s: step table, %s", label, mismatch));
 
+    // each channel's code
     result = trim;
-    check(trim === expected, $sformatf("%s: code %b, expected %b", label, trim, expected[4:0]));
-    if (probe_edge < 0 && inside_range(offset))
-      check(residue_uv <= STEP_UV / 2 && residue_uv >= -STEP_UV / 2,
-            $sformatf("%s: drive residue %.1f uV beyond half a step", label, residue_uv));
-    if (probe_edge < 0 && offset <= trim_shift(0, 1'b1))
-      check(trim === 5'd0, $sformatf("%s: code %b below the range, expected 00000", label, trim));
-    if (probe_edge < 0 && offset > trim_shift(31, 1'b1) + STEP_UV)
-      check(trim === 5'd31, $sformatf("%s: code %b above the range, expected 11111", label, trim));
+    for (int channel = 0; channel < CHANNELS; channel++) begin
+      if (CHANNELS == 1)
+        where = label;
+      else
+        where = $sformatf("%s, channel %0d", label, channel);
+      channel_uv = offsets_uv[channel];
+      check(trim[5*channel +: 5] === expected[5*channel +: 5],
+            $sformatf("%s: code %b, expected %b", where, trim[5*channel +: 5], expected[5*channel +: 5]));
+      if (probe_edge < 0 && inside_range(channel_uv))
+        check(residues_uv[channel] <= STEP_UV / 2 && residues_uv[channel] >= -STEP_UV / 2,
+              $sformatf("%s: drive residue %.1f uV beyond half a step", where, residues_uv[channel]));
+      if (probe_edge < 0 && channel_uv <= trim_shift(0, 1'b1))
+        check(trim[5*channel +: 5] === 5'd0,
+              $sformatf("%s: code %b below the range, expected 00000", where, trim[5*channel +: 5]));
+      if (probe_edge < 0 && channel_uv > trim_shift(31, 1'b1) + STEP_UV)
+        check(trim[5*channel +: 5] === 5'd31,
+              $sformatf("%s: code %b above the range, expected 11111", where, trim[5*channel +: 5]));
+    end
 
     range_toggling = 1'b0;
     probing = 1'b0;
   endtask
 
   task automatic calibrate_at(input real offset, input string label, input bit toggle_range);
-    logic [4:0] result;
-    calibrate(offset, expected_code(offset), label, -1, -1, toggle_range, result);
+    logic [CODE_BITS-1:0] result;
+    calibrate(offset, expected_codes(offset), label, -1, -1, 0, toggle_range, result);
   endtask
 
   // RESET
   task automatic expect_reset_state(input string label);
-    check({sw_out, sw_fb, sw_cal, sense_en, busy, done} === 6'b110000 && trim === 5'b10000 && fast === range,
+    check({sw_out, sw_fb, sw_cal, sense_en, busy, done} === 6'b110000 && trim === {CHANNELS{5'b10000}}
+          && fast === range,
           $sformatf("%s: outputs %b%b%b%b%b%b trim %b fast %b range %b, expected 110000 trim 10000 fast=range",
                     label, sw_out, sw_fb, sw_cal, sense_en, busy, done, trim, fast, range));
   endtask
@@ -270,7 +337,7 @@ module cal_sar_tb;
 
     calibrate_at(-4321.0, {label, ", search before"}, 1'b0);
     range_toggling = 1'b1;
-    offset_uv = 6789.0;
+    set_offsets(6789.0);
     @(negedge clk);
 
     if (at == -2) begin
@@ -313,9 +380,11 @@ module cal_sar_tb;
   // SEQUENCE
   real offset;
   real delays[3];
-  logic [4:0] reference;
-  logic [4:0] result;
+  logic [CODE_BITS-1:0] reference;
+  logic [CODE_BITS-1:0] result;
+  logic [CODE_BITS-1:0] probed;
   int positions[$];
+  int channel;
 
   initial begin
     $timeformat(-9, 3, " ns", 0);
@@ -326,6 +395,10 @@ module cal_sar_tb;
     rst_n = 1'b1;
     watching = 1'b1;
     repeat (2) @(negedge clk);
+
+    // every channel at its own offset, two of them beyond the trim range
+    if (CHANNELS > 1)
+      calibrate_at(0.0, "offset 0 uV, each channel at its own", 1'b0);
 
     // offsets across and beyond the trim range, at a typical read-out delay and with the change
     // of CMP 20 ps either side of a clock edge
@@ -350,9 +423,14 @@ module cal_sar_tb;
     end
 
     // decision clock of each bit
-    for (int edge_index = 0; edge_index < DRIVE_FROM; edge_index++)
-      calibrate(0.0, probe_code(edge_index), $sformatf("CMP high around edge %0d after sense_en", edge_index),
-                -1, edge_index, 1'b0, result);
+    // The probe takes the channels in turn, and every other channel's CMP stays low.
+    for (int edge_index = 0; edge_index < DRIVE_FROM; edge_index++) begin
+      channel = edge_index % CHANNELS;
+      probed = '0;
+      probed[5*channel +: 5] = probe_code(edge_index);
+      calibrate(0.0, probed, $sformatf("CMP %0d high around edge %0d after sense_en", channel, edge_index),
+                -1, edge_index, channel, 1'b0, result);
+    end
 
     // CAL_START while busy
     // The last two positions rise while busy but leave the synchroniser after busy falls.
@@ -360,11 +438,11 @@ module cal_sar_tb;
                  RELEASE_FROM - 1, RELEASE_FROM};
     foreach (positions[index]) begin
       offset = 3217.0 - 911.0 * index;
-      calibrate(offset, expected_code(offset), $sformatf("offset %.1f uV, reference", offset),
-                -1, -1, 1'b0, reference);
-      calibrate(offset, expected_code(offset),
+      calibrate(offset, expected_codes(offset), $sformatf("offset %.1f uV, reference", offset),
+                -1, -1, 0, 1'b0, reference);
+      calibrate(offset, expected_codes(offset),
                 $sformatf("offset %.1f uV, cal_start again at clock %0d", offset, positions[index]),
-                positions[index], -1, 1'b0, result);
+                positions[index], -1, 0, 1'b0, result);
       check(result === reference, $sformatf("cal_start at clock %0d changed the code from %b to %b",
                                             positions[index], reference, result));
     end

@@ -142,6 +142,16 @@ without regard to CLK. In the reset state every flop's next value equals its res
 release close to a clock edge cannot move the state. The flow's constraints still time recovery
 and removal for a release 2 to 200 ns after a rising edge.
 
+cal_sar takes a parameter CHANNELS, 1 in flushrail and 8 in bank8. The step sequence, trial_bit,
+the switch flops, busy, done and fast are shared. Each channel has its own two-flop synchroniser on
+its bit of cmp and its own 5-bit code, so every channel runs its search in the same 101 clocks.
+cmp is CHANNELS bits wide and trim 5 x CHANNELS, with channel n on trim[5n+4:5n], so at
+CHANNELS = 1 the ports are those of the single channel. The eight-channel d_cosim top
+(`rtl/cal_sar_cosim8.sv`) has one input vector but two output ports, because ngspice's Icarus shim
+carries at most 32 bits a port and hangs on a wider one. The shim numbers the ports in declaration
+order, so the instance in `spice/cal_sar_cosim8.sp` still lists its 47 outputs as one vector. The
+testbench, the reset test and the flow run at both sizes.
+
 ## Logic verification and flow
 
 `rtl/tb/cal_sar_tb.sv` wraps cal_sar in a comparator model (an offset, a step of 1.06 mV, the
