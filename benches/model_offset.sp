@@ -15,6 +15,41 @@ Cbias vdd ibias 0.2p
 Von  on  0 {vdd}
 Voff off 0 0
 
+* DRAWS AHEAD OF THE BANK
+* ngspice takes every device's mismatch from one stream, seeded by the sample's number, in
+* netlist order. The trim bench draws the logic's 24 output inverters and the top cell's ten
+* level shifters before its bank, DAC and ota, so the same devices stand idle here, in the same
+* order, ahead of Xbank. Sample N of this deck then holds the same bank, DAC and ota as sample N
+* of the trim bench. Anything added ahead of Xbank here or ahead of Xdut's bank there breaks it.
+.subckt logic_buffer in out vddd vss
+XMN_1 mid in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMP_1 mid in vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1
+XMN_2 out mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+XMP_2 out mid vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends logic_buffer
+Xbuf_trim4    off trim4_q vddd 0 logic_buffer
+Xbuf_trim3    off trim3_q vddd 0 logic_buffer
+Xbuf_trim2    off trim2_q vddd 0 logic_buffer
+Xbuf_trim1    off trim1_q vddd 0 logic_buffer
+Xbuf_trim0    off trim0_q vddd 0 logic_buffer
+Xbuf_fast     off fast_q vddd 0 logic_buffer
+Xbuf_sw_out   off sw_out_q vddd 0 logic_buffer
+Xbuf_sw_fb    off sw_fb_q vddd 0 logic_buffer
+Xbuf_sw_cal   off sw_cal_q vddd 0 logic_buffer
+Xbuf_sense_en off sense_en_q vddd 0 logic_buffer
+Xbuf_busy     off busy_q vddd 0 logic_buffer
+Xbuf_done     off done_q vddd 0 logic_buffer
+Xls_fast   off fast_h fast_hb vdd vddd 0 lvlup set=1
+Xls_trim4  off trim4_h trim4_hb vdd vddd 0 lvlup set=1
+Xls_trim3  off trim3_h trim3_hb vdd vddd 0 lvlup set=0
+Xls_trim2  off trim2_h trim2_hb vdd vddd 0 lvlup set=0
+Xls_trim1  off trim1_h trim1_hb vdd vddd 0 lvlup set=0
+Xls_trim0  off trim0_h trim0_hb vdd vddd 0 lvlup set=0
+Xls_out    off out_h out_hb vdd vddd 0 lvlup set=1
+Xls_fb     off fb_h fb_hb vdd vddd 0 lvlup set=1
+Xls_cal    off cal_h cal_hb vdd vddd 0 lvlup set=0
+Xls_sense  off sense_h sense_hb vdd vddd 0 lvlup set=0
+
 Xbank ibias on off vbp vcp vbn vcn vsw vbd vdd 0 biasbank
 Xdac  on off off off off off on on on on off on vbd vcp itrp itrn vdd 0 trimdac
 Xota  vin inn aout itrp itrn vbp vcp vbn vcn vsw vdd 0 ota

@@ -141,16 +141,17 @@ def offset(V_os_n, V_os_p, gm_n, gm_p):
     return (gm_n * V_os_n + gm_p * V_os_p) / total
 
 
-def search(offset_at, noise=0.0, rng=None):
+def search(offset_at, noise=0.0, rng=None, held=0.0):
     """Successive approximation: a bit stays set while the comparator still reads high.
 
-    offset_at(code) is the offset with the half unit on ITRN. noise is the rms input noise of
-    each decision. Returns the code found.
+    offset_at(code) is the offset with the half unit on ITRN. noise is the rms input noise that
+    each decision sees on its own, and held the noise below 1 / T_search, one value for the whole
+    search. Returns the code found.
     """
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
-        level = offset_at(trial)
+        level = offset_at(trial) + held
         if noise and rng is not None:
             level += noise * rng.standard_normal()
         if level > 0:
@@ -158,9 +159,9 @@ def search(offset_at, noise=0.0, rng=None):
     return code
 
 
-def trimmed(V_os, trim, noise=0.0, rng=None):
+def trimmed(V_os, trim, noise=0.0, rng=None, held=0.0):
     """Code found at the trim level and the offset left there in drive."""
-    code = search(lambda trial: V_os + trim.voltage(trial, search=True), noise, rng)
+    code = search(lambda trial: V_os + trim.voltage(trial, search=True), noise, rng, held)
     return code, V_os + trim.voltage(code)
 
 
@@ -174,10 +175,11 @@ class Spread:
     sigma_common: float   # relative sigma of the bank's unit current, common to all units
 
 
-def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, seed, noise=0.0):
+def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, seed, noise=0.0, held=0.0):
     """Offsets of many mismatch draws through the search at VDD/2.
 
-    weight_n is gm_n / (gm_n + gm_p) at VDD/2. Returns arrays of the code found and the offsets
+    weight_n is gm_n / (gm_n + gm_p) at VDD/2. noise is the rms noise of each decision alone and
+    held that of the noise drawn once a search. Returns arrays of the code found and the offsets
     before the trim (mid-code) and after it at VDD/2, 0.3 V and VDD - 0.3 V.
     """
     rng = numpy.random.default_rng(seed)
@@ -185,6 +187,7 @@ def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, s
     units = 1 + spread.sigma_unit * rng.standard_normal((draws, (1 << BITS) - 1))
     halves = 1 + spread.sigma_unit * rng.standard_normal(draws)
     common = 1 + spread.sigma_common * rng.standard_normal(draws)
+    slow = held * rng.standard_normal(draws)
     names = ("code", "untrimmed", "trimmed", "rail_low", "rail_high", "V_os_n", "V_os_p", "I_trim")
     result = {name: numpy.empty(draws) for name in names}
     for index in range(draws):
@@ -197,7 +200,7 @@ def trim_spread(spread, weight_n, Gm_low, Gm_mid, Gm_high, I_u, I_half, draws, s
             first += 1 << bit
         half = I_half * common[index] * halves[index]
         mid = Trim(tuple(groups), half, Gm_mid)
-        code, left = trimmed(V_os, mid, noise, rng)
+        code, left = trimmed(V_os, mid, noise, rng, slow[index])
         result["code"][index] = code
         result["untrimmed"][index] = V_os + mid.voltage(MID_CODE)
         result["trimmed"][index] = left
@@ -358,9 +361,7 @@ def integrated_noise(frequency, density, low=None, high=None):
     """rms of a noise density (V/sqrt(Hz)) between low and high, trapezoids on the power.
 
     ngspice has no periodic noise analysis, and its devices make no noise in a transient, so
-    the noise of the clocked search is an estimate. The ota decides open loop with SW_OUT open,
-    so the density referred to VIN open loop is integrated up to AOUT's open-loop pole, where
-    the comparator's gain starts to fall, and not over the drive loop's band with the column.
+    the noise of the clocked search is an estimate (see decision_weight).
     """
     frequency = numpy.asarray(frequency, dtype=float)
     power = numpy.asarray(density, dtype=float) ** 2
@@ -376,6 +377,30 @@ def integrated_noise(frequency, density, low=None, high=None):
     # power interpolated on log frequency, as the sweep is logarithmic
     values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-60))))
     return math.sqrt(float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(grid))))
+
+
+# The ota decides open loop with SW_OUT open. AOUT's open-loop pole lies far below 1 / T_bit, so
+# AOUT integrates the input over a decision and the comparator reads its mean over T_bit:
+#
+#   |H(f)|^2 = sinc^2(pi f T_bit)
+#   sigma_decision^2 = integral from 1 / T_search to infinity of S_in(f) |H(f)|^2 df
+#   sigma_held^2     = integral from f_0 to 1 / T_search of S_in(f) |H(f)|^2 df
+#
+# with S_in the density referred to VIN open loop. Noise below 1 / T_search hardly moves within
+# one search, so it is drawn once a search and added to every decision, while each decision
+# draws its own sigma_decision. f_0 is the first frequency of the noise sweep.
+T_BIT = 16e-6      # one decision, 16 clocks at 1 MHz, s
+T_SEARCH = 100e-6  # the whole search, s
+
+
+def decision_weight(frequency, T_bit=T_BIT):
+    """|H(f)|^2 = sinc^2(pi f T_bit) of a decision that takes the mean of its input over T_bit."""
+    return numpy.sinc(numpy.asarray(frequency, dtype=float) * T_bit) ** 2
+
+
+def held_band(T_search=T_SEARCH):
+    """Frequency below which the noise is one value for a whole search, Hz."""
+    return 1 / T_search
 
 
 def open_loop_pole(frequency, gain, least=MIN_OPEN_LOOP_GAIN):

@@ -1,9 +1,11 @@
+import dataclasses
 import datetime
 import math
 import os
 import pathlib
 import re
 import subprocess
+import statistics
 import sys
 
 import numpy
@@ -295,15 +297,54 @@ def noise_figures(work):
         figures[f"open_loop_gain_{speed}_db"] = 20 * math.log10(A0)
         figures[f"open_loop_pole_{speed}_khz"] = 1e-3 * pole
 
-        # The comparator runs open loop with SW_OUT open, so AOUT's own pole sets the band.
+        # each decision's own noise, and the noise held over a whole search
         path = work / f"search_{index}.txt"
         table = measure.read_table(path)
         frequency = column(table, "frequency", path)
+        density = column(table, "inoise_spectrum", path)
         if pole <= frequency[0]:
             raise BenchError(f"{path}: the open-loop pole at {pole:g} Hz lies below the noise sweep")
-        figures[f"noise_search_{speed}_uv"] = 1e6 * model.integrated_noise(
-            frequency, column(table, "inoise_spectrum", path), high=pole)
+        if pole >= 1 / model.T_BIT:
+            raise BenchError(f"{path}: the open-loop pole at {pole:g} Hz is too fast for AOUT to integrate a decision")
+        split = model.held_band()
+        try:
+            figures[f"noise_decision_{speed}_uv"] = 1e6 * decision_noise(frequency, density, split, math.inf)
+            figures[f"noise_held_{speed}_uv"] = 1e6 * decision_noise(frequency, density, frequency[0], split)
+        except model.ModelError as error:
+            raise BenchError(f"{path}: {error}") from None
     return figures
+
+
+NOISE_LOBES = 400  # sinc^2 is integrated up to 400 / T_bit, where its mean is under 1e-6
+NOISE_POINTS = 20  # grid points a lobe
+
+
+def decision_noise(frequency, density, low, high, T_bit=model.T_BIT):
+    """rms of an input-referred density through a decision's |H(f)|^2 between low and high, V.
+
+    The power is interpolated on log frequency onto a grid of 100 points a decade, to which a
+    linear grid of NOISE_POINTS a lobe is added, so that sinc^2's lobes are followed. Above
+    NOISE_LOBES / T_bit the rest is left out, under 3e-4 of a white density's power.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    power = numpy.asarray(density, dtype=float) ** 2
+    if len(frequency) < 2 or len(frequency) != len(power) or not numpy.all(numpy.isfinite(power)):
+        raise model.ModelError("a noise spectrum needs two points or more, one finite density a frequency")
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise model.ModelError("noise frequencies must be positive and rise")
+    top = NOISE_LOBES / T_bit
+    high = min(high, top)
+    if frequency[-1] < top:
+        raise model.ModelError(f"the noise sweep ends at {frequency[-1]:g} Hz, below {top:g} Hz")
+    if not frequency[0] <= low < high:
+        raise model.ModelError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
+    decades = math.log10(high / low)
+    grid = numpy.concatenate((numpy.geomspace(low, high, max(2, int(math.ceil(100 * decades)) + 1)),
+                              numpy.arange(low, high, 1 / (NOISE_POINTS * T_bit)), [high]))
+    grid = numpy.unique(grid)
+    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-60))))
+    weighted = values * model.decision_weight(grid, T_bit)
+    return math.sqrt(float(numpy.sum(0.5 * (weighted[1:] + weighted[:-1]) * numpy.diff(grid))))
 
 
 # SETTLING
@@ -503,20 +544,36 @@ def comparison(transistor, modelled):
 # MISMATCH RECORD
 
 RECORD = pathlib.Path("build/model_record")
-RECORD_SAMPLES = 20
+RECORD_SAMPLES = 200
 RECORD_DRAWS = 10000
 RECORD_SEED = 1
+CONFIDENCE = 0.95
 LIMIT = 1.5e-3  # offset after trim, V
+# Sample N of the offset deck and of the trim bench hold the same dies when their untrimmed offsets
+# at VDD/2 differ by less than this share of their sigma, rms.
+SAME_DIES = 0.1
 # a signoff run whose trim bench the record compares with; TRIM_RUN names another
 TRIM_RUN = pathlib.Path(os.environ.get("TRIM_RUN", "build/signoff/flushrail"))
 TRIM_FIGURES = {"untrimmed": "untrimmed", "trimmed": "offset", "rail_low": "rail_low", "rail_high": "rail_high"}
+TITLES = {"untrimmed": "at VDD/2, mid-code", "trimmed": "at VDD/2 after the trim",
+          "rail_low": "at 0.3 V after the trim", "rail_high": "at VDD - 0.3 V after the trim"}
+BLOCK_FIGURES = ["gm_fast_low_us", "gm_fast_mid_us", "gm_fast_high_us", "weight_n_mid", "i_unit_na", "i_half_na",
+                 "gm_over_i_n_per_v", "gm_over_i_p_per_v", "noise_decision_fast_uv", "noise_held_fast_uv",
+                 "open_loop_pole_fast_khz",
+                 "os_trim_low_mv", "os_trim_mid_mv", "os_trim_high_mv", "settle_err_fast_pct", "settle_err_lp_pct"]
 
 
 def signoff_sim(arguments, log):
+    """signoff sim under /usr/bin/time: the command, its exit code and its CPU time in s."""
     command = ["signoff", "sim"] + arguments
+    timing = pathlib.Path(log).with_suffix(".time")
     with open(log, "w") as output:
-        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
-    return " ".join(command), result.returncode
+        result = subprocess.run(["/usr/bin/time", "-o", str(timing), "-f", "cpu %U %S"] + command,
+                                stdout=output, stderr=subprocess.STDOUT)
+    lines = [line.split() for line in timing.read_text().splitlines() if line.startswith("cpu ")]
+    if len(lines) != 1 or len(lines[0]) != 3:
+        raise BenchError(f"{timing}: no CPU time from /usr/bin/time")
+    return " ".join(command), result.returncode, float(lines[0][1]) + float(lines[0][2])
 
 
 def sample_figures(folder, corner="tt"):
@@ -555,17 +612,126 @@ def unit_spread(samples, I_half_share=0.5):
 
 
 def trim_samples(run, corner="tt"):
-    """Signed offsets of the transistor trim bench in each mismatch sample of a signoff run, V."""
-    paths = sorted((run / "spec/trim").glob(f"{corner}_sample_*/post.log"))
-    if not paths:
+    """Signed offsets of the transistor trim bench in each mismatch sample of a signoff run, V,
+    in the order of the seeds, which "seed" holds."""
+    found = []
+    for path in (run / "spec/trim").glob(f"{corner}_sample_*/post.log"):
+        found.append((int(path.parent.name.rsplit("_", 1)[1]), path))
+    if not found:
         raise BenchError(f"{run}: no trim samples at {corner}; set TRIM_RUN to a signoff run")
     samples = {name: [] for name in TRIM_FIGURES}
-    for path in paths:
+    for _, path in sorted(found):
         values = measure.read_values(path)
         for name, figure in TRIM_FIGURES.items():
             samples[name].append(1e-3 * measure.need(values, figure + "_signed_mv")[0])
-    return {name: numpy.array(offsets) for name, offsets in samples.items()}
+    samples = {name: numpy.array(offsets) for name, offsets in samples.items()}
+    samples["seed"] = numpy.array([seed for seed, _ in sorted(found)])
+    return samples
 
+
+# STATISTICS
+
+def lower_gamma(a, x):
+    """Regularized lower incomplete gamma function P(a, x), by its series or continued fraction."""
+    if x <= 0:
+        return 0.0
+    front = math.exp(a * math.log(x) - x - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1 / a
+        denominator = a
+        while abs(term) > 1e-16 * abs(total):
+            denominator += 1
+            term *= x / denominator
+            total += term
+        return front * total
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    result = d
+    for index in range(1, 10000):
+        an = -index * (index - a)
+        b += 2
+        d = an * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + an / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        result *= d * c
+        if abs(d * c - 1) < 1e-16:
+            break
+    return 1 - front * result
+
+
+def chi_square_quantile(probability, dof):
+    """x with P(chi-square of dof degrees of freedom <= x) = probability, by bisection."""
+    if not 0 < probability < 1 or dof < 1:
+        raise ValueError(f"no chi-square quantile at {probability} with {dof} degrees of freedom")
+    low, high = 0.0, dof + 20 * math.sqrt(2 * dof) + 50
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if lower_gamma(0.5 * dof, 0.5 * middle) < probability:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def normal_quantile(probability):
+    return statistics.NormalDist().inv_cdf(probability)
+
+
+def sigma_interval(values, confidence=CONFIDENCE):
+    """Sample sigma and its interval from the chi-square law of (n - 1) s^2 / sigma^2."""
+    values = numpy.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise BenchError("a sigma needs two values or more")
+    sigma = float(numpy.std(values, ddof=1))
+    dof = len(values) - 1
+    tail = 0.5 * (1 - confidence)
+    return sigma, sigma * math.sqrt(dof / chi_square_quantile(1 - tail, dof)), \
+        sigma * math.sqrt(dof / chi_square_quantile(tail, dof))
+
+
+def correlation_interval(first, second, confidence=CONFIDENCE):
+    """Pearson correlation and its interval through Fisher's z = atanh(r), of sigma 1 / sqrt(n - 3)."""
+    first = numpy.asarray(first, dtype=float)
+    second = numpy.asarray(second, dtype=float)
+    if len(first) != len(second) or len(first) < 4:
+        raise BenchError("a correlation needs four pairs or more")
+    r = float(numpy.corrcoef(first, second)[0, 1])
+    z = math.atanh(r)
+    half = normal_quantile(0.5 * (1 + confidence)) / math.sqrt(len(first) - 3)
+    return r, math.tanh(z - half), math.tanh(z + half)
+
+
+def share_interval(count, total, confidence=CONFIDENCE):
+    """A share of count in total and its Wilson score interval."""
+    if total < 1 or not 0 <= count <= total:
+        raise BenchError(f"no share of {count} in {total}")
+    z = normal_quantile(0.5 * (1 + confidence))
+    share = count / total
+    scale = 1 + z * z / total
+    centre = (share + z * z / (2 * total)) / scale
+    half = z * math.sqrt(share * (1 - share) / total + z * z / (4 * total * total)) / scale
+    return share, max(0.0, centre - half), min(1.0, centre + half)
+
+
+def spread_row(title, values, limit=LIMIT):
+    """One table row: mean, sigma and its interval, worst, and the share beyond the limit with its
+    interval, in mV and %."""
+    values = numpy.asarray(values, dtype=float)
+    sigma, low, high = sigma_interval(values)
+    beyond, least, most = share_interval(int(numpy.sum(numpy.abs(values) > limit)), len(values))
+    return (f"| {title} | {len(values)} | {1e3 * numpy.mean(values):+.3f} | {1e3 * sigma:.3f} "
+            f"({1e3 * low:.3f} to {1e3 * high:.3f}) | {1e3 * numpy.max(numpy.abs(values)):.3f} "
+            f"| {100 * beyond:.2f} % ({100 * least:.2f} to {100 * most:.2f} %) |")
+
+
+SPREAD_HEADER = ["| Offset | Cases | Mean (mV) | Sigma, 95 % interval (mV) | Worst (mV) | Beyond 1.5 mV, 95 % interval |",
+                 "|---|---|---|---|---|---|"]
+
+
+# RECORD
 
 def offset_across_range(result, parameters):
     """The draws' offset at every level of the block run's common-mode sweep, fast range.
@@ -597,7 +763,8 @@ def record():
              "command: make model-record (python3 -m flushrail.model_bench record)", "corner: tt", ""]
     summary = RECORD / "summary.txt"
     try:
-        status = record_runs(lines)
+        record_runs(lines)
+        status = 0
     except (BenchError, model.ModelError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         lines += ["", f"FAILED: {error}"]
         status = 1
@@ -606,104 +773,203 @@ def record():
     return status
 
 
-def record_runs(lines):
-    blocks_log = RECORD / "blocks.txt"
-    command, code = signoff_sim(["signoff/flushrail.toml", "model", "--corner", "tt", "--out", str(RECORD / "blocks")],
-                                blocks_log)
-    lines.append(f"block parameters and transistor settling: {command} (extracted ota), exit {code}")
+def block_parameters(lines):
+    log = RECORD / "blocks.txt"
+    command, code, cpu = signoff_sim(["signoff/flushrail.toml", "model", "--corner", "tt",
+                                      "--out", str(RECORD / "blocks")], log)
+    lines.append(f"block parameters and transistor settling: {command} (extracted ota), exit {code}, {cpu:.0f} CPU-s")
     if code:
-        raise BenchError(f"the model bench failed, see {blocks_log}")
-    blocks = measure.read_values(RECORD / "blocks/spec/model/tt/command.log")
-    needed = ["gm_fast_low_us", "gm_fast_mid_us", "gm_fast_high_us", "weight_n_mid", "i_unit_na", "i_half_na",
-              "gm_over_i_n_per_v", "gm_over_i_p_per_v",
-              "noise_search_fast_uv", "os_trim_low_mv", "os_trim_mid_mv", "os_trim_high_mv",
-              "settle_err_fast_pct", "settle_err_lp_pct"]
-    parameters = dict(zip(needed, measure.need(blocks, *needed)))
+        raise BenchError(f"the model bench failed, see {log}")
+    values = measure.read_values(RECORD / "blocks/spec/model/tt/command.log")
+    return dict(zip(BLOCK_FIGURES, measure.need(values, *BLOCK_FIGURES)))
 
-    samples_log = RECORD / "samples.txt"
-    command, code = signoff_sim(["records/model.toml", "model_offset", "--samples", str(RECORD_SAMPLES),
-                                 "--corner", "tt", "-j", "2", "--out", str(RECORD / "samples")], samples_log)
-    lines.append(f"mismatch samples: {command} (extracted ota, seeds 1 to {RECORD_SAMPLES}), exit {code}")
+
+def mismatch_samples(lines):
+    log = RECORD / "samples.txt"
+    command, code, cpu = signoff_sim(["records/model.toml", "model_offset", "--samples", str(RECORD_SAMPLES),
+                                      "--corner", "tt", "-j", "2", "--out", str(RECORD / "samples")], log)
+    lines.append(f"mismatch samples: {command} (extracted ota, seeds 1 to {RECORD_SAMPLES}), exit {code}, "
+                 f"{cpu:.0f} CPU-s, {cpu / RECORD_SAMPLES:.1f} CPU-s a sample")
     if code:
-        raise BenchError(f"the mismatch samples failed, see {samples_log}")
+        raise BenchError(f"the mismatch samples failed, see {log}")
     samples = sample_figures(RECORD / "samples/spec/model_offset")
-    if len(samples) != RECORD_SAMPLES:
-        raise BenchError(f"{len(samples)} mismatch samples, expected {RECORD_SAMPLES}")
-    lines.append("")
+    if sorted(samples) != list(range(1, RECORD_SAMPLES + 1)):
+        raise BenchError(f"{len(samples)} mismatch samples, expected seeds 1 to {RECORD_SAMPLES}")
+    return samples
 
-    # pair offsets without the DAC's own mid-code share, which scales as 1 / Gm(V_cm)
-    trim_low, trim_mid, trim_high = (1e-3 * parameters[f"os_trim_{place}_mv"] for place in ("low", "mid", "high"))
+
+def die_offsets(samples, parameters, noise, held, seed):
+    """Each sample's pair offsets, and the model's search run on them with the sample's own DAC.
+
+    The deck reads each rail at mid-code, so the DAC's own mid-code share there, which scales as
+    1 / Gm(V_cm), is taken out to leave the pair's offset. The groups are those of the deck's five
+    group DACs on the sample's own bank, and the half unit is the block run's share of a unit.
+    """
+    trim = {place: 1e-3 * parameters[f"os_trim_{place}_mv"] for place in PLACES}
+    Gm = {place: 1e-6 * parameters[f"gm_fast_{place}_us"] for place in PLACES}
     weight_n = parameters["weight_n_mid"]
-    lines.append("| Seed | At 0.3 V (mV) | At VDD/2 (mV) | At VDD - 0.3 V (mV) | VDD/2 from the model (mV) |")
-    lines.append("|---|---|---|---|---|")
-    pairs, errors = [], []
-    for seed, sample in samples.items():
-        V_os_p = 1e-3 * sample["low_mv"] - trim_low
-        V_os_n = 1e-3 * sample["high_mv"] - trim_high
-        predicted = model.offset(V_os_n, V_os_p, weight_n, 1 - weight_n) + trim_mid
-        pairs.append((V_os_n, V_os_p))
-        errors.append(predicted - 1e-3 * sample["mid_mv"])
-        lines.append(f"| {seed} | {sample['low_mv']:+.3f} | {sample['mid_mv']:+.3f} | {sample['high_mv']:+.3f} "
-                     f"| {1e3 * predicted:+.3f} |")
-    pairs = numpy.array(pairs)
-    sigma_unit, sigma_common, I_u = unit_spread(samples)
-    spread = model.Spread(tuple(pairs.mean(axis=0)), tuple(map(tuple, numpy.cov(pairs.T))), sigma_unit, sigma_common)
+    half_share = parameters["i_half_na"] / parameters["i_unit_na"]
+    rng = numpy.random.default_rng(seed)
+    names = ("seed", "V_os_n", "V_os_p", "measured", "code", "untrimmed", "trimmed", "rail_low", "rail_high")
+    dies = {name: [] for name in names}
+    for number, sample in samples.items():
+        V_os_p = 1e-3 * sample["low_mv"] - trim["low"]
+        V_os_n = 1e-3 * sample["high_mv"] - trim["high"]
+        groups = tuple(1e-6 * sample[f"itrp_{bit}_ua"] for bit in range(model.BITS))
+        totals = [1e-6 * (sample[f"itrp_{bit}_ua"] + sample[f"itrn_{bit}_ua"]) for bit in range(model.BITS)]
+        half = half_share * numpy.mean(totals) / ((1 << model.BITS) - 1 + half_share)
+        dac = {place: model.Trim(groups, half, Gm[place]) for place in Gm}
+        V_os = model.offset(V_os_n, V_os_p, weight_n, 1 - weight_n)
+        code, left = model.trimmed(V_os, dac["mid"], noise, rng, held * rng.standard_normal())
+        found = {"seed": number, "V_os_n": V_os_n, "V_os_p": V_os_p, "measured": 1e-3 * sample["mid_mv"],
+                 "code": code, "untrimmed": V_os + dac["mid"].voltage(model.MID_CODE), "trimmed": left,
+                 "rail_low": V_os_p + dac["low"].voltage(code), "rail_high": V_os_n + dac["high"].voltage(code)}
+        for name in names:
+            dies[name].append(found[name])
+    return {name: numpy.array(values) for name, values in dies.items()}
 
+
+def record_runs(lines):
+    """The record's runs and tables, appended to lines. Returns its main figures."""
+    parameters = block_parameters(lines)
+    samples = mismatch_samples(lines)
+    lines.append("")
+    noise = 1e-6 * parameters["noise_decision_fast_uv"]
+    held = 1e-6 * parameters["noise_held_fast_uv"]
+    dies = die_offsets(samples, parameters, noise, held, RECORD_SEED + 1)
+    weight_n = parameters["weight_n_mid"]
+    errors = dies["untrimmed"] - dies["measured"]
+    with open(RECORD / "dies.txt", "w") as table:
+        table.write("seed low_mv mid_mv high_mv mid_model_mv code trimmed_mv rail_low_mv rail_high_mv\n")
+        for index, number in enumerate(dies["seed"]):
+            sample = samples[int(number)]
+            table.write(f"{int(number)} {sample['low_mv']:+.4f} {sample['mid_mv']:+.4f} {sample['high_mv']:+.4f} "
+                        f"{1e3 * dies['untrimmed'][index]:+.4f} {int(dies['code'][index])} "
+                        f"{1e3 * dies['trimmed'][index]:+.4f} {1e3 * dies['rail_low'][index]:+.4f} "
+                        f"{1e3 * dies['rail_high'][index]:+.4f}\n")
+
+    pairs = numpy.column_stack([dies["V_os_n"], dies["V_os_p"]])
+    sigma_unit, sigma_common, I_u = unit_spread(samples, parameters["i_half_na"] / parameters["i_unit_na"])
+    spread = model.Spread(tuple(pairs.mean(axis=0)), tuple(map(tuple, numpy.cov(pairs.T))), sigma_unit, sigma_common)
     Gm = [1e-6 * parameters[f"gm_fast_{place}_us"] for place in ("low", "mid", "high")]
     I_half = I_u * parameters["i_half_na"] / parameters["i_unit_na"]
-    noise = 1e-6 * parameters["noise_search_fast_uv"]
-    result = model.trim_spread(spread, weight_n, *Gm, I_u, I_half, RECORD_DRAWS, RECORD_SEED, noise)
+    result = model.trim_spread(spread, weight_n, *Gm, I_u, I_half, RECORD_DRAWS, RECORD_SEED, noise, held)
 
-    lines += ["", "Parameters (block simulations at tt, the extracted ota, and the mismatch samples):", ""]
+    sigma_n = sigma_interval(dies["V_os_n"])
+    sigma_p = sigma_interval(dies["V_os_p"])
+    correlation = correlation_interval(dies["V_os_n"], dies["V_os_p"])
+    lines += ["Parameters (block simulations at tt, the extracted ota, and the mismatch samples):", ""]
     lines.append(f"- Gm at 0.3 V, VDD/2, VDD - 0.3 V: {parameters['gm_fast_low_us']:.1f}, "
                  f"{parameters['gm_fast_mid_us']:.1f}, {parameters['gm_fast_high_us']:.1f} uS; "
                  f"gm_n / (gm_n + gm_p) at VDD/2: {weight_n:.4f}")
     lines.append(f"- DAC unit {1e9 * I_u:.1f} nA (sample mean; {parameters['i_unit_na']:.1f} nA without mismatch), "
                  f"sigma of a unit {100 * sigma_unit:.2f} %, common to the bank {100 * sigma_common:.2f} %")
-    lines.append(f"- pair offsets: V_os_n {1e3 * spread.V_os_mean[0]:+.3f} mV mean, "
-                 f"{1e3 * math.sqrt(spread.V_os_covariance[0][0]):.3f} mV sigma; V_os_p "
-                 f"{1e3 * spread.V_os_mean[1]:+.3f} mV mean, {1e3 * math.sqrt(spread.V_os_covariance[1][1]):.3f} mV "
-                 f"sigma; correlation {spread.V_os_covariance[0][1] / math.sqrt(spread.V_os_covariance[0][0] * spread.V_os_covariance[1][1]):+.2f}")
     lines.append(f"- offset at VDD/2, model from the two rails against the samples: rms difference "
                  f"{1e3 * math.sqrt(float(numpy.mean(numpy.square(errors)))):.3f} mV")
-    lines.append(f"- noise of each decision of the search: {1e6 * noise:.1f} uV rms, an estimate from .noise "
-                 "(ngspice has no periodic noise analysis)")
+    lines.append(f"- search noise: {1e6 * noise:.1f} uV rms drawn for each decision and {1e6 * held:.1f} uV rms "
+                 "held over a search, estimates from .noise (ngspice has no periodic noise analysis)")
     lines.append(f"- settling, model against transistors at tt: {parameters['settle_err_fast_pct']:.2f} % fast, "
                  f"{parameters['settle_err_lp_pct']:.2f} % low power")
-    lines += ["", f"Model over {RECORD_DRAWS} draws (numpy seed {RECORD_SEED}), offsets in mV:", ""]
-    lines.append("| Offset | Mean | Sigma | Worst | Beyond 1.5 mV |")
-    lines.append("|---|---|---|---|---|")
-    titles = {"untrimmed": "at VDD/2, mid-code", "trimmed": "at VDD/2 after the trim",
-              "rail_low": "at 0.3 V after the trim", "rail_high": "at VDD - 0.3 V after the trim"}
-    figures = {}
-    for name, title in titles.items():
-        values = result[name]
-        worst = float(numpy.max(numpy.abs(values)))
-        beyond = float(numpy.mean(numpy.abs(values) > LIMIT))
-        figures[name] = (float(numpy.mean(values)), float(numpy.std(values)), worst, beyond)
-        lines.append(f"| {title} | {1e3 * figures[name][0]:+.3f} | {1e3 * figures[name][1]:.3f} | {1e3 * worst:.3f} "
-                     f"| {100 * beyond:.2f} % |")
+    lines += ["", f"Pair offsets of the {len(samples)} samples, mV, with 95 % intervals (sigma from the "
+              "chi-square law, correlation through Fisher's z):", ""]
+    lines += ["| Pair | Mean | Sigma | Sigma, 95 % interval |", "|---|---|---|---|"]
+    for name, title, sigma in (("V_os_n", "NMOS, V_os_n", sigma_n), ("V_os_p", "PMOS, V_os_p", sigma_p)):
+        lines.append(f"| {title} | {1e3 * numpy.mean(dies[name]):+.3f} | {1e3 * sigma[0]:.3f} "
+                     f"| {1e3 * sigma[1]:.3f} to {1e3 * sigma[2]:.3f} |")
+    lines += ["", f"Correlation of V_os_n and V_os_p: {correlation[0]:+.3f} ({correlation[1]:+.3f} to "
+              f"{correlation[2]:+.3f})"]
+
+    lines += ["", f"The model's search on each of the {len(samples)} samples (its own pair offsets and group DACs, "
+              f"numpy seed {RECORD_SEED + 1} for the noise), then over {RECORD_DRAWS} draws from the fitted spread "
+              f"(numpy seed {RECORD_SEED}). Sigma intervals from the chi-square law, shares from Wilson's interval:", ""]
+    lines += SPREAD_HEADER
+    lines.append(spread_row("at VDD/2, mid-code, the samples as the deck measured them", dies["measured"]))
+    for name, title in TITLES.items():
+        lines.append(spread_row(f"{title}, model on the samples", dies[name]))
+    for name, title in TITLES.items():
+        lines.append(spread_row(f"{title}, model over the draws", result[name]))
+    # the same draws without noise, and with the estimate that went before: the density from f_0 up
+    # to AOUT's open-loop pole, drawn afresh for each decision
+    folder = RECORD / "blocks/spec/model/tt/noise"
+    table = measure.read_table(folder / "search_1.txt")
+    earlier = model.integrated_noise(column(table, "frequency", folder), column(table, "inoise_spectrum", folder),
+                                     high=1e3 * parameters["open_loop_pole_fast_khz"])
+    lines += ["", "Search noise and the spread after the trim, model over the same draws, in mV:", "",
+              "| Search noise | At VDD/2, sigma | Worst | At VDD - 0.3 V, sigma | Beyond 1.5 mV there |",
+              "|---|---|---|---|---|"]
+    for title, each, once in ((f"{1e6 * noise:.1f} uV each decision, {1e6 * held:.1f} uV held", noise, held),
+                              (f"{1e6 * earlier:.1f} uV each decision, up to the open-loop pole", earlier, 0.0),
+                              ("none", 0.0, 0.0)):
+        other = model.trim_spread(spread, weight_n, *Gm, I_u, I_half, RECORD_DRAWS, RECORD_SEED, each, once)
+        lines.append(f"| {title} | {1e3 * numpy.std(other['trimmed']):.3f} "
+                     f"| {1e3 * numpy.max(numpy.abs(other['trimmed'])):.3f} | {1e3 * numpy.std(other['rail_high']):.3f} "
+                     f"| {100 * numpy.mean(numpy.abs(other['rail_high']) > LIMIT):.2f} % |")
+
+    # the same draws with the correlation at each end of its interval
+    ends = []
+    for rho in correlation[1:]:
+        covariance = rho * sigma_n[0] * sigma_p[0]
+        bounded = dataclasses.replace(spread, V_os_covariance=((sigma_n[0] ** 2, covariance),
+                                                               (covariance, sigma_p[0] ** 2)))
+        ends.append(float(numpy.std(model.trim_spread(bounded, weight_n, *Gm, I_u, I_half, RECORD_DRAWS, RECORD_SEED,
+                                                      noise, held)["rail_high"])))
+    lines += ["", f"At VDD - 0.3 V after the trim the model's sigma is {1e3 * ends[0]:.3f} mV with the correlation "
+              f"at {correlation[1]:+.3f} and {1e3 * ends[1]:.3f} mV at {correlation[2]:+.3f} (draws as above)."]
     codes = result["code"]
     lines.append("")
-    lines.append(f"Codes found: {int(codes.min())} to {int(codes.max())}; saturated at 0 or 31: "
+    lines.append(f"Codes found: samples {int(dies['code'].min())} to {int(dies['code'].max())}, draws "
+                 f"{int(codes.min())} to {int(codes.max())}; draws saturated at 0 or 31: "
                  f"{100 * float(numpy.mean((codes == 0) | (codes == 31))):.2f} %")
-    for name in titles:
+    for name in TITLES:
         numpy.savetxt(RECORD / f"{name}_offsets.txt", result[name], fmt="%.6e")
     lines += ["", "Offset after the trim across the input range, model over the same draws, in mV:", ""]
     lines += offset_across_range(result, parameters)
+    same = trim_comparison(lines, dies)
+    return {"parameters": parameters, "dies": dies, "draws": result, "spread": spread, "sigma_n": sigma_n,
+            "sigma_p": sigma_p, "correlation": correlation, "rail_high_ends": ends, "same_dies": same}
 
-    # the same case on transistors: the trim bench's search in d_cosim over its own seeded samples
+
+def trim_comparison(lines, dies):
+    """The trim bench's samples against the model's search on the same seeds. Returns whether the
+    seeds hold the same dies in both."""
     transistor = trim_samples(TRIM_RUN)
-    lines += ["", f"Transistor trim bench at tt, {len(transistor['trimmed'])} mismatch samples of {TRIM_RUN} "
-              "(signoff run, extracted ota), against the model, offsets in mV:", ""]
-    lines.append("| Offset | Transistor mean | Model mean | Transistor sigma | Model sigma | Transistor worst | Model worst |")
-    lines.append("|---|---|---|---|---|---|---|")
-    for name, title in titles.items():
-        offsets = transistor[name]
-        lines.append(f"| {title} | {1e3 * numpy.mean(offsets):+.3f} | {1e3 * figures[name][0]:+.3f} "
-                     f"| {1e3 * numpy.std(offsets, ddof=1):.3f} | {1e3 * figures[name][1]:.3f} "
-                     f"| {1e3 * numpy.max(numpy.abs(offsets)):.3f} | {1e3 * figures[name][2]:.3f} |")
-    return 0
+    seeds = [int(seed) for seed in transistor["seed"]]
+    index = {int(seed): position for position, seed in enumerate(dies["seed"])}
+    missing = [seed for seed in seeds if seed not in index]
+    if missing:
+        raise BenchError(f"trim samples {missing} have no offset sample of the same seed")
+    rows = [index[seed] for seed in seeds]
+    differences = transistor["untrimmed"] - dies["measured"][rows]
+    rms = math.sqrt(float(numpy.mean(numpy.square(differences))))
+    sigma = float(numpy.std(transistor["untrimmed"], ddof=1))
+    same = rms < SAME_DIES * sigma
+    lines += ["", f"Transistor trim bench at tt, {len(seeds)} mismatch samples of {TRIM_RUN} (signoff run, extracted "
+              "ota, the logic's search in d_cosim), in mV.", ""]
+    verdict = "the same dies" if same else "different dies, so only the distributions are compared"
+    lines.append(f"At mid-code and VDD/2 the trim bench and the offset deck differ by {1e3 * rms:.3f} mV rms over "
+                 f"seeds {min(seeds)} to {max(seeds)}, against a trim-bench sigma of {1e3 * sigma:.3f} mV: {verdict}.")
+    if same:
+        lines += ["", "| Seed | Untrimmed, bench / deck | Code, model | After trim at VDD/2, bench / model "
+                  "| At 0.3 V, bench / model | At VDD - 0.3 V, bench / model |", "|---|---|---|---|---|---|"]
+        for position, seed in enumerate(seeds):
+            row = rows[position]
+            cells = [f"{1e3 * transistor[name][position]:+.3f} / {1e3 * dies[name][row]:+.3f}"
+                     for name in ("trimmed", "rail_low", "rail_high")]
+            lines.append(f"| {seed} | {1e3 * transistor['untrimmed'][position]:+.3f} / "
+                         f"{1e3 * dies['measured'][row]:+.3f} | {int(dies['code'][row])} | " + " | ".join(cells) + " |")
+        lines += ["", "| Offset | rms difference, model less bench (mV) | Correlation |", "|---|---|---|"]
+        for name in ("trimmed", "rail_low", "rail_high"):
+            difference = dies[name][rows] - transistor[name]
+            lines.append(f"| {TITLES[name]} | {1e3 * math.sqrt(float(numpy.mean(numpy.square(difference)))):.3f} "
+                         f"| {float(numpy.corrcoef(dies[name][rows], transistor[name])[0, 1]):+.3f} |")
+    lines += ["", "Distributions, the trim bench's samples and the model's search on the same seeds:", ""]
+    lines += SPREAD_HEADER
+    for name, title in TITLES.items():
+        lines.append(spread_row(f"{title}, trim bench", transistor[name]))
+        source = dies["measured"] if name == "untrimmed" else dies[name]
+        lines.append(spread_row(f"{title}, {'offset deck' if name == 'untrimmed' else 'model'} on the same seeds",
+                                source[rows]))
+    return same
 
 
 if __name__ == "__main__":

@@ -1,9 +1,17 @@
 import math
+import pathlib
+import shutil
+import statistics
 
 import numpy
 import pytest
 
 from flushrail import measure, model, model_bench
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its 1e-12 absolute floor, which would swallow farads and amperes."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
 
 # a nearly bare output node: one small section behind a small switch
 BARE = ((100.0,), (10e-15,))
@@ -42,28 +50,28 @@ def test_single_pole_settles_as_its_closed_form():
     amplifier = linear()
     tau = (10e-12 + SMALL) / 100e-6
     found = model.settle_time(amplifier, 0.3, 3.0, 3e-6, load=BARE)
-    assert found == pytest.approx(ramp_settling(tau, 2.7), rel=0.01)
+    assert found == approx(ramp_settling(tau, 2.7), rel=0.01)
 
 
 def test_single_pole_falls_as_it_rises():
     amplifier = linear(gm=50e-6)
     rise = model.settle_time(amplifier, 0.3, 3.0, 4e-6, load=BARE)
     fall = model.settle_time(amplifier, 3.0, 0.3, 4e-6, load=BARE)
-    assert fall == pytest.approx(rise, rel=1e-3)
-    assert rise == pytest.approx(ramp_settling((10e-12 + SMALL) / 50e-6, 2.7), rel=0.01)
+    assert fall == approx(rise, rel=1e-3)
+    assert rise == approx(ramp_settling((10e-12 + SMALL) / 50e-6, 2.7), rel=0.01)
 
 
 def test_small_step_settles_into_its_own_band():
     amplifier = linear()
     tau = (10e-12 + SMALL) / 100e-6
     found = model.settle_time(amplifier, 1.63, 1.67, 1e-6, load=BARE, band=model.SMALL_BAND)
-    assert found == pytest.approx(ramp_settling(tau, 0.04, band=model.SMALL_BAND), rel=0.01)
+    assert found == approx(ramp_settling(tau, 0.04, band=model.SMALL_BAND), rel=0.01)
 
 
 def test_slew_limited_ramp():
     amplifier = slewing(10e-6)
     time, column = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
-    assert ramp_rate(time, column, 0.3, 3.0) == pytest.approx(10e-6 / (10e-12 + SMALL), rel=0.01)
+    assert ramp_rate(time, column, 0.3, 3.0) == approx(10e-6 / (10e-12 + SMALL), rel=0.01)
 
 
 def test_slew_falls_as_fast_as_it_rises():
@@ -79,9 +87,9 @@ def test_trim_difference_moves_the_slew_rates():
     capacitance = 10e-12 + SMALL
     time, rising = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
     _, falling = model.step_response(amplifier, 3.0, 0.3, 4e-6, load=BARE)
-    assert ramp_rate(time, rising, 0.3, 3.0) == pytest.approx(16e-6 / capacitance, rel=0.01)
-    assert ramp_rate(time, falling, 3.0, 0.3) == pytest.approx(24e-6 / capacitance, rel=0.01)
-    assert amplifier.I_source == pytest.approx(16e-6) and amplifier.I_sink == pytest.approx(24e-6)
+    assert ramp_rate(time, rising, 0.3, 3.0) == approx(16e-6 / capacitance, rel=0.01)
+    assert ramp_rate(time, falling, 3.0, 0.3) == approx(24e-6 / capacitance, rel=0.01)
+    assert amplifier.I_source == approx(16e-6) and amplifier.I_sink == approx(24e-6)
 
 
 def test_negative_difference_leaves_the_source_at_xmp6():
@@ -90,9 +98,9 @@ def test_negative_difference_leaves_the_source_at_xmp6():
     capacitance = 10e-12 + SMALL
     time, rising = model.step_response(amplifier, 0.3, 3.0, 4e-6, load=BARE)
     _, falling = model.step_response(amplifier, 3.0, 0.3, 4e-6, load=BARE)
-    assert ramp_rate(time, rising, 0.3, 3.0) == pytest.approx(20e-6 / capacitance, rel=0.01)
-    assert ramp_rate(time, falling, 3.0, 0.3) == pytest.approx(16e-6 / capacitance, rel=0.01)
-    assert amplifier.I_source == pytest.approx(20e-6) and amplifier.I_sink == pytest.approx(16e-6)
+    assert ramp_rate(time, rising, 0.3, 3.0) == approx(20e-6 / capacitance, rel=0.01)
+    assert ramp_rate(time, falling, 3.0, 0.3) == approx(16e-6 / capacitance, rel=0.01)
+    assert amplifier.I_source == approx(20e-6) and amplifier.I_sink == approx(16e-6)
 
 
 def test_difference_beyond_the_tail_fails():
@@ -104,12 +112,12 @@ def test_difference_beyond_the_tail_fails():
 
 def test_balance_is_the_trim_offset():
     amplifier = slewing(32e-6, difference=3.2e-6, gm=400e-6)
-    assert amplifier.balance(1.0) == pytest.approx(32e-6 / 400e-6 * math.atanh(0.1))
-    assert slewing(32e-6, difference=-3.2e-6, gm=400e-6).balance(1.0) == pytest.approx(-amplifier.balance(1.0))
+    assert amplifier.balance(1.0) == approx(32e-6 / 400e-6 * math.atanh(0.1))
+    assert slewing(32e-6, difference=-3.2e-6, gm=400e-6).balance(1.0) == approx(-amplifier.balance(1.0))
     # the loop starts settled at that offset, output below the input for more on ITRP
     time, column = model.step_response(amplifier, 1.0, 1.0 + 0.1, 1e-6, start=0.5e-6, load=BARE)
-    assert column[0] == pytest.approx(1.0 - amplifier.balance(1.0), abs=1e-9)
-    assert column[-1] == pytest.approx(1.1 - amplifier.balance(1.1), abs=1e-4)
+    assert column[0] == approx(1.0 - amplifier.balance(1.0), abs=1e-9)
+    assert column[-1] == approx(1.1 - amplifier.balance(1.1), abs=1e-4)
 
 
 def test_itrn_charge_delays_only_the_rising_step():
@@ -122,7 +130,7 @@ def test_itrn_charge_delays_only_the_rising_step():
     assert late - rise > 2e-12 / 16e-6
     assert late - rise < 3 * 2e-12 / 16e-6
     fall = model.settle_time(plain, 3.0, 0.3, 4e-6, load=BARE)
-    assert model.settle_time(charged, 3.0, 0.3, 4e-6, load=BARE) == pytest.approx(fall, rel=1e-9)
+    assert model.settle_time(charged, 3.0, 0.3, 4e-6, load=BARE) == approx(fall, rel=1e-9)
 
 
 def test_gate_recovery_holds_the_source_current_on():
@@ -135,11 +143,11 @@ def test_gate_recovery_holds_the_source_current_on():
     assert numpy.max(column) - column[-1] < 0.01
     assert 0.03 < numpy.max(held) - held[-1] < 0.32
     assert model.settle_time(late, 0.3, 3.0, 4e-6, load=BARE) > model.settle_time(plain, 0.3, 3.0, 4e-6, load=BARE)
-    assert model.settle_time(late, 3.0, 0.3, 4e-6, load=BARE) == pytest.approx(
+    assert model.settle_time(late, 3.0, 0.3, 4e-6, load=BARE) == approx(
         model.settle_time(plain, 3.0, 0.3, 4e-6, load=BARE), rel=1e-9)
     code16 = slewing(20e-6, difference=1e-6, share_n=1.0, gm=400e-6)
     code16.t_gate = 0.2e-6
-    assert model.settle_time(code16, 0.3, 3.0, 4e-6, load=BARE) == pytest.approx(
+    assert model.settle_time(code16, 0.3, 3.0, 4e-6, load=BARE) == approx(
         model.settle_time(slewing(20e-6, difference=1e-6, share_n=1.0, gm=400e-6), 0.3, 3.0, 4e-6, load=BARE))
 
 
@@ -150,9 +158,9 @@ def test_column_slows_the_settling_and_slew_rates_count_it():
     loaded = model.settle_time(amplifier, 0.3, 3.0, 8e-6)
     assert loaded > 10 * bare
     rising, falling = model.slew_rates(amplifier)
-    assert rising == pytest.approx(28e-6 / 31.2e-12)
-    assert falling == pytest.approx(36e-6 / 31.2e-12)
-    assert loaded == pytest.approx(2.7 / rising, rel=0.15)
+    assert rising == approx(28e-6 / 31.2e-12)
+    assert falling == approx(36e-6 / 31.2e-12)
+    assert loaded == approx(2.7 / rising, rel=0.15)
 
 
 def test_bad_column_fails():
@@ -165,47 +173,47 @@ def test_bad_column_fails():
 def test_currents_limit_at_the_tail_less_the_difference():
     amplifier = slewing(30e-6, difference=2e-6, share_n=0.5, gm=400e-6)
     wanted, top = amplifier.currents(1e-6, 1.0)
-    assert wanted == pytest.approx(400e-12 - 2e-6, rel=1e-6)
-    assert amplifier.currents(1.0, 1.0)[0] == pytest.approx(28e-6)
+    assert wanted == approx(400e-12 - 2e-6, rel=1e-6)
+    assert amplifier.currents(1.0, 1.0)[0] == approx(28e-6)
     wanted, top = amplifier.currents(-1.0, 1.0)
-    assert wanted == pytest.approx(-32e-6)
+    assert wanted == approx(-32e-6)
     # XMP6 carries I_F less the NMOS pair's current on its side
-    assert top == pytest.approx(15e-6)
-    assert amplifier.currents(1.0, 1.0)[1] == pytest.approx(30e-6)
+    assert top == approx(15e-6)
+    assert amplifier.currents(1.0, 1.0)[1] == approx(30e-6)
 
 
 def test_deck_parameters_carry_the_bench_load():
     line = model.deck_parameters()
     assert line.startswith(".param ")
     values = dict(word.split("=") for word in line.split()[1:])
-    assert float(values["r_in"]) == pytest.approx(model.R_in)
-    assert float(values["c_col2"]) == pytest.approx(model.C_col[1])
-    assert float(values["r_col3"]) == pytest.approx(model.R_col[2])
-    assert float(values["margin"]) == pytest.approx(0.3) and float(values["small"]) == pytest.approx(0.04)
-    assert model.full_levels(3.3) == pytest.approx((0.3, 3.0))
-    assert model.small_levels(3.3) == pytest.approx((1.63, 1.67))
+    assert float(values["r_in"]) == approx(model.R_in)
+    assert float(values["c_col2"]) == approx(model.C_col[1])
+    assert float(values["r_col3"]) == approx(model.R_col[2])
+    assert float(values["margin"]) == approx(0.3) and float(values["small"]) == approx(0.04)
+    assert model.full_levels(3.3) == approx((0.3, 3.0))
+    assert model.small_levels(3.3) == approx((1.63, 1.67))
 
 
 # OFFSET AND TRIM
 
 def test_weighted_offset_at_the_rails():
     # PMOS pair alone at 0.3 V, NMOS pair alone at VDD - 0.3 V, unequal offsets in both orders
-    assert model.offset(2e-3, -1e-3, 0.0, 400e-6) == pytest.approx(-1e-3)
-    assert model.offset(2e-3, -1e-3, 450e-6, 0.0) == pytest.approx(2e-3)
-    assert model.offset(-1e-3, 2e-3, 0.0, 400e-6) == pytest.approx(2e-3)
-    assert model.offset(-1e-3, 2e-3, 450e-6, 0.0) == pytest.approx(-1e-3)
+    assert model.offset(2e-3, -1e-3, 0.0, 400e-6) == approx(-1e-3)
+    assert model.offset(2e-3, -1e-3, 450e-6, 0.0) == approx(2e-3)
+    assert model.offset(-1e-3, 2e-3, 0.0, 400e-6) == approx(2e-3)
+    assert model.offset(-1e-3, 2e-3, 450e-6, 0.0) == approx(-1e-3)
 
 
 def test_weighted_offset_between_the_rails():
-    assert model.offset(2e-3, -1e-3, 300e-6, 100e-6) == pytest.approx((3 * 2e-3 - 1e-3) / 4)
+    assert model.offset(2e-3, -1e-3, 300e-6, 100e-6) == approx((3 * 2e-3 - 1e-3) / 4)
     with pytest.raises(model.ModelError):
         model.offset(1e-3, 1e-3, 0.0, 0.0)
 
 
 def test_pair_transconductances_follow_the_currents():
     gm_n, gm_p = model.pair_transconductances(8e-6, 24e-6, 13.0, 11.0)
-    assert gm_n == pytest.approx(104e-6)
-    assert gm_p == pytest.approx(264e-6)
+    assert gm_n == approx(104e-6)
+    assert gm_p == approx(264e-6)
 
 
 def nominal_trim():
@@ -214,9 +222,9 @@ def nominal_trim():
 
 def test_trim_step_and_half_step():
     trim = nominal_trim()
-    assert trim.V_step == pytest.approx(2 * 185e-9 / 372e-6)
-    assert trim.voltage(16) - trim.voltage(17) == pytest.approx(trim.V_step)
-    assert trim.voltage(16, search=True) - trim.voltage(16) == pytest.approx(trim.V_step / 2)
+    assert trim.V_step == approx(2 * 185e-9 / 372e-6)
+    assert trim.voltage(16) - trim.voltage(17) == approx(trim.V_step)
+    assert trim.voltage(16, search=True) - trim.voltage(16) == approx(trim.V_step / 2)
     # a higher code sends more to ITRP, which lowers the output
     assert trim.voltage(0) > 0 > trim.voltage(31)
     with pytest.raises(model.ModelError):
@@ -258,7 +266,7 @@ def test_trim_spread_without_mismatch_of_the_dac():
     result = model.trim_spread(spread, 0.5, 372e-6, 372e-6, 436e-6, 185e-9, 92.5e-9, 500, 3)
     step = 2 * 185e-9 / 372e-6
     assert numpy.max(numpy.abs(result["trimmed"])) <= step / 2 * (1 + 1e-9)
-    assert numpy.std(result["untrimmed"]) == pytest.approx(math.sqrt(0.5e-6), rel=0.15)
+    assert numpy.std(result["untrimmed"]) == approx(math.sqrt(0.5e-6), rel=0.15)
 
 
 def test_offset_across_the_range_meets_the_spread_at_its_three_levels():
@@ -285,15 +293,15 @@ def test_offset_across_fails_where_no_pair_conducts():
 def test_white_noise_integrates_to_its_band():
     frequency = numpy.logspace(0, 6, 61)
     density = numpy.full(len(frequency), 10e-9)
-    assert model.integrated_noise(frequency, density) == pytest.approx(10e-9 * math.sqrt(1e6 - 1), rel=1e-6)
-    assert model.integrated_noise(frequency, density, high=1e4) == pytest.approx(10e-9 * math.sqrt(1e4 - 1), rel=1e-6)
+    assert model.integrated_noise(frequency, density) == approx(10e-9 * math.sqrt(1e6 - 1), rel=1e-6)
+    assert model.integrated_noise(frequency, density, high=1e4) == approx(10e-9 * math.sqrt(1e4 - 1), rel=1e-6)
 
 
 def test_one_pole_noise_integrates_to_its_noise_bandwidth():
     frequency = numpy.logspace(0, 9, 451)
     corner = 1e4
     density = 1e-8 / numpy.sqrt(1 + (frequency / corner) ** 2)
-    assert model.integrated_noise(frequency, density) == pytest.approx(1e-8 * math.sqrt(math.pi / 2 * corner), rel=0.01)
+    assert model.integrated_noise(frequency, density) == approx(1e-8 * math.sqrt(math.pi / 2 * corner), rel=0.01)
 
 
 def test_garbled_noise_fails():
@@ -305,6 +313,68 @@ def test_garbled_noise_fails():
         model.integrated_noise([1.0, 10.0], [1e-9, 1e-9], high=100.0)
 
 
+def sinc_squared_integral(frequency, T_bit=model.T_BIT):
+    """Integral of sinc^2(pi f T_bit) from 0 to frequency: (Si(2 pi f T) - sin^2(pi f T) / (pi f T)) / (pi T)."""
+    x = math.pi * frequency * T_bit
+    y = 2 * x
+    si = sum((-1) ** k * y ** (2 * k + 1) / ((2 * k + 1) * math.factorial(2 * k + 1)) for k in range(40))
+    return (si - math.sin(x) ** 2 / x) / (math.pi * T_bit)
+
+
+def test_decision_weight_is_sinc_squared():
+    T = model.T_BIT
+    assert model.decision_weight(0.0) == approx(1.0)
+    assert model.decision_weight(1 / T) == approx(0.0, abs=1e-30)
+    assert model.decision_weight(0.5 / T) == approx((2 / math.pi) ** 2)
+    assert model.decision_weight(1.5 / T) == approx((2 / (3 * math.pi)) ** 2)
+    assert model.decision_weight(0.5e6, T_bit=1e-6) == approx((2 / math.pi) ** 2)
+    assert model.T_BIT == approx(16e-6) and model.T_SEARCH == approx(100e-6)
+    assert model.held_band() == approx(1e4)
+    assert model.held_band(50e-6) == approx(2e4)
+
+
+def test_white_noise_through_a_decision():
+    # the whole of sinc^2 integrates to 1 / (2 T_bit), split at 1 / T_search
+    frequency = numpy.logspace(-2, 8, 101)
+    density = numpy.full(len(frequency), 10e-9)
+    decision = model_bench.decision_noise(frequency, density, 1e4, math.inf)
+    held = model_bench.decision_noise(frequency, density, 1e-2, 1e4)
+    assert decision ** 2 + held ** 2 == approx(1e-16 / (2 * model.T_BIT), rel=5e-4)
+    assert held == approx(10e-9 * math.sqrt(sinc_squared_integral(1e4) - sinc_squared_integral(1e-2)), rel=1e-3)
+    assert decision == approx(10e-9 * math.sqrt(1 / (2 * model.T_BIT) - sinc_squared_integral(1e4)), rel=1e-3)
+    # a decision twice as long halves the power above 1 / T_search, nearly
+    longer = model_bench.decision_noise(frequency, density, 1e4, math.inf, T_bit=32e-6)
+    assert longer == approx(10e-9 * math.sqrt(1 / 64e-6 - sinc_squared_integral(1e4, 32e-6)), rel=1e-3)
+
+
+def test_flicker_noise_held_over_a_search():
+    # K^2 / f from 0.01 Hz to 1 / T_search, where sinc^2 stays near 1: K^2 ln(1e6), less 2.8 %
+    frequency = numpy.logspace(-2, 8, 101)
+    density = 1e-6 / numpy.sqrt(frequency)
+    held = model_bench.decision_noise(frequency, density, 1e-2, 1e4)
+    assert held == approx(1e-6 * math.sqrt(math.log(1e6)), rel=0.02)
+    assert held < 1e-6 * math.sqrt(math.log(1e6))
+    decision = model_bench.decision_noise(frequency, density, 1e4, math.inf)
+    assert 0.2 * held < decision < 0.5 * held
+
+
+def test_decision_noise_fails_on_a_short_or_garbled_sweep():
+    frequency = numpy.logspace(-2, 6, 81)
+    density = numpy.full(len(frequency), 10e-9)
+    with pytest.raises(model.ModelError, match="ends"):
+        model_bench.decision_noise(frequency, density, 1e4, math.inf)
+    frequency = numpy.logspace(-2, 8, 101)
+    density = numpy.full(len(frequency), 10e-9)
+    with pytest.raises(model.ModelError):
+        model_bench.decision_noise(frequency[::-1], density, 1e4, math.inf)
+    with pytest.raises(model.ModelError):
+        model_bench.decision_noise(frequency, density[:-1], 1e4, math.inf)
+    with pytest.raises(model.ModelError):
+        model_bench.decision_noise(frequency, numpy.where(frequency > 1e3, numpy.nan, density), 1e4, math.inf)
+    with pytest.raises(model.ModelError):
+        model_bench.decision_noise(frequency, density, 1e-3, 1e4)
+
+
 def one_pole_gain(A0=1e4, pole=1e4, low=1.0, high=1e8):
     frequency = numpy.logspace(math.log10(low), math.log10(high), 10 * round(math.log10(high / low)) + 1)
     return frequency, A0 / numpy.sqrt(1 + (frequency / pole) ** 2)
@@ -312,15 +382,15 @@ def one_pole_gain(A0=1e4, pole=1e4, low=1.0, high=1e8):
 
 def test_one_pole_gain_gives_its_pole_back():
     A0, pole = model.open_loop_pole(*one_pole_gain())
-    assert A0 == pytest.approx(1e4, rel=0.02)
-    assert pole == pytest.approx(1e4, rel=0.02)
+    assert A0 == approx(1e4, rel=0.02)
+    assert pole == approx(1e4, rel=0.02)
 
 
 def test_white_noise_up_to_the_pole():
     frequency, gain = one_pole_gain(low=10.0)
     _, pole = model.open_loop_pole(frequency, gain)
     density = numpy.full(len(frequency), 10e-9)
-    assert model.integrated_noise(frequency, density, high=pole) == pytest.approx(10e-9 * math.sqrt(1e4 - 10), rel=0.02)
+    assert model.integrated_noise(frequency, density, high=pole) == approx(10e-9 * math.sqrt(1e4 - 10), rel=0.02)
 
 
 def test_gain_that_never_falls_fails():
@@ -410,7 +480,8 @@ def test_failure_lines():
 LEVELS = numpy.round(numpy.arange(0.3, 3.0 + 1e-9, 0.1), 6)
 FREQUENCY = numpy.logspace(4, 8, 41)
 KNOWN = {"Gm_low": 400e-6, "Gm_high": 450e-6, "V_os": -0.7e-3, "I_T": 32e-6, "R_sw": 200.0,
-         "f_nd": {1: 20e6, 2: 25e6, 3: 15e6}, "C_out": {1: 0.8e-12, 2: 1.0e-12, 3: 1.2e-12}, "C_route": 0.25e-12,
+         "f_nd": {1: 20e6, 2: 25e6, 3: 15e6}, "C_out": {1: 0.8e-12, 2: 1.0e-12, 3: 1.2e-12},
+         "C_route": {1: 0.25e-12, 2: 0.3e-12, 3: 0.35e-12},
          "C_in": 0.5e-12, "feedback": 2e-9}
 
 
@@ -427,10 +498,12 @@ def complex_columns(values):
     return [numpy.real(values), numpy.imag(values)]
 
 
-def write_ota(folder):
+def write_ota(folder, share=None):
+    """Tables of an ota with known figures; share is the NMOS pair's share of I_T at each level,
+    by default the PMOS pair alone up to 1.8 V and the NMOS pair alone above."""
+    share = numpy.where(LEVELS > 1.8, 1.0, 0.0) if share is None else share
     for index in (1, 0):
         gm = known_gm(LEVELS)
-        share = numpy.where(LEVELS > 1.8, 1.0, 0.0)
         for side, shift in ((1, 1e-3), (2, -1e-3)):
             current = gm * (shift + KNOWN["V_os"])
             write_table(folder / f"dc_{index}_{side}.txt",
@@ -446,7 +519,7 @@ def write_ota(folder):
             output = -omega * KNOWN["C_out"][place] + response * (1 - inn)
             write_table(folder / f"admittance_{index}_{place}.txt",
                         ["frequency", "i(vac)", "i(vac)", "i(eout)", "i(eout)", "v(inn)", "v(inn)"],
-                        [FREQUENCY] + complex_columns(output) + complex_columns(-omega * KNOWN["C_route"])
+                        [FREQUENCY] + complex_columns(output) + complex_columns(-omega * KNOWN["C_route"][place])
                         + complex_columns(inn))
 
 
@@ -454,26 +527,34 @@ def test_ota_figures_of_a_known_ota(tmp_path):
     write_ota(tmp_path)
     ranges = model_bench.ota_figures(tmp_path, 30e-12)
     fast = ranges["fast"]
-    assert fast["Gm"][0] == pytest.approx(400e-6)
-    assert fast["Gm"][-1] == pytest.approx(450e-6)
+    assert fast["Gm"][0] == approx(400e-6)
+    assert fast["Gm"][-1] == approx(450e-6)
     assert numpy.allclose(fast["V_os"], -0.7e-3)
     assert numpy.allclose(fast["R_sw"], 200.0)
-    assert fast["I_n"][0] == pytest.approx(0.0) and fast["I_p"][0] == pytest.approx(32e-6)
-    assert fast["I_n"][-1] == pytest.approx(32e-6) and fast["I_p"][-1] == pytest.approx(0.0)
-    assert fast["f_nd"]["low"] == pytest.approx(20e6, rel=0.02)
-    assert fast["f_nd"]["high"] == pytest.approx(15e6, rel=0.02)
-    assert fast["C_out"]["low"] == pytest.approx(0.8e-12, rel=1e-3)
-    assert fast["C_out"]["high"] == pytest.approx(1.2e-12, rel=1e-3)
-    assert fast["C_out"]["mid"] == pytest.approx(1.0e-12, rel=1e-3)
-    assert fast["C_route"]["high"] == pytest.approx(0.25e-12, rel=1e-3)
-    assert fast["C_in"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert fast["I_n"][0] == approx(0.0) and fast["I_p"][0] == approx(32e-6)
+    assert fast["I_n"][-1] == approx(32e-6) and fast["I_p"][-1] == approx(0.0)
+    assert fast["f_nd"]["low"] == approx(20e6, rel=0.02)
+    assert fast["f_nd"]["high"] == approx(15e6, rel=0.02)
+    assert fast["C_out"]["low"] == approx(0.8e-12, rel=1e-3)
+    assert fast["C_out"]["high"] == approx(1.2e-12, rel=1e-3)
+    assert fast["C_out"]["mid"] == approx(1.0e-12, rel=1e-3)
+    assert fast["C_route"]["high"] == approx(0.35e-12, rel=1e-3)
+    assert fast["C_route"]["low"] == approx(0.25e-12, rel=1e-3)
+    assert fast["f_nd"]["mid"] == approx(25e6, rel=0.02)
+    assert fast["C_in"] == approx(0.5e-12, rel=1e-3)
     fast.update({"difference": {0: -6e-6, 16: 0.3e-6, 31: 6e-6}, "Q_trn": 2e-12, "t_gate": 0.2e-6})
     loop = model_bench.amplifier(fast, "high", 31)
-    assert loop.R_sw == pytest.approx(200.0) and loop.C_out == pytest.approx(1.2e-12, rel=1e-3)
-    assert loop.transconductance(3.0) == pytest.approx(450e-6)
-    assert loop.I_T == pytest.approx(32e-6) and loop.difference == pytest.approx(6e-6)
-    assert loop.share_n == pytest.approx(tuple(numpy.where(LEVELS > 1.8, 1.0, 0.0)))
-    assert loop.Q_trn == pytest.approx(2e-12) and loop.t_gate == pytest.approx(0.2e-6)
+    assert loop.R_sw == approx(200.0) and loop.C_out == approx(1.2e-12, rel=1e-3)
+    assert loop.transconductance(3.0) == approx(450e-6)
+    assert loop.I_T == approx(32e-6) and loop.difference == approx(6e-6)
+    assert loop.share_n == approx(tuple(numpy.where(LEVELS > 1.8, 1.0, 0.0)))
+    assert loop.Q_trn == approx(2e-12) and loop.t_gate == approx(0.2e-6)
+    assert loop.f_nd == approx(15e6, rel=0.02) and loop.C_route == approx(0.35e-12, rel=1e-3)
+    assert loop.C_in == approx(0.5e-12, rel=1e-3)
+    low = model_bench.amplifier(fast, "low", 0)
+    assert low.f_nd == approx(20e6, rel=0.02) and low.C_out == approx(0.8e-12, rel=1e-3)
+    assert low.C_route == approx(0.25e-12, rel=1e-3) and low.difference == approx(-6e-6)
+    assert low.R_sw == approx(200.0) and low.transconductance(0.3) == approx(400e-6)
 
 
 def test_ota_figures_fail_on_missing_or_garbled_tables(tmp_path):
@@ -513,17 +594,17 @@ def write_trim(folder, unit=185e-9, half=92.5e-9, step=1e-3, lp_share=1 / 6):
 def test_trim_figures_of_a_known_dac(tmp_path):
     write_trim(tmp_path)
     figures = model_bench.trim_figures(tmp_path, 370e-6)
-    assert figures["I_unit"] == pytest.approx(185e-9)
-    assert figures["I_half"] == pytest.approx(92.5e-9)
-    assert figures["V_step"] == pytest.approx(1e-3)
-    assert figures["V_half"] == pytest.approx(0.5e-3)
-    assert figures["V_step_model"] == pytest.approx(2 * 185e-9 / 370e-6)
-    assert figures["V_range"] == pytest.approx(31e-3)
+    assert figures["I_unit"] == approx(185e-9)
+    assert figures["I_half"] == approx(92.5e-9)
+    assert figures["V_step"] == approx(1e-3)
+    assert figures["V_half"] == approx(0.5e-3)
+    assert figures["V_step_model"] == approx(2 * 185e-9 / 370e-6)
+    assert figures["V_range"] == approx(31e-3)
     # code 0 leaves the half unit on ITRP and 31 units on ITRN, code 31 the reverse
-    assert figures["difference"]["fast"][0] == pytest.approx(-30.5 * 185e-9)
-    assert figures["difference"]["fast"][31] == pytest.approx(31.5 * 185e-9)
-    assert figures["difference"]["fast"][16] == pytest.approx(1.5 * 185e-9)
-    assert figures["difference"]["lp"][31] == pytest.approx(31.5 * 185e-9 / 6)
+    assert figures["difference"]["fast"][0] == approx(-30.5 * 185e-9)
+    assert figures["difference"]["fast"][31] == approx(31.5 * 185e-9)
+    assert figures["difference"]["fast"][16] == approx(1.5 * 185e-9)
+    assert figures["difference"]["lp"][31] == approx(31.5 * 185e-9 / 6)
 
 
 def test_trim_figures_fail_on_a_missing_value(tmp_path):
@@ -581,9 +662,9 @@ def test_transistor_settling_of_known_steps(tmp_path):
     assert sorted(times) == sorted(model_bench.steps())
     for name, tau in taus.items():
         band, swing = (model.SMALL_BAND, 0.04) if name.startswith("small") else (model.BAND, 2.7)
-        assert times[name] == pytest.approx(tau * math.log(swing / band), rel=2e-3), name
-    assert windows["up_lp_31"] == pytest.approx(39.9e-6)
-    assert windows["small_down_fast"] == pytest.approx(3e-6)
+        assert times[name] == approx(tau * math.log(swing / band), rel=2e-3), name
+    assert windows["up_lp_31"] == approx(39.9e-6)
+    assert windows["small_down_fast"] == approx(3e-6)
 
 
 def test_transistor_settling_fails_without_its_windows_or_levels(tmp_path):
@@ -624,9 +705,9 @@ def test_model_settling_follows_the_slew_rate_at_each_code():
         scale = 1.0 if speed == "fast" else 1 / 6
         difference = {0: -6e-6, 16: 0.0, 31: 6e-6}[code] * scale
         current = 32e-6 * scale - max(difference, 0.0) if edge == "up" else 32e-6 * scale + difference
-        assert found == pytest.approx(2.7 * capacitance / current, rel=0.08), name
+        assert found == approx(2.7 * capacitance / current, rel=0.08), name
     # more on ITRP slows the rise and speeds the fall
-    assert times["up_fast_31"] > times["up_fast_16"] == pytest.approx(times["up_fast_0"], rel=0.01)
+    assert times["up_fast_31"] > times["up_fast_16"] == approx(times["up_fast_0"], rel=0.01)
     assert times["down_fast_31"] < times["down_fast_16"] < times["down_fast_0"]
 
 
@@ -639,7 +720,7 @@ def test_model_settling_of_a_small_step_follows_gm():
     for found in times.values():
         assert tau * math.log(0.04 / model.SMALL_BAND) < found < 1.25 * tau * math.log(0.04 / model.SMALL_BAND)
     loop = model_bench.amplifier(ranges["fast"], "mid")
-    assert times["small_up_fast"] == pytest.approx(model.settle_time(loop, 1.63, 1.67, 3e-6, band=model.SMALL_BAND))
+    assert times["small_up_fast"] == approx(model.settle_time(loop, 1.63, 1.67, 3e-6, band=model.SMALL_BAND))
 
 
 def test_comparison_takes_the_larger_error_over_codes_and_edges():
@@ -650,19 +731,19 @@ def test_comparison_takes_the_larger_error_over_codes_and_edges():
                 "up_lp_0": 15e-6, "down_lp_0": 15.2e-6, "up_lp_31": 16.2e-6, "down_lp_31": 16e-6,
                 "small_up_fast": 0.7e-6, "small_down_fast": 1.1e-6}
     figures = model_bench.comparison(transistor, modelled)
-    assert figures["settle_err_fast_pct"] == pytest.approx(10.0)
-    assert figures["settle_err_lp_pct"] == pytest.approx(8.0)
-    assert figures["small_err_fast_pct"] == pytest.approx(30.0)
-    assert figures["err_down_fast_31_pct"] == pytest.approx(10.0)
-    assert figures["settle_up_lp_31_us"] == pytest.approx(15.0)
-    assert figures["model_up_lp_31_us"] == pytest.approx(16.2)
+    assert figures["settle_err_fast_pct"] == approx(10.0)
+    assert figures["settle_err_lp_pct"] == approx(8.0)
+    assert figures["small_err_fast_pct"] == approx(30.0)
+    assert figures["err_down_fast_31_pct"] == approx(10.0)
+    assert figures["settle_up_lp_31_us"] == approx(15.0)
+    assert figures["model_up_lp_31_us"] == approx(16.2)
     modelled["up_fast_0"] = 1.5e-6
-    assert model_bench.comparison(transistor, modelled)["settle_err_fast_pct"] == pytest.approx(25.0)
+    assert model_bench.comparison(transistor, modelled)["settle_err_fast_pct"] == approx(25.0)
 
 
 def test_disagreement_is_a_magnitude():
-    assert model_bench.disagreement(1.8e-6, 2e-6) == pytest.approx(10.0)
-    assert model_bench.disagreement(2.2e-6, 2e-6) == pytest.approx(10.0)
+    assert model_bench.disagreement(1.8e-6, 2e-6) == approx(10.0)
+    assert model_bench.disagreement(2.2e-6, 2e-6) == approx(10.0)
     with pytest.raises(model_bench.BenchError):
         model_bench.disagreement(1e-6, 0.0)
 
@@ -689,9 +770,9 @@ def test_unit_spread_of_known_samples(tmp_path):
     samples = model_bench.sample_figures(tmp_path)
     assert len(samples) == 1500
     sigma_unit, sigma_common, unit = model_bench.unit_spread(samples)
-    assert sigma_unit == pytest.approx(0.02, rel=0.1)
-    assert sigma_common == pytest.approx(0.01, rel=0.1)
-    assert unit == pytest.approx(0.2e-6, rel=0.01)
+    assert sigma_unit == approx(0.02, rel=0.1)
+    assert sigma_common == approx(0.01, rel=0.1)
+    assert unit == approx(0.2e-6, rel=0.01)
 
 
 def test_samples_fail_on_a_missing_value(tmp_path):
@@ -723,16 +804,24 @@ def write_noise(folder, output=20e-9, referred=10e-9, corner=1e6, A0=1e4, pole=1
 def test_noise_figures_of_known_spectra(tmp_path):
     write_noise(tmp_path)
     figures = model_bench.noise_figures(tmp_path)
-    assert figures["open_loop_gain_fast_db"] == pytest.approx(80.0, abs=0.01)
-    assert figures["open_loop_pole_fast_khz"] == pytest.approx(10.0, rel=0.02)
-    assert figures["open_loop_pole_lp_khz"] == pytest.approx(10.0 / 6, rel=0.02)
-    assert figures["noise_fast_uv"] == pytest.approx(20e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
-    # the search's band ends at the open-loop pole, where the referred density is still white
-    assert figures["noise_search_fast_uv"] == pytest.approx(10e-3 * math.sqrt(1e4 - 1e2), rel=0.02)
-    assert figures["noise_search_lp_uv"] == pytest.approx(10e-3 * math.sqrt(1e4 / 6 - 1e2), rel=0.02)
+    assert figures["open_loop_gain_fast_db"] == approx(80.0, abs=0.01)
+    assert figures["open_loop_pole_fast_khz"] == approx(10.0, rel=0.02)
+    assert figures["open_loop_pole_lp_khz"] == approx(10.0 / 6, rel=0.02)
+    assert figures["noise_fast_uv"] == approx(20e-3 * math.sqrt(1e8 - 1e2), rel=1e-3)
+    # 10 nV/sqrt(Hz) through sinc^2 from 1 / T_search up, and from the sweep's 100 Hz up to it. The
+    # density falls above 1 MHz, which takes 0.7 % off the decision's figure.
+    decision = 10e-9 * math.sqrt(1 / (2 * model.T_BIT) - sinc_squared_integral(1 / model.T_SEARCH))
+    held = 10e-9 * math.sqrt(sinc_squared_integral(1 / model.T_SEARCH) - sinc_squared_integral(1e2))
+    for speed in ("fast", "lp"):
+        assert figures[f"noise_decision_{speed}_uv"] == approx(1e6 * decision, rel=0.01)
+        assert figures[f"noise_held_{speed}_uv"] == approx(1e6 * held, rel=2e-3)
 
 
 def test_noise_figures_fail_on_a_bad_gain_table(tmp_path):
+    # a comparator that no longer integrates over a decision
+    write_noise(tmp_path, pole=2e5)
+    with pytest.raises(model_bench.BenchError, match="integrate"):
+        model_bench.noise_figures(tmp_path)
     write_noise(tmp_path, pole=1e9)
     with pytest.raises(model_bench.BenchError):
         model_bench.noise_figures(tmp_path)
@@ -774,10 +863,10 @@ TAILS = {"fast": 32e-6, "lp": 32e-6 / 6}
 def test_charge_of_a_known_node(tmp_path):
     write_charge(tmp_path)
     charges, gates = model_bench.charge_figures(tmp_path, TAILS)
-    assert charges["fast"] == pytest.approx(0.6e-12 * (3.1 - 0.35), rel=0.01)
+    assert charges["fast"] == approx(0.6e-12 * (3.1 - 0.35), rel=0.01)
     # a quarter of I_T is half of the 20 ns rise past the gate's return
-    assert gates["fast"] == pytest.approx(0.2e-6 + 10e-9, abs=4e-9)
-    assert gates["lp"] == pytest.approx(1.2e-6 + 10e-9, abs=4e-9)
+    assert gates["fast"] == approx(0.2e-6 + 10e-9, abs=4e-9)
+    assert gates["lp"] == approx(1.2e-6 + 10e-9, abs=4e-9)
     write_charge(tmp_path, itrp=3.2, itrn=3.1)
     with pytest.raises(model_bench.BenchError):
         model_bench.charge_figures(tmp_path, TAILS)
@@ -798,26 +887,26 @@ def test_block_figures_of_known_blocks(tmp_path):
     write_noise(folders["noise"])
     write_charge(folders["charge"], tails={"fast": 32e-6, "lp": 32e-6})
     ranges, figures = model_bench.block_figures(*folders.values())
-    assert figures["i_t_fast_ua"] == pytest.approx(32.0)
-    assert figures["q_trn_fast_pc"] == pytest.approx(0.6 * 2.75, rel=0.01)
-    assert figures["t_gate_fast_us"] == pytest.approx(0.21, abs=0.004)
-    assert figures["trim_difference_fast_0_ua"] == pytest.approx(-30.5 * 0.185)
-    assert figures["trim_difference_lp_31_ua"] == pytest.approx(31.5 * 0.185 / 6)
-    load = 1.0e-12 + 0.25e-12 + sum(model.C_col)
-    assert figures["slew_up_fast_31_v_per_us"] == pytest.approx(1e-6 * (32e-6 - 31.5 * 185e-9) / load, rel=1e-3)
-    assert figures["slew_down_fast_31_v_per_us"] == pytest.approx(1e-6 * (32e-6 + 31.5 * 185e-9) / load, rel=1e-3)
-    assert figures["slew_up_fast_0_v_per_us"] == pytest.approx(1e-6 * 32e-6 / load, rel=1e-3)
-    assert figures["slew_down_fast_0_v_per_us"] == pytest.approx(1e-6 * (32e-6 - 30.5 * 185e-9) / load, rel=1e-3)
-    assert figures["gm_fast_low_us"] == pytest.approx(400.0)
-    assert figures["gm_fast_high_us"] == pytest.approx(450.0)
-    assert figures["c_out_fast_mid_pf"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["open_loop_pole_fast_khz"] == pytest.approx(10.0, rel=0.02)
+    assert figures["i_t_fast_ua"] == approx(32.0)
+    assert figures["q_trn_fast_pc"] == approx(0.6 * 2.75, rel=0.01)
+    assert figures["t_gate_fast_us"] == approx(0.21, abs=0.004)
+    assert figures["trim_difference_fast_0_ua"] == approx(-30.5 * 0.185)
+    assert figures["trim_difference_lp_31_ua"] == approx(31.5 * 0.185 / 6)
+    load = 1.0e-12 + 0.3e-12 + sum(model.C_col)
+    assert figures["slew_up_fast_31_v_per_us"] == approx(1e-6 * (32e-6 - 31.5 * 185e-9) / load, rel=1e-3)
+    assert figures["slew_down_fast_31_v_per_us"] == approx(1e-6 * (32e-6 + 31.5 * 185e-9) / load, rel=1e-3)
+    assert figures["slew_up_fast_0_v_per_us"] == approx(1e-6 * 32e-6 / load, rel=1e-3)
+    assert figures["slew_down_fast_0_v_per_us"] == approx(1e-6 * (32e-6 - 30.5 * 185e-9) / load, rel=1e-3)
+    assert figures["gm_fast_low_us"] == approx(400.0)
+    assert figures["gm_fast_high_us"] == approx(450.0)
+    assert figures["c_out_fast_mid_pf"] == approx(1.0, rel=1e-3)
+    assert figures["open_loop_pole_fast_khz"] == approx(10.0, rel=0.02)
     # the DAC's mid-code share, 1.5 units more on ITRP, is taken out of each rail's offset
-    assert figures["os_trim_low_mv"] == pytest.approx(-1e3 * 1.5 * 185e-9 / 400e-6)
-    assert figures["os_pair_p_mv"] == pytest.approx(-0.7 + 1e3 * 1.5 * 185e-9 / 400e-6)
-    assert figures["os_pair_n_mv"] == pytest.approx(-0.7 + 1e3 * 1.5 * 185e-9 / 450e-6)
-    assert figures["v_step_mv"] == pytest.approx(1.0)
-    assert ranges["lp"]["difference"][16] == pytest.approx(1.5 * 185e-9 / 6)
+    assert figures["os_trim_low_mv"] == approx(-1e3 * 1.5 * 185e-9 / 400e-6)
+    assert figures["os_pair_p_mv"] == approx(-0.7 + 1e3 * 1.5 * 185e-9 / 400e-6)
+    assert figures["os_pair_n_mv"] == approx(-0.7 + 1e3 * 1.5 * 185e-9 / 450e-6)
+    assert figures["v_step_mv"] == approx(1.0)
+    assert ranges["lp"]["difference"][16] == approx(1.5 * 185e-9 / 6)
 
 
 # MISMATCH RECORD AND TRIM SAMPLES
@@ -834,10 +923,10 @@ def test_offset_across_range_of_known_draws(tmp_path, monkeypatch):
     assert len(lines) == 2 + len(LEVELS) and len(table) == len(LEVELS)
     # PMOS pair alone up to 1.8 V, NMOS pair alone above, and the trim current over the whole Gm
     low, high = table[0], table[-1]
-    assert low[0] == pytest.approx(0.3)
-    assert low[1] == pytest.approx(numpy.mean([-2e-3, 0.5e-3 + 80e-9 / 400e-6]))
-    assert high[1] == pytest.approx(numpy.mean([1e-3, -1e-3 + 80e-9 / 450e-6]))
-    assert high[5] == pytest.approx(1e-3)
+    assert low[0] == approx(0.3)
+    assert low[1] == approx(numpy.mean([-2e-3, 0.5e-3 + 80e-9 / 400e-6]))
+    assert high[1] == approx(numpy.mean([1e-3, -1e-3 + 80e-9 / 450e-6]))
+    assert high[5] == approx(1e-3)
     assert "| 0.30 | 0.000 |" in lines[2] and "| 3.00 | 1.000 |" in lines[-1]
 
 
@@ -864,3 +953,361 @@ def test_trim_samples_fail_when_missing(tmp_path):
     write_trim_samples(tmp_path, [(4.0, -0.5, 0.25)])
     with pytest.raises(measure.MeasureError):
         model_bench.trim_samples(tmp_path)
+
+
+# TWO-POLE LOOP
+
+def two_pole_ramp(time, start, low, high, gm, capacitance, f_nd, edge=model.t_edge):
+    """Closed form of a loop with Gm into C behind a lag at f_nd, for VIN's ramp of length edge.
+
+    The poles p1 and p2 solve s^2 + w s + w Gm / C = 0 with w = 2 pi f_nd. The step response is
+    1 + (p2 e^(p1 t) - p1 e^(p2 t)) / (p1 - p2), and the ramp's is the difference of its integral
+    S at t and t - edge, over edge.
+    """
+    w = 2 * math.pi * f_nd
+    root = math.sqrt(w * w - 4 * w * gm / capacitance)
+    p1, p2 = (-w + root) / 2, (-w - root) / 2
+
+    def integral(t):
+        t = numpy.maximum(t, 0.0)
+        return t + (p2 / p1 * numpy.expm1(p1 * t) - p1 / p2 * numpy.expm1(p2 * t)) / (p1 - p2)
+
+    elapsed = numpy.asarray(time) - start
+    return low + (high - low) * (integral(elapsed) - integral(elapsed - edge)) / edge
+
+
+def test_two_pole_loop_follows_its_closed_form():
+    # a small step, so that tanh stays linear, and the column's own poles far out of the way
+    amplifier = model.Amplifier(V_cm=(0.0, 3.3), Gm=(100e-6, 100e-6), share_n=(0.0, 0.0), I_T=1.0, difference=0.0,
+                                f_nd=10e6, C_out=1e-12, R_sw=1.0, C_route=3e-12)
+    load = ((1.0,), (6e-12,))
+    time, column = model.step_response(amplifier, 1.63, 1.67, 2e-6, start=0.2e-6, load=load)
+    expected = two_pole_ramp(time, 0.2e-6, 1.63, 1.67, 100e-6, 10e-12, 10e6)
+    assert numpy.max(numpy.abs(column - expected)) < 0.1e-3
+    # and the same loop, with no lag, is one pole
+    assert numpy.max(numpy.abs(expected - two_pole_ramp(time, 0.2e-6, 1.63, 1.67, 100e-6, 10e-12, 1e12))) > 1e-3
+
+
+def test_two_pole_loop_needs_every_capacitance_and_the_lag():
+    base = dict(V_cm=(0.0, 3.3), Gm=(100e-6, 100e-6), share_n=(0.0, 0.0), I_T=1.0, difference=0.0, f_nd=10e6,
+                C_out=1e-12, R_sw=1.0, C_route=3e-12)
+    load = ((1.0,), (6e-12,))
+    time, column = model.step_response(model.Amplifier(**base), 1.63, 1.67, 2e-6, start=0.2e-6, load=load)
+    # each of these loops is another closed form, and the model must tell it apart
+    for change, gm, capacitance, f_nd in ((dict(C_route=6e-12), 100e-6, 13e-12, 10e6),
+                                          (dict(C_out=2e-12), 100e-6, 11e-12, 10e6),
+                                          (dict(f_nd=20e6), 100e-6, 10e-12, 20e6),
+                                          (dict(Gm=(80e-6, 80e-6)), 80e-6, 10e-12, 10e6)):
+        changed = model.Amplifier(**{**base, **change})
+        _, other = model.step_response(changed, 1.63, 1.67, 2e-6, start=0.2e-6, load=load)
+        expected = two_pole_ramp(time, 0.2e-6, 1.63, 1.67, gm, capacitance, f_nd)
+        assert numpy.max(numpy.abs(other - expected)) < 0.1e-3, change
+        assert numpy.max(numpy.abs(other - column)) > 0.5e-3, change
+
+
+def test_model_settling_takes_each_step_at_its_own_place():
+    ranges = known_ranges(I_T=1e-3, gm=200e-6)
+    fast = ranges["fast"]
+    fast["f_nd"] = {"low": 2e6, "mid": 8e6, "high": 4e6}
+    fast["C_out"] = {"low": 1e-12, "mid": 2e-12, "high": 3e-12}
+    fast["C_route"] = {"low": 0.5e-12, "mid": 1e-12, "high": 4e-12}
+    windows = {"up_fast_16": 8e-6, "down_fast_16": 8e-6, "small_up_fast": 3e-6}
+    times = model_bench.model_settling(ranges, windows, VDD)
+    for name, place in (("up_fast_16", "high"), ("down_fast_16", "low")):
+        loop = model_bench.amplifier(fast, place, 16)
+        assert loop.f_nd == approx(fast["f_nd"][place]) and loop.C_route == approx(fast["C_route"][place])
+        assert loop.C_out == approx(fast["C_out"][place])
+        assert times[name] == approx(model.settle_time(loop, *model_bench.driven_levels(name, VDD), 8e-6))
+    mid = model_bench.amplifier(fast, "mid")
+    assert times["small_up_fast"] == approx(model.settle_time(mid, 1.63, 1.67, 3e-6, band=model.SMALL_BAND))
+    assert times["small_up_fast"] != approx(model.settle_time(model_bench.amplifier(fast, "high"), 1.63, 1.67, 3e-6,
+                                                              band=model.SMALL_BAND), rel=1e-3)
+
+
+# OFFSET CHAIN
+
+def test_block_offsets_with_both_pairs_sharing_the_tail(tmp_path):
+    folders = {name: tmp_path / name for name in ("ota", "trim", "noise", "charge")}
+    for folder in folders.values():
+        folder.mkdir()
+    # the NMOS pair takes over from 1.2 V to 2.4 V, 0.375 of I_T at VDD/2 (1.65 V)
+    write_ota(folders["ota"], share=numpy.clip((LEVELS - 1.2) / 1.2, 0.0, 1.0))
+    write_trim(folders["trim"])
+    write_noise(folders["noise"])
+    write_charge(folders["charge"], tails={"fast": 32e-6, "lp": 32e-6})
+    _, figures = model_bench.block_figures(*folders.values())
+
+    # gm/I of each pair alone at its rail: 400 uS on 32 uA of PMOS, 450 uS on 32 uA of NMOS
+    assert figures["gm_over_i_p_per_v"] == approx(12.5)
+    assert figures["gm_over_i_n_per_v"] == approx(14.0625)
+    gm_n, gm_p = 14.0625 * 12e-6, 12.5 * 20e-6
+    assert figures["share_n_fast_mid"] == approx(0.375)
+    assert figures["weight_n_mid"] == approx(gm_n / (gm_n + gm_p))
+    assert figures["gm_pairs_mid_us"] == approx(1e6 * (gm_n + gm_p))
+
+    # at mid-code ITRP carries 16 units and the half unit, ITRN 15 units, which lowers the output
+    share = {place: -1e3 * (185e-9 + 92.5e-9) / gm for place, gm in (("low", 400e-6), ("mid", 400e-6),
+                                                                       ("high", 450e-6))}
+    for place, value in share.items():
+        assert figures[f"os_trim_{place}_mv"] == approx(value)
+    V_os_p = -0.7 - share["low"]
+    V_os_n = -0.7 - share["high"]
+    assert figures["os_pair_p_mv"] == approx(V_os_p)
+    assert figures["os_pair_n_mv"] == approx(V_os_n)
+    assert figures["os_mid_model_mv"] == approx((gm_n * V_os_n + gm_p * V_os_p) / (gm_n + gm_p) + share["mid"])
+    assert figures["i_unit_na"] == approx(185.0) and figures["i_half_na"] == approx(92.5)
+    assert figures["v_range_model_mv"] == approx(1e3 * 31 * 2 * 185e-9 / 400e-6)
+
+
+def test_trim_spread_means_follow_the_pairs_and_the_dac():
+    # no noise, no DAC mismatch and a spread far below a step: every draw finds the same code
+    spread = model.Spread((0.4e-3, -0.2e-3), ((1e-14, 0.0), (0.0, 1e-14)), 0.0, 0.0)
+    result = model.trim_spread(spread, 0.25, 400e-6, 400e-6, 500e-6, 200e-9, 100e-9, 50, 1)
+    V_os = 0.25 * 0.4e-3 + 0.75 * -0.2e-3
+    assert numpy.all(result["code"] == 15)
+    # drive at code c: (31 - 2 c) units less the half unit, over Gm
+    assert numpy.mean(result["untrimmed"]) == approx(V_os + (31 - 32) * 0.5e-3 - 0.25e-3, abs=0.1e-6)
+    assert numpy.mean(result["trimmed"]) == approx(V_os + 1 * 0.5e-3 - 0.25e-3, abs=0.1e-6)
+    assert numpy.mean(result["rail_low"]) == approx(-0.2e-3 + 0.25e-3, abs=0.1e-6)
+    assert numpy.mean(result["rail_high"]) == approx(0.4e-3 + 0.8 * 0.25e-3, abs=0.1e-6)
+    assert numpy.mean(result["I_trim"]) == approx(0.25e-3 * 400e-6, rel=1e-3)
+
+
+def test_noise_held_over_a_search_moves_every_decision_alike():
+    trim = nominal_trim()
+    # a held level moves the code as an offset would, and a decision's own noise of zero does nothing
+    for V_os in (-3.3e-3, 0.2e-3, 4.1e-3):
+        plain, _ = model.trimmed(V_os + 0.6e-3, trim)
+        held, left = model.trimmed(V_os, trim, 0.0, numpy.random.default_rng(1), 0.6e-3)
+        assert held == plain
+        assert left == approx(V_os + trim.voltage(held))
+    spread = model.Spread((0.0, 0.0), ((1e-14, 0.0), (0.0, 1e-14)), 0.0, 0.0)
+    still = model.trim_spread(spread, 0.5, 372e-6, 372e-6, 436e-6, 185e-9, 92.5e-9, 400, 2)
+    moved = model.trim_spread(spread, 0.5, 372e-6, 372e-6, 436e-6, 185e-9, 92.5e-9, 400, 2, held=1e-3)
+    assert len(set(still["code"])) == 1
+    # one held value a search, of 1 mV rms, spreads the codes by about one step
+    assert numpy.std(moved["code"]) == approx(1e-3 / nominal_trim().V_step, rel=0.15)
+    assert numpy.std(moved["trimmed"]) == approx(1e-3, rel=0.15)
+
+
+# RECORD
+
+CASES = pathlib.Path(__file__).parent / "cases"
+RECORD_DIES = [(1.0, 0.6), (-1.0, -0.4), (0.5, 1.2), (-0.5, -1.2), (2.0, 1.4), (-2.0, -0.8), (0.0, 0.2), (0.0, -0.7)]
+
+
+def fake_signoff(exits=(0, 0), changes=None):
+    """signoff sim's place taken by the record's synthetic tables in tests/cases, with changes to
+    the block figures."""
+    calls = []
+
+    def run(arguments, log):
+        calls.append(arguments)
+        out = pathlib.Path(arguments[arguments.index("--out") + 1])
+        if arguments[1] == "model":
+            folder = out / "spec/model/tt"
+            (folder / "ota").mkdir(parents=True)
+            text = (CASES / "model_record_blocks.log").read_text()
+            for name, value in (changes or {}).items():
+                text = text.replace(f"{name} = ", f"{name} = {value}\n{name}_before = ")
+            (folder / "command.log").write_text(text)
+            write_ota(folder / "ota")
+            (folder / "noise").mkdir()
+            write_noise(folder / "noise")
+            return "signoff sim model", exits[0], 380.0
+        table = measure.read_table(CASES / "model_record_samples.txt")
+        names = [name for name in table if name != "seed"]
+        for row, seed in enumerate(table["seed"]):
+            folder = out / "spec/model_offset" / f"tt_sample_{int(seed)}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("".join(f"{name} = {table[name][row]}\n" for name in names))
+        return "signoff sim model_offset", exits[1], 96.0
+
+    return run, calls
+
+
+def write_trim_run(run, case):
+    table = measure.read_table(CASES / case)
+    for row, seed in enumerate(table["seed"]):
+        folder = run / "spec/trim" / f"tt_sample_{int(seed)}"
+        folder.mkdir(parents=True)
+        lines = [f"{figure}_signed_mv = {table[figure + '_mv'][row]}" for figure in model_bench.TRIM_FIGURES.values()]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def record_setup(tmp_path, monkeypatch, case="model_record_trim_same.txt", exits=(0, 0), changes=None):
+    run, calls = fake_signoff(exits, changes)
+    monkeypatch.setattr(model_bench, "signoff_sim", run)
+    monkeypatch.setattr(model_bench, "RECORD", tmp_path / "record")
+    monkeypatch.setattr(model_bench, "RECORD_SAMPLES", len(RECORD_DIES))
+    monkeypatch.setattr(model_bench, "RECORD_DRAWS", 400)
+    monkeypatch.setattr(model_bench, "TRIM_RUN", tmp_path / "trim")
+    (tmp_path / "record").mkdir(parents=True)
+    write_trim_run(tmp_path / "trim", case)
+    return calls
+
+
+def test_record_runs_on_synthetic_samples(tmp_path, monkeypatch):
+    calls = record_setup(tmp_path, monkeypatch)
+    lines = []
+    found = model_bench.record_runs(lines)
+    assert calls[0][:2] == ["signoff/flushrail.toml", "model"]
+    assert calls[1][:4] == ["records/model.toml", "model_offset", "--samples", "8"]
+    assert calls[1][calls[1].index("-j") + 1] == "2"
+
+    # the pairs: each rail less the DAC's mid-code share there (-0.75 mV at 0.3 V, -0.6 mV at VDD - 0.3 V)
+    dies = found["dies"]
+    n = [pair[0] * 1e-3 for pair in RECORD_DIES]
+    p = [pair[1] * 1e-3 for pair in RECORD_DIES]
+    assert numpy.allclose(dies["V_os_n"], n, rtol=0, atol=1e-9)
+    assert numpy.allclose(dies["V_os_p"], p, rtol=0, atol=1e-9)
+    assert found["sigma_n"][0] == approx(statistics.stdev(n))
+    assert found["sigma_p"][0] == approx(statistics.stdev(p))
+    assert found["correlation"][0] == approx(statistics.correlation(n, p))
+    # chi-square with 7 degrees of freedom: 1.68987 and 16.01276
+    assert found["sigma_n"][1] == approx(statistics.stdev(n) * math.sqrt(7 / 16.01276), rel=1e-5)
+    assert found["sigma_n"][2] == approx(statistics.stdev(n) * math.sqrt(7 / 1.68987), rel=1e-5)
+    z = math.atanh(statistics.correlation(n, p))
+    assert found["correlation"][1] == approx(math.tanh(z - 1.959964 / math.sqrt(5)), rel=1e-5)
+    assert found["correlation"][2] == approx(math.tanh(z + 1.959964 / math.sqrt(5)), rel=1e-5)
+    assert found["spread"].V_os_mean == approx((statistics.mean(n), statistics.mean(p)), abs=1e-12)
+
+    # the search on each die, weight 0.25 on the NMOS pair, a 1 mV step at VDD/2 and 0.8 mV at
+    # VDD - 0.3 V: the code is the largest c with V_os + 15.75 mV - c mV above zero
+    codes, trimmed, low, high = [], [], [], []
+    for V_os_n, V_os_p in RECORD_DIES:
+        V_os = 0.25 * V_os_n + 0.75 * V_os_p
+        code = math.ceil(V_os + 15.75) - 1
+        codes.append(code)
+        trimmed.append(1e-3 * (V_os + 15.25 - code))
+        low.append(1e-3 * (V_os_p + 15.25 - code))
+        high.append(1e-3 * (V_os_n + 0.8 * (15.25 - code)))
+    assert list(dies["code"]) == codes
+    assert numpy.allclose(dies["trimmed"], trimmed, rtol=0, atol=1e-9)
+    assert numpy.allclose(dies["rail_low"], low, rtol=0, atol=1e-9)
+    assert numpy.allclose(dies["rail_high"], high, rtol=0, atol=1e-9)
+    assert numpy.allclose(dies["untrimmed"], [1e-3 * (0.25 * a + 0.75 * b - 0.75) for a, b in RECORD_DIES],
+                          rtol=0, atol=1e-9)
+
+    # the same dies in the trim bench: its untrimmed offsets lie 0.01 mV from the deck's
+    assert found["same_dies"]
+    text = "\n".join(lines)
+    assert "differ by 0.010 mV rms" in text and "the same dies" in text
+    assert "| 1 | -0.040 / -0.050 | 16 | -0.070 / -0.050 | +0.570 / -0.150 | +0.920 / +0.400 |" in lines
+    assert "rms difference 0.007 mV" in text
+    assert "5.0 uV rms drawn for each decision and 5.0 uV rms held over a search" in text
+    assert "380 CPU-s" in text and "96 CPU-s, 12.0 CPU-s a sample" in text
+    # the earlier estimate: the white 10 nV/sqrt(Hz) of the noise tables from 100 Hz to the 10 kHz pole
+    assert f"| {1e6 * 10e-9 * math.sqrt(1e4 - 1e2):.1f} uV each decision, up to the open-loop pole |" in text
+    assert "| none |" in text
+    assert (tmp_path / "record/dies.txt").read_text().count("\n") == 9
+
+
+def test_record_draws_meet_the_fitted_spread(tmp_path, monkeypatch):
+    record_setup(tmp_path, monkeypatch)
+    monkeypatch.setattr(model_bench, "RECORD_DRAWS", 4000)
+    found = model_bench.record_runs([])
+    draws = found["draws"]
+    assert numpy.std(draws["V_os_n"]) == approx(found["sigma_n"][0], rel=0.05)
+    assert numpy.std(draws["V_os_p"]) == approx(found["sigma_p"][0], rel=0.05)
+    assert numpy.corrcoef(draws["V_os_n"], draws["V_os_p"])[0, 1] == approx(found["correlation"][0], rel=0.05)
+    # the DAC and the weighting of the draws are the dies' own
+    assert numpy.allclose(draws["untrimmed"], 0.25 * draws["V_os_n"] + 0.75 * draws["V_os_p"] - 0.75e-3,
+                          rtol=0, atol=1e-9)
+    assert numpy.max(numpy.abs(draws["trimmed"])) <= 0.5e-3 + 20e-6
+    # a higher correlation cancels more of V_os_n at VDD - 0.3 V
+    low, high = found["rail_high_ends"]
+    assert low > numpy.std(draws["rail_high"]) > high
+
+
+def test_record_holds_the_slow_noise_over_each_search(tmp_path, monkeypatch):
+    # 1 mV rms held over a search moves the whole search, so the trimmed spread grows to about 1 mV
+    record_setup(tmp_path, monkeypatch, changes={"noise_held_fast_uv": 1000})
+    monkeypatch.setattr(model_bench, "RECORD_DRAWS", 2000)
+    found = model_bench.record_runs([])
+    assert numpy.std(found["draws"]["trimmed"]) == approx(1e-3, rel=0.15)
+    record_setup(tmp_path / "quiet", monkeypatch, changes={"noise_held_fast_uv": 0})
+    monkeypatch.setattr(model_bench, "RECORD_DRAWS", 2000)
+    assert numpy.std(model_bench.record_runs([])["draws"]["trimmed"]) < 0.35e-3
+
+
+def test_record_tells_other_dies_apart(tmp_path, monkeypatch):
+    record_setup(tmp_path, monkeypatch, case="model_record_trim_other.txt")
+    lines = []
+    found = model_bench.record_runs(lines)
+    assert not found["same_dies"]
+    text = "\n".join(lines)
+    assert "different dies, so only the distributions are compared" in text
+    assert "| Seed |" not in text
+    assert "at VDD - 0.3 V after the trim, trim bench | 4 |" in text
+
+
+def test_record_fails_on_a_failed_run_or_a_missing_sample(tmp_path, monkeypatch):
+    record_setup(tmp_path, monkeypatch, exits=(1, 0))
+    with pytest.raises(model_bench.BenchError, match="model bench"):
+        model_bench.record_runs([])
+    record_setup(tmp_path / "second", monkeypatch, exits=(0, 1))
+    with pytest.raises(model_bench.BenchError, match="mismatch samples"):
+        model_bench.record_runs([])
+    record_setup(tmp_path / "third", monkeypatch)
+    monkeypatch.setattr(model_bench, "RECORD_SAMPLES", 9)
+    with pytest.raises(model_bench.BenchError, match="expected seeds 1 to 9"):
+        model_bench.record_runs([])
+    record_setup(tmp_path / "fourth", monkeypatch)
+    monkeypatch.setattr(model_bench, "TRIM_RUN", tmp_path / "none")
+    with pytest.raises(model_bench.BenchError, match="no trim samples"):
+        model_bench.record_runs([])
+
+
+def test_record_writes_its_failure(tmp_path, monkeypatch):
+    record_setup(tmp_path, monkeypatch, exits=(0, 1))
+    assert model_bench.record() == 1
+    summary = (tmp_path / "record/summary.txt").read_text()
+    assert "FAILED: the mismatch samples failed" in summary
+
+
+# STATISTICS
+
+def test_chi_square_quantiles_of_the_tables():
+    assert model_bench.chi_square_quantile(0.025, 19) == approx(8.9065, rel=1e-4)
+    assert model_bench.chi_square_quantile(0.975, 19) == approx(32.8523, rel=1e-4)
+    assert model_bench.chi_square_quantile(0.025, 199) == approx(161.826, rel=1e-4)
+    assert model_bench.chi_square_quantile(0.975, 199) == approx(239.960, rel=1e-4)
+    assert model_bench.chi_square_quantile(0.5, 2) == approx(2 * math.log(2), rel=1e-6)
+    with pytest.raises(ValueError):
+        model_bench.chi_square_quantile(1.0, 5)
+
+
+def test_sigma_interval_of_known_values():
+    values = [1e-3, -1e-3, 2e-3, -2e-3, 0.0]
+    sigma, low, high = model_bench.sigma_interval(values)
+    assert sigma == approx(math.sqrt(10e-6 / 4))
+    # chi-square with 4 degrees of freedom: 0.484419 and 11.143287
+    assert low == approx(sigma * math.sqrt(4 / 11.143287), rel=1e-5)
+    assert high == approx(sigma * math.sqrt(4 / 0.484419), rel=1e-5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sigma_interval([1e-3])
+
+
+def test_correlation_interval_of_known_values():
+    first = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    second = [2.0, 1.0, 4.0, 3.0, 7.0, 5.0, 6.0]
+    r, low, high = model_bench.correlation_interval(first, second)
+    assert r == approx(statistics.correlation(first, second))
+    assert low == approx(math.tanh(math.atanh(r) - 1.959964 / 2), rel=1e-5)
+    assert high == approx(math.tanh(math.atanh(r) + 1.959964 / 2), rel=1e-5)
+    assert model_bench.correlation_interval(second, first) == approx((r, low, high))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.correlation_interval([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+
+
+def test_share_interval_is_wilson():
+    share, low, high = model_bench.share_interval(0, 20)
+    assert share == 0.0 and low == approx(0.0, abs=1e-12)
+    assert high == approx(3.8415 / (20 + 3.8415), rel=1e-4)
+    share, low, high = model_bench.share_interval(5, 100)
+    assert share == approx(0.05)
+    # Wilson's score interval for 5 in 100: 2.15 % to 11.18 %
+    assert low == approx(0.02154, rel=1e-3) and high == approx(0.11175, rel=1e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.share_interval(3, 2)
