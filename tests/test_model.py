@@ -1093,7 +1093,27 @@ def test_noise_held_over_a_search_moves_every_decision_alike():
 # RECORD
 
 CASES = pathlib.Path(__file__).parent / "cases"
+# pair offsets (V_os_n, V_os_p) of the record's synthetic samples, mV, each at least 0.1 mV from a
+# decision's threshold
 RECORD_DIES = [(1.0, 0.6), (-1.0, -0.4), (0.5, 1.2), (-0.5, -1.2), (2.0, 1.4), (-2.0, -0.8), (0.0, 0.2), (0.0, -0.7)]
+
+
+def record_samples_table():
+    """tests/cases/model_record_samples.txt, the deck's readings of RECORD_DIES: each rail with the
+    DAC's mid-code share of the blocks' case (-0.75 mV at 0.3 V and VDD/2, -0.6 mV at VDD - 0.3 V),
+    VDD/2 with the NMOS weight 0.25 (0.02 mV high at seed 8), and groups of 0.2 uA units and a
+    0.1 uA half unit without mismatch."""
+    lines = ["seed low_mv mid_mv high_mv " + " ".join(f"itrp_{bit}_ua itrn_{bit}_ua" for bit in range(5))]
+    for seed, (n, p) in enumerate(RECORD_DIES, start=1):
+        mid = 0.25 * n + 0.75 * p - 0.75 + (0.02 if seed == 8 else 0.0)
+        groups = " ".join(f"{0.2 * (1 << bit):.4f} {0.2 * (31 - (1 << bit)) + 0.1:.4f}" for bit in range(5))
+        lines.append(f"{seed} {p - 0.75:+.4f} {mid:+.4f} {n - 0.6:+.4f} {groups}")
+    return "\n".join(lines) + "\n"
+
+
+def test_record_samples_case_holds_its_pairs():
+    # written by record_samples_table; this keeps the two together
+    assert (CASES / "model_record_samples.txt").read_text() == record_samples_table()
 
 
 def fake_signoff(exits=(0, 0), changes=None):

@@ -211,28 +211,59 @@ SW_OUT and SW_FB are open and SW_CAL ties INN to VIN, so the ota decides open lo
 at AOUT. The search part of `benches/model_noise.sp` keeps the loop's operating point but opens
 it at AC, with the feedback gate fed from AOUT through 1e18 H and returned to VSS through 1 F.
 INN then sits at AC ground, an AC run gives the open-loop gain from VIN to AOUT, and .noise gives
-the density referred to VIN open loop. Both sweeps start at 0.01 Hz. The bench takes A0 as the
-gain at 0.01 Hz and AOUT's open-loop pole f_p where the gain falls 3 dB below it, and integrates
-the referred density from 0.01 Hz to f_p. It refuses a gain table that never falls 3 dB, stays
-at 40 dB or less, or starts less than a decade below f_p.
+the density S_in referred to VIN open loop. Both sweeps start at 0.01 Hz. The bench takes A0 as
+the gain at 0.01 Hz and AOUT's open-loop pole f_p where the gain falls 3 dB below it. It refuses
+a gain table that never falls 3 dB, stays at 40 dB or less, or starts less than a decade below
+f_p.
+
+A bit of the search lasts T_bit = 16 us (16 clocks at 1 MHz), and f_p lies at 1.5 Hz to 1 kHz,
+far below 1 / T_bit. AOUT therefore integrates VIN over a decision, and the comparator reads the
+mean of the input over T_bit, whose power response is sinc^2(pi f T_bit). The whole search takes
+about T_search = 100 us. Noise below 1 / T_search hardly moves within one search and acts on it
+as an offset would, so it is drawn once a search and added to every decision. Each decision adds
+its own draw of the rest:
+
+- sigma_decision^2 is the integral of S_in sinc^2(pi f T_bit) from 1 / T_search (10 kHz) up.
+- sigma_held^2 is the same integral from the sweep's 0.01 Hz up to 1 / T_search.
+
+The equations are in `model.py` and the integration in `model_bench.py`, which follows sinc^2's
+lobes on a linear grid up to 400 / T_bit (25 MHz). Beyond that less than 3e-4 of a white density's
+power is left. The bench refuses an f_p above 1 / T_bit, where the ota would no longer integrate
+a decision. The held part is mostly flicker noise and so depends on the sweep's 0.01 Hz start,
+through the number of decades below 10 kHz. Until this split the bench integrated S_in from
+0.01 Hz to f_p and drew that afresh for each decision. That band is one that a 16 us decision never
+sees, and it left out the white noise above f_p that a decision does see.
 
 | Search, open loop at VDD/2 | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | A0, fast / low power (dB) | 145.0 / 124.9 | 158.0 / 162.1 | 105.8 / 99.3 |
 | f_p, fast / low power (Hz) | 38.6 / 56.5 | 11.3 / 1.50 | 942 / 236 |
-| Search noise, fast / low power (uV rms) | 11.2 / 12.3 | 7.0 / 6.2 | 13.4 / 14.0 |
+| Earlier estimate, 0.01 Hz to f_p, fast / low power (uV rms) | 11.2 / 12.3 | 7.0 / 6.2 | 13.4 / 14.0 |
 
 These figures come from `signoff sim signoff/flushrail.toml model --corner CORNER` at each corner,
 at commit c65d0d6, on the extracted ota (model figures from .noise and AC). The bench took
 380 CPU-s at tt (`/usr/bin/time` around `signoff sim`). The boosted output cascodes give far
-more gain than the plan's 90 dB, so f_p lies at 1.5 Hz to 1 kHz and the band holds mostly flicker
-noise. The figure therefore follows the 0.01 Hz start of the sweeps. Note that a bit of the search
-lasts 16 clocks (16 us), far shorter than AOUT's time constant, so the ota integrates during a
-decision and never reaches A0. Integrated from 0.01 Hz to 31 kHz, the noise bandwidth of a 16 us
-integration, the same tables give 9.5 to 15 uV rms in the fast range and 11 to 19 uV rms in low
-power (integrated from the runs' search tables, not printed by the bench). Every reading lies
-far below the 1 mV trim step. The same runs meet model_settle_fast and model_settle_lp at 5.5% and
-6.3% (tt), 6.6% and 6.4% (slow_cold), and 4.6% and 4.6% (fast_hot).
+more gain than the plan's 90 dB, which puts f_p so low. The same runs meet model_settle_fast and
+model_settle_lp at 5.5% and 6.3% (tt), 6.6% and 6.4% (slow_cold), and 4.6% and 4.6% (fast_hot).
+
+The split estimate was run at tt alone, as the model bench of `make model-record` at commit
+2c3de56 (`signoff sim signoff/flushrail.toml model --corner tt`, extracted ota, 203 CPU-s). The
+same bench at commit 5142643, before the split, took 218 CPU-s. Every other figure that the bench
+prints is the same in both runs, to the printed digit. slow_cold and fast_hot were not rerun with
+the split.
+
+| Search noise at tt, VDD/2 (uV rms) | Fast | Low power |
+|---|---|---|
+| Earlier estimate, 0.01 Hz to f_p, each decision (commit 5142643) | 11.2 | 12.3 |
+| Each decision, sinc^2 from 10 kHz up (commit 2c3de56) | 3.9 | 7.6 |
+| Held over a search, sinc^2 from 0.01 Hz to 10 kHz (commit 2c3de56) | 13.2 | 15.1 |
+
+The model record of the same run (`make model-record` at commit 2c3de56, 10,000 draws, numpy
+seed 1, see the records) takes the same draws through the search three times. The split moves
+nothing at VDD/2 to the printed digit: the trimmed sigma is 0.290 mV and the worst 0.724 mV with
+the split, with the earlier estimate and with no noise at all. At VDD - 0.3 V the sigma is 0.938,
+0.937 and 0.937 mV, with 11.62%, 11.51% and 11.57% of the draws beyond 1.5 mV. Either estimate
+lies two orders below the 1 mV trim step, so mismatch alone sets the spread.
 
 The settling figures below come from `signoff sim signoff/flushrail.toml model --corner CORNER`
 at tt, slow_cold and fast_hot, at commit a5bc354, on the extracted ota (the model against

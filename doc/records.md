@@ -228,44 +228,87 @@ low-power reading lies within 0.16 mV of the fast one in every run.
 ## Model record: offset spread over mismatch
 
 `make model-record` runs the model bench at tt on the extracted ota for the block parameters,
-then 20 seeded mismatch samples (seeds 1 to 20) of `benches/model_offset.sp` through
-`records/model.toml`, which read each pair's offset at the rail where it works alone and the
-DAC's group currents. The model then draws 10,000 cases (numpy seed 1) from those spreads and
-takes each through the search with its half step and the search's noise estimate. The record
-compares the draws with the trim bench's 20 samples of a signoff run, named by TRIM_RUN. It was
-run as
+then 200 seeded mismatch samples (seeds 1 to 200, two at a time) of `benches/model_offset.sp`
+through `records/model.toml`. Each sample reads each pair's offset at the rail where it works
+alone, the offset at VDD/2, and the DAC's group currents. The model takes every sample's own pair
+offsets and group DACs through the search, then draws 10,000 cases (numpy seed 1) from the
+spreads fitted to the 200 samples and takes each through the search with its half step and the
+search's noise. The record compares both with the trim bench's 20 samples of a signoff run, named
+by TRIM_RUN. It was run as
 
 ```
-TRIM_RUN=<clean clone of 04b2eb0>/build/signoff/flushrail make model-record
+signoff sim signoff/flushrail.toml trim --corner tt --samples 20 -j 2 --out build/trim_tt
+TRIM_RUN=build/trim_tt make model-record
 ```
 
-on commit 04b2eb0, against the clean-clone `.ci/run` of the same commit (its wall time was 325 s
-and its CPU time 394 s). The summary is written to `build/model_record/summary.txt`, and the draws
-beside it. An earlier record, at commit 4309764 with the booster clamps in and the search's noise
-integrated over the drive loop's band (30.0 uV rms), found codes 11 to 20 and 14.4% of the draws
-beyond 1.5 mV at VDD - 0.3 V. The figures below replace it.
+on commit 2c3de56. The trim run took 1514 CPU-s (13.2 minutes on the wall), and the record
+1816 CPU-s (16.9 minutes), all measured with `/usr/bin/time`. Of that the model bench took
+203 CPU-s and the 200 samples 1610 CPU-s, 8.1 CPU-s a sample, since the offset deck is a DC
+sweep. The summary is written to `build/model_record/summary.txt`, with every sample's readings
+and search in `dies.txt` and the draws beside it. All figures are from the extracted ota with the
+other cells as schematics: transistor figures from ngspice, model figures from the behavioural
+model with its parameters from the same run.
+
+ngspice draws every device's mismatch from one stream, seeded by the sample's number, in netlist
+order. The offset deck therefore places the logic's 24 output inverters and the top cell's ten
+level shifters, idle, ahead of its bank, DAC and ota, in the trim bench's order. Sample N of the
+deck then holds the same bank, DAC and ota as sample N of the trim bench. The record checks it
+from the untrimmed offset at VDD/2, which both read at mid-code. Over seeds 1 to 20 the two differ
+by 0.03 uV rms, the trim bench's printed digits, against a σ of 1.058 mV, so the comparison below
+is die by die.
+
+The previous record, at commit 04b2eb0, read 20 samples of the deck before those devices were
+placed ahead of the bank, so they were other dies than the trim bench's. Its pair correlation of
++0.72 cancelled too much of the NMOS pair's offset at VDD - 0.3 V, and its model σ there was
+0.699 mV against the transistors' 0.939 mV. An earlier one, at commit 4309764, found 14.4% of the
+draws beyond 1.5 mV there. The figures below replace both.
 
 | Parameter | Value |
 |---|---|
 | Gm at 0.3 V, VDD/2, VDD - 0.3 V (fast range) | 372.0, 372.8, 435.8 uS |
 | NMOS pair's share of Gm at VDD/2 | 0.0017 |
-| DAC unit | 186.0 nA (sample mean), σ 1.29% a unit, 4.66% common to the bank |
-| V_os_n, V_os_p | +0.088 mV and +0.231 mV mean, σ 0.895 mV and 1.032 mV, correlation +0.72 |
-| Offset at VDD/2 rebuilt from the rails, against the 20 samples | 0.018 mV rms |
-| Noise of each decision | 11.2 uV rms, an estimate from .noise up to AOUT's open-loop pole |
+| DAC unit | 185.1 nA (sample mean), σ 1.36% a unit, 4.83% common to the bank |
+| V_os_n | -0.041 mV mean, σ 0.811 mV (0.739 to 0.899 mV) |
+| V_os_p | +0.204 mV mean, σ 0.877 mV (0.799 to 0.973 mV) |
+| Correlation of V_os_n and V_os_p | +0.324 (+0.193 to +0.442) |
+| Offset at VDD/2 rebuilt from the rails, against the 200 samples | 0.055 mV rms |
+| Search noise | 3.9 uV rms each decision, 13.2 uV rms held over a search, estimates from .noise |
 
-| Offset (mV) | Model mean | Model σ | Model worst | Model beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
-|---|---|---|---|---|---|---|---|
-| VDD/2, mid-code | -0.510 | 1.028 | 4.860 | 19.18% | -0.505 | 1.058 | 2.847 |
-| VDD/2 after the trim | +0.005 | 0.290 | 0.718 | 0.00% | -0.002 | 0.236 | 0.442 |
-| 0.3 V after the trim | +0.004 | 0.291 | 0.719 | 0.00% | +0.009 | 0.241 | 0.464 |
-| VDD - 0.3 V after the trim | -0.099 | 0.699 | 2.785 | 3.29% | +0.072 | 0.939 | 1.419 |
+The intervals are 95% intervals: σ from the chi-square law with 199 degrees of freedom, the
+correlation through Fisher's z, and shares beyond 1.5 mV from Wilson's score interval.
 
-The codes found run from 11 to 19, and none saturated. No draw misses the 1.5 mV limit after the
-trim at VDD/2. At VDD - 0.3 V, where the NMOS pair's offset is untrimmed, 3.3% of the draws lie
-beyond 1.5 mV. That offset is printed by the specification and has no limit. The model's σ there
-is 26% below the transistors', and after the trim at VDD/2 it is 23% above. Neither difference
-was traced further.
+| Offset (mV) | Cases | Mean | σ (95% interval) | Worst | Beyond 1.5 mV (95% interval) |
+|---|---|---|---|---|---|
+| VDD/2, mid-code, offset deck | 200 samples | -0.547 | 0.881 (0.802 to 0.977) | 3.019 | 14.0% (9.9 to 19.5%) |
+| VDD/2, mid-code, model | 10,000 draws | -0.537 | 0.877 (0.865 to 0.890) | 4.192 | 14.7% (14.0 to 15.4%) |
+| VDD/2 after the trim, model | 200 samples | +0.004 | 0.283 (0.257 to 0.314) | 0.591 | 0% (0 to 1.9%) |
+| VDD/2 after the trim, model | 10,000 draws | -0.002 | 0.290 (0.286 to 0.294) | 0.724 | 0% (0 to 0.04%) |
+| 0.3 V after the trim, model | 10,000 draws | -0.002 | 0.291 (0.287 to 0.295) | 0.726 | 0% (0 to 0.04%) |
+| VDD - 0.3 V after the trim, model | 200 samples | -0.211 | 0.948 (0.863 to 1.051) | 3.437 | 10.5% (7.0 to 15.5%) |
+| VDD - 0.3 V after the trim, model | 10,000 draws | -0.208 | 0.938 (0.925 to 0.951) | 3.758 | 11.6% (11.0 to 12.3%) |
+
+The codes found run from 13 to 18 on the samples and from 12 to 19 over the draws, and none
+saturated. No draw misses the 1.5 mV limit after the trim at VDD/2. At VDD - 0.3 V, where the
+NMOS pair's offset is untrimmed, 11.6% of the draws lie beyond 1.5 mV. That offset is printed by
+the specification and has no limit. Its σ hangs on the pair correlation: with the correlation at
+the ends of its interval the same draws give 1.016 mV (+0.193) and 0.855 mV (+0.442). The search
+noise moves none of these figures (see the search-noise notes in the design notes).
+
+| Offset (mV) | Trim bench, 20 samples: mean, σ (95% interval), worst | Model on the same seeds: mean, σ, worst | rms difference, die by die | Correlation |
+|---|---|---|---|---|
+| VDD/2, mid-code | -0.505, 1.058 (0.804 to 1.545), 2.847 | -0.505, 1.058, 2.847 (offset deck) | 0.000 | +1.000 |
+| VDD/2 after the trim | -0.002, 0.236 (0.180 to 0.345), 0.442 | -0.044, 0.268, 0.464 | 0.212 | +0.649 |
+| 0.3 V after the trim | +0.009, 0.241 (0.183 to 0.352), 0.464 | -0.044, 0.269, 0.465 | 0.218 | +0.644 |
+| VDD - 0.3 V after the trim | +0.072, 0.939 (0.714 to 1.371), 1.419 | +0.028, 0.946, 1.383 | 0.186 | +0.981 |
+
+None of the 20 transistor samples lies beyond 1.5 mV at VDD - 0.3 V, a share of 0 to 16.1%
+(Wilson), an interval that contains the model's 11.6%. The model's σ there now lies within 1% of the
+transistors', die by die as well as in spread. After the trim at VDD/2 the model's search lands
+one code away from the logic's on one die. Seed 4 ends at +0.442 mV on transistors and at
+-0.434 mV in the model, each within 0.06 mV of half a step (0.993 mV a step), so its last decision
+sat on the threshold in both. That die sets most of the rms difference of 0.21 mV. Without it the
+two agree within 0.083 mV rms and 0.21 mV at worst (seed 3), and the spreads agree within their
+intervals. The remaining difference was not traced further.
 
 The record also takes every draw across the input range, with each pair's share of Gm from the
 ota's common-mode sweep in the same model-bench run (0.1 V steps, fast range). The table keeps
@@ -274,15 +317,15 @@ shown.
 
 | Input (V) | NMOS share of Gm | Mean (mV) | σ (mV) | Worst (mV) | Beyond 1.5 mV |
 |---|---|---|---|---|---|
-| 0.30 | 0.000 | +0.004 | 0.291 | 0.719 | 0.00% |
-| 1.60 | 0.000 | +0.005 | 0.291 | 0.719 | 0.00% |
-| 1.70 | 0.003 | +0.005 | 0.290 | 0.717 | 0.00% |
-| 1.80 | 0.039 | +0.003 | 0.286 | 0.698 | 0.00% |
-| 1.90 | 0.312 | -0.014 | 0.321 | 1.080 | 0.00% |
-| 2.00 | 0.814 | -0.075 | 0.580 | 2.313 | 0.92% |
-| 2.10 | 0.981 | -0.102 | 0.697 | 2.775 | 3.18% |
-| 2.20 | 0.998 | -0.105 | 0.709 | 2.819 | 3.50% |
-| 3.00 | 1.000 | -0.099 | 0.699 | 2.785 | 3.29% |
+| 0.30 | 0.000 | -0.002 | 0.291 | 0.726 | 0.00% |
+| 1.60 | 0.000 | -0.002 | 0.290 | 0.725 | 0.00% |
+| 1.70 | 0.003 | -0.002 | 0.290 | 0.723 | 0.00% |
+| 1.80 | 0.039 | -0.007 | 0.286 | 0.697 | 0.00% |
+| 1.90 | 0.312 | -0.053 | 0.364 | 1.241 | 0.00% |
+| 2.00 | 0.814 | -0.165 | 0.767 | 3.058 | 5.57% |
+| 2.10 | 0.981 | -0.208 | 0.933 | 3.744 | 11.48% |
+| 2.20 | 0.998 | -0.212 | 0.949 | 3.810 | 12.17% |
+| 3.00 | 1.000 | -0.208 | 0.938 | 3.758 | 11.62% |
 
 The trim holds wherever the PMOS pair works, which at tt is the whole range up to about 1.8 V.
 Above 2.1 V the NMOS pair's untrimmed offset sets the figure. This part of the record has only
