@@ -9,14 +9,10 @@ flushrail whole channel, calibration with a RANGE edge during the search, then t
 * with the same figures.
 .option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
-* analog part does not need.
-* At 4 the column errors match those at 2 within 0.2 uV at every corner, with 18% fewer time
-* points.
-.option xtrtol=4
-* At the default abstol of 1 pA one trim sample at slow_cold (seed 14) stopped with 'timestep too
-* small' on node ibias at 30.4 us, and the system deck of commit 5142643 at ss, 3.6 V, -20 C at
-* 272.6 us. At 0.1 pA both run through in the same CPU time.
-.option abstol=1e-13
+* analog part does not need, so xtrtol raises it again. At 3 and 4 runs at -20 C stopped with
+* 'timestep too small' while AOUT crossed about 1 V (trim samples at slow_cold, the system deck at
+* ss, 3.6 V), and a smaller abstol only moved the stop to another sample. At 2 each of them ran.
+.option xtrtol=2
 
 * SUPPLIES AND BIAS
 * Ramped from zero, because the operating point of the latches with the logic around them

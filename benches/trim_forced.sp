@@ -10,14 +10,10 @@ flushrail trim with offsets forced in the bench, the logic's search on the leaf 
 * with the same figures.
 .option klu
 * ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
-* analog part does not need.
-* At 4 the codes, offsets and gate levels match those at 2 (fast_hot, both forced offsets) with
-* a sixth fewer time points.
-.option xtrtol=4
-* At the default abstol of 1 pA one trim sample at slow_cold (seed 14) stopped with 'timestep too
-* small' on node ibias at 30.4 us, and the system deck of commit 5142643 at ss, 3.6 V, -20 C at
-* 272.6 us. At 0.1 pA both run through in the same CPU time.
-.option abstol=1e-13
+* analog part does not need, so xtrtol raises it again. At 3 and 4 runs at -20 C stopped with
+* 'timestep too small' while AOUT crossed about 1 V (trim samples at slow_cold, the system deck at
+* ss, 3.6 V), and a smaller abstol only moved the stop to another sample. At 2 each of them ran.
+.option xtrtol=2
 
 * SUPPLIES AND BIAS
 VDD  vdd  0 pwl(0 0 5u {vdd})
