@@ -100,9 +100,30 @@ it the drop fell with the sixth of the current in low power, the ota's bottom mi
 sources sat in triode there (ITRP at 0.105 V at fast_hot against 0.124 V of saturation), and
 the boosters' offsets moved the trim between the ranges. With it ITRP sits at 0.161 V in low
 power and 0.199 V in the fast range at fast_hot. These ITRP levels are not recorded: they come
-from operating points that no deck or record keeps. VSW comes from two PMOS diodes on a current
-taken from IBIAS alone, so it does not move with FAST and the code found in the fast range holds
-in low power.
+from operating points that no deck or record keeps.
+
+VSW comes from two PMOS diodes on 0.5 uA taken from IBIAS alone, so it does not move with FAST
+and the code found in the fast range holds in low power. Each channel makes its own VSW in the
+cell `switchref`, because a line shared by eight channels would carry every neighbour's tail
+swing through its XMSW gate into the victim's current switch. The bank keeps one copy of the two
+diodes for the gate of XMVF, so a single channel carries 0.5 uA more than when it shared the
+bank's VSW.
+
+Every branch of the bank but the reference pair takes a parameter `scale`, 1 in flushrail and 4
+in the bank of eight channels. The widths (and the finger counts of XMB and of the trim-unit
+copies) scale, so the branches run at four times their currents from the same 1 uA and the bias
+lines, loaded by eight channels' gates, keep their time constants near those of one channel.
+flushrail keeps scale = 1 and its current rows.
+
+## Cells
+
+flushrail is the bank, the FAST shifter and one `channel`. The channel holds the trim shifters
+and DAC, the ota, the three switches with their shifters and the interlock, the sense and its own
+`switchref`. It takes the bias lines VBP, VCP, VBN, VCN and VBD and the reference node IBIAS from
+the bank. The benches that drive the leaf cells directly (gain, stability, swing, boost, the
+model's block decks and trim_forced) place the bank and a `switchref` beside the ota in the same
+way. Only the leaf cells are listed in signoff's library, so the ota keeps its layout and its
+extraction inside the channel.
 
 VBN biases the bank's own VCP and VBD sinks and the tail of the ota's top booster. The ota's
 bottom mirror biases itself.

@@ -122,6 +122,20 @@ no deck or record keeps.
   from the fast range's point at slow_cold, and every point converges by dynamic gmin stepping at
   slow_cold, tt and fast_hot (commit 5b87a00). The rows' figures are unchanged: 74.31 deg of phase
   margin, 30.44 dB of gain margin and 104.59 dB of DC gain at slow_cold.
+- **'Timestep too small' in the d_cosim decks at -20 C.** At xtrtol=4 the system deck of commit
+  5142643 stopped at ss, 3.6 V, -20 C at 272.6 us ("cause unrecorded"), with or without KLU, and
+  at xtrtol=3 at the same place. After the channel was split out it ran there, but the first
+  `make trim-slow-cold` stopped sample 14 at 30.4 us ("trouble with node ibias"). An abstol of
+  0.1 pA ran both of those through and stopped sample 7 at 29.9 us instead, where the default had
+  run it. Each stop came while AOUT crossed about 1 V at 2 V/us: in the trim samples as AOUT left
+  the low rail in the short step, with the sense's NAND starting to switch, and in the system deck
+  on the falling fast step. A dump of every node at the last accepted point showed no floating or
+  out-of-range node, and itl4 = 40 or 100, gmin = 0.01 pA, rshunt, method=trap and a 100 ns
+  largest step each stopped the same way (runs of the sample decks alone, not kept). The cause in
+  the simulator was not found. At xtrtol=2, the setting before the last release, every one of
+  these cases ran, so the trim, trim_forced, system and start-up decks are back at 2. It costs
+  the 16 to 19% of time points that xtrtol=4 had saved (see Bench CPU time in the records of the
+  long runs).
 - **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
   in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
   small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
