@@ -130,9 +130,11 @@ no deck or record keeps.
   run it. Each stop came while AOUT crossed about 1 V at 2 V/us: in the trim samples as AOUT left
   the low rail in the short step, with the sense's NAND starting to switch, and in the system deck
   on the falling fast step. A dump of every node at the last accepted point showed no floating or
-  out-of-range node, and itl4 = 40 or 100, gmin = 0.01 pA, rshunt, method=trap and a 100 ns
-  largest step each stopped the same way (runs of the sample decks alone, not kept). The cause in
-  the simulator was not found. At xtrtol=2, the setting before the last release, every one of
+  out-of-range node. On sample 14 at xtrtol=4, the default solver, gmin of 1e-14 S, rshunt of
+  1e12 Ohm, method=trap and itl4 of 40 and 100 each stopped the same way, while chgtol of 1e-16
+  ran at twice the CPU time. On sample 7 a 100 ns largest step and gmin of 1e-13 S stopped too
+  (runs of the two samples' decks alone to 34 us, not kept). The cause in the simulator was not
+  found. At xtrtol=2, the setting before the last release, every one of
   these cases ran, so the trim, trim_forced, system and start-up decks are back at 2. It costs
   the 16 to 19% of time points that xtrtol=4 had saved (see Bench CPU time in the records of the
   long runs).
