@@ -15,6 +15,12 @@ in the same way (R3.1 and R3.2). The clamps were later found never to clamp and 
 datasheet were then reviewed a fourth time, which gave the R4 findings. Figures marked extracted come from ``signoff run
 signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the extracted ota with the other cells as schematics.
 
+A fifth review read the released design, its benches, measurements, model and documents, and
+gave the R5 findings. The plan for the bank of eight channels was reviewed by reading, by a
+reviewer given only the specification and the plan, which gave DR17 to DR19. The channel's own
+switch reference and the bank's scale are built. The bank itself is not, so the rows that cover
+DR17 to DR19 wait with it in signoff/pending.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 12 30 22
@@ -240,3 +246,129 @@ signoff/flushrail.toml`` in ``.ci/run`` on a clean clone, which simulates the ex
        (commit 7629619).
      - tests/test_cosim.py, which runs cal_sar in d_cosim from a project under a path with
        capitals.
+   * - R5.1
+     - ``measure.stability`` never checked the sign of the loop gain. Eighteen tables of an
+       inverted five-pole loop, T = -10^4/((1+s/w1)...(1+s/w5)) from 10 Hz to 1 GHz, read
+       268.8 deg of phase margin and 144.6 dB of gain margin, against 88.8 deg and 57.2 dB for
+       the right sign.
+     - hides a failure of phase_margin
+     - ``measure.phase_margin`` and ``gain_margin`` refuse a loop whose real part at the lowest
+       frequency is not positive. At 1 kHz the real loops are integrators within 0.3 deg of
+       -90 deg, and one read -0.15 - 1411j at slow_cold, so the stability and ota loop benches
+       now sweep from 1 mHz (commit ec0c1cd and 5b87a00).
+     - tests/test_measure.py and tests/test_boost.py: the inverted loop is refused as a table,
+       as eighteen stability tables and as ota loop tables, and the right sign gives 88.78 deg
+       and 57.21 dB. The stability, ota loop and boost benches at every corner.
+   * - R5.2
+     - The tests of measure.py took their expected settling from ``measure.BAND``, so a 10 mV or
+       2.5 mV band passed them. Nothing tested ``iq`` or ``startup``, so a sign flip of Iq, Iq
+       halved or a start-up reading that took the fastest case passed, and ``system`` without
+       its magnitude let a step 6 mV short read -6 mV.
+     - hides a failure of settle_fast, iq_fast, startup and function
+     - The tests write the 5 mV band as a literal, and table tests cover ``iq``, ``startup``
+       (every order of the cases) and a ``system`` error of -6 mV at the fast2 step.
+     - tests/test_measure.py. Each of those faults, applied to a copy of measure.py, fails a
+       test.
+   * - R5.3
+     - ``measure.settle_time`` accepted a column that creeps: fast settling to +8 mV and a 100 us
+       creep read 3.09 us, though the column stays outside 5 mV of its end until 47 us.
+     - hides a failure of settle_fast and settle_lp
+     - A window whose last 30% moves by more than a fifth of the band is refused.
+     - tests/test_measure.py with the creeping case. The settle tables at tt move by under
+       0.001 mV in their last 30% (settle bench at tt, commit ec0c1cd).
+   * - R5.4
+     - The start-up bench sourced an ideal 1 uA into IBIAS from t = 0 and through the supplies'
+       off interval, so the reference was biased before the supply rose, and VDDD ahead of VDD
+       was not run.
+     - hides a failure of startup
+     - IBIAS comes from a cascoded hv PMOS mirror on VDD in the bench, whose master current
+       reaches 1 uA once VDD passes 2.5 V, so IBIAS rises and falls with VDD. The bench runs
+       both supplies together, VDDD 20 us ahead of VDD, VDD 20 us ahead of VDDD, and a reset
+       inside a search, with RST_N released once VDDD is in range.
+     - Row startup at every corner, from the slowest of the four cases (figures under Bench
+       changes in the records of the long runs).
+   * - R5.5
+     - The system deck at xtrtol=4 stopped with 'timestep too small' at ss, 3.6 V, -20 C, with
+       and without KLU, so the d_cosim decks had a solver setting that did not run at every
+       crossing.
+     - blocks function at a crossing
+     - The trim, trim_forced, system and start-up decks run at xtrtol=2. At 3 and 4, and with a
+       smaller abstol, trim samples at slow_cold stopped as well (``doc/failures.md``). The
+       cause in the simulator was not found.
+     - ``make crossings`` with the four decks at the ten crossings, ``make trim-slow-cold``
+       (20 samples) and the clean-clone ``.ci/run``, all recorded in ``doc/records.md``.
+   * - R5.6
+     - At slow_cold the operating points of the stability bench (three of its points) and the
+       gain bench (one) came from ngspice's transient fallback, which left the NMOS pair's
+       common source at 1.63 V against 0.56 V at the DC solution and moved three gain margins
+       by up to 1.7 dB.
+     - risks phase_margin and dc_gain
+     - A ``.nodeset`` of the bias lines and the column in both decks, from the fast range's
+       point at slow_cold.
+     - Every point of both benches converges by gmin stepping at the three corners
+       (``signoff sim`` of each at slow_cold, tt and fast_hot, commit 5b87a00), and
+       ``doc/failures.md``.
+   * - R5.7
+     - The model's pair correlation came from 20 samples (95% interval about 0.41 to 0.88), which
+       moves its trimmed sigma at VDD - 0.3 V from 0.55 to 0.99 mV, and the model deck drew other
+       dies than the trim bench.
+     - misleads the offset record
+     - The record takes 200 samples of the DC offset deck, which places the devices that draw
+       ahead of the ota in the trim bench's order, so sample N holds the trim bench's dies. It
+       prints each sigma, the correlation and the share beyond 1.5 mV with their 95% intervals.
+     - ``make model-record``, recorded in ``doc/records.md``.
+   * - R5.8
+     - The search noise was integrated from 0.01 Hz to AOUT's open-loop pole, a band that a
+       16 us decision never sees, and drawn afresh for each decision.
+     - misleads the offset record
+     - Each decision's own noise is the density through sinc^2(pi f T_bit) from 1/T_search up,
+       and the noise below 1/T_search is drawn once a search.
+     - Model bench (noise_decision and noise_held) and ``make model-record``, which gives the
+       trimmed spread with the new noise, the old noise and none.
+   * - R5.9
+     - tests/test_model.py compared SI values with ``pytest.approx`` and its absolute tolerance of
+       1e-12, so C_out of 0.8 pF passed for any value from -0.2 to 1.8 pF, and 17 of 49 mutants
+       of model.py and model_bench.py survived.
+     - hides a model fault
+     - abs=0 throughout, and known answers for the offset chain's means, the two-pole linear
+       settling with unequal values and ``record_runs`` on synthetic samples.
+     - tests/test_model.py. 34 hand-made mutants, each kind of survivor among them, applied to a
+       copy, each fail a test.
+   * - R5.10
+     - The design review and the records gave figures of commit 44be478, from before the
+       boosters' clamps were removed, as current. The README's table called tt offsets the worst
+       corner's, the datasheet's slow_cold offsets came from that old record, and its output
+       swing row gave a gain in dB.
+     - misleads the user
+     - The figures are refreshed from the clean-clone run that the datasheet names, or carry the
+       commit they come from. The datasheet takes slow_cold's trim from ``make trim-slow-cold``,
+       gives the swing in volts from a new swing bench, and gives IBIAS's range, CLK, the
+       supply and reset order, the views and the area with cal_sar.
+     - tests/test_sheet.py; ``make datasheet-table`` on the run that signs the design off.
+   * - DR17
+     - A VSW line shared by eight channels: seven aggressors stepping from VDD - 0.3 V to 0.3 V
+       couple about 2.7 pC through their XMSW gates into VSW, a dip of several hundred mV, and
+       at tt the victim at VDD/2 hands its tail to the NMOS pair and back, about 5 mV on its
+       column.
+     - blocks bank_crosstalk
+     - Each channel makes its own VSW in ``switchref`` (two diodes and a 0.5 uA leg from
+       IBIAS). The bank keeps one copy for XMVF.
+     - flushrail's rows with the channel's own VSW (iq_fast rises by the leg's 0.5 uA). The
+       bank's crosstalk row comes with bank8, which signoff/pending lists as not built.
+   * - DR18
+     - One bank cell scaled four times for eight channels would take flushrail to about 137 uA
+       and 29.5 uA at tt, over iq_fast and iq_lp.
+     - blocks iq_fast and iq_lp
+     - The bank's branches take a parameter ``scale``, 1 in flushrail and 4 in bank8; the
+       reference pair does not scale.
+     - iq_fast and iq_lp of flushrail at scale = 1, and the planted fast-leg fault, which still
+       fails iq_fast and model_tail_fast. bank_iq_fast and bank_iq_lp come with bank8.
+   * - DR19
+     - 960 us of eight-channel transient at 0.33 CPU-s a channel-microsecond and a parallel
+       search take the whole run to about 190 CPU-minutes before the faults rerun their rows.
+     - blocks CI's budget
+     - One eight-channel deck a corner for crosstalk, settling, range change and Iq, the rail
+       victims in tt's deck, one parallel search at tt with the clock held once the logic
+       waits, and a budget of 190 CPU-minutes with the bank.
+     - The CPU time of each clean-clone run, in the records of the long runs. bank8 is not
+       built yet, so no run covers its share.
