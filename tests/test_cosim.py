@@ -1,11 +1,7 @@
-import os
-import pathlib
-import shutil
-import subprocess
-
 from flushrail import measure
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from cosim_project import run_cosim
+
 
 # The logic alone in d_cosim at a 10 MHz clock: BUSY must rise two or three clocks after
 # CAL_START. The deck opens the compiled model as the benches do.
@@ -35,34 +31,10 @@ wrdata logic.txt v(busy) v(sw_cal)
 .end
 """
 
-CONFIG = """include = "signoff/flushrail.limits.toml"
-
-[library]
-cells = ["tgate"]
-schematic = "spice/{cell}.sp"
-
-[[bench]]
-name = "cosim"
-deck = "cosim.sp"
-"""
 
 
 def test_logic_runs_under_a_path_with_capitals(tmp_path):
-    project = tmp_path / "Clone" / "FlushRail"
-    for name in ("spice/cal_sar_cosim.sp", "spice/tgate.sp", "signoff/flushrail.limits.toml",
-                 "build/cal_sar_cosim.vvp"):
-        (project / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, project / name)
-    (project / "cosim.sp").write_text(DECK)
-    (project / "cosim.toml").write_text(CONFIG)
-    assert str(project) != str(project).lower()
-
-    result = subprocess.run(["signoff", "sim", "cosim.toml", "cosim", "--corner", "tt", "--out", "build/run"],
-                            cwd=project, capture_output=True, text=True, env=os.environ)
-    folder = project / "build/run/spec/cosim/tt"
-    assert result.returncode == 0, result.stdout + result.stderr
-    log = (folder / "run.log").read_text()
-    assert "Unable to open" not in log
+    folder = run_cosim(tmp_path, "cosim", "cal_sar_cosim", DECK)
 
     table = measure.read_table(folder / "logic.txt")
     time, busy = table["time"], table["v(busy)"]

@@ -1,11 +1,7 @@
-import os
-import pathlib
-import shutil
-import subprocess
-
 from flushrail import measure
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from cosim_project import run_cosim
+
 
 CHANNELS = 8
 BITS = 5
@@ -71,33 +67,10 @@ wrdata logic.txt v(busy) v(done) {saved}
 """
 
 
-CONFIG = """include = "signoff/flushrail.limits.toml"
-
-[library]
-cells = ["tgate"]
-schematic = "spice/{cell}.sp"
-
-[[bench]]
-name = "cosim8"
-deck = "cosim8.sp"
-"""
 
 
 def test_eight_searches_run_in_parallel(tmp_path):
-    project = tmp_path / "Clone" / "FlushRail"
-    for name in ("spice/cal_sar_cosim8.sp", "spice/tgate.sp", "signoff/flushrail.limits.toml",
-                 "build/cal_sar_cosim8.vvp"):
-        (project / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, project / name)
-    (project / "cosim8.sp").write_text(deck())
-    (project / "cosim8.toml").write_text(CONFIG)
-
-    result = subprocess.run(["signoff", "sim", "cosim8.toml", "cosim8", "--corner", "tt", "--out", "build/run"],
-                            cwd=project, capture_output=True, text=True, env=os.environ)
-    folder = project / "build/run/spec/cosim8/tt"
-    assert result.returncode == 0, result.stdout + result.stderr
-    log = (folder / "run.log").read_text()
-    assert "Unable to open" not in log
+    folder = run_cosim(tmp_path, "cosim8", "cal_sar_cosim8", deck())
 
     table = measure.read_table(folder / "logic.txt")
     time = table["time"]
