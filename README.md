@@ -114,8 +114,10 @@ the flow's report parsers, layout), the project's
 own reading of LU.b and the wide-metal spacing on the drawn ota (`make kitrules`), then `signoff
 run` whole on `signoff/flushrail.toml` and `signoff/ota.toml`, then the open items.
 
-`make crossings` runs the short benches at the crossing corners of `records/crossings.toml`,
-and `make model-record` the model's offset spread over mismatch, both outside CI. `doc/records.md`
+`make crossings` runs the short benches and the four decks with the logic in d_cosim at the
+crossing corners of `records/crossings.toml`, `make trim-slow-cold` the trim's 20 mismatch
+samples at slow_cold, `make ibias-range` the quiescent current and settling with IBIAS 10% either
+side of 1 uA, and `make model-record` the model's offset spread over mismatch, all outside CI. `doc/records.md`
 keeps what those runs and the other long runs gave. `make logic` and `make flow` run cal_sar's
 testbenches and its OpenROAD flow by hand. `make datasheet-plots` draws the datasheet's curves
 from a signoff run's tables (PLOT_RUN) and the model's record, and `make datasheet-table` types
@@ -131,9 +133,9 @@ means that everything that failed is on the pending list.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a leaf cell (ota, biasbank, trimdac, outsw, tgate, interlock, lvlup, sense), the top cell `flushrail.sp` and the logic's d_cosim wrapper `cal_sar_cosim.sp`. `trimdac.sp` is typed out by `trimdac.py`. |
+| `spice/` | one hand-written subcircuit a leaf cell (ota, biasbank, switchref, trimdac, outsw, tgate, interlock, lvlup, sense), the cells of instances `channel.sp` (everything of one channel but the bank) and `flushrail.sp` (the bank, its FAST shifter and one channel), and the logic's d_cosim wrappers `cal_sar_cosim.sp` (one channel) and `cal_sar_cosim8.sp` (eight). `trimdac.sp` and `cal_sar_cosim8.sp` are typed out by `trimdac.py` and `cal_sar_cosim8.py`. |
 | `layout/` | `ota.py`, the klayout.db script that draws the ota into `build/gds/ota.gds`, `kitrules.py`, the project's own LU.b and wide-metal check, `plot.py`, which draws `doc/ota_layout.png`, `area.py`, which writes the channel's area into `area.txt` (`make area`), and `matching.py`, which prints the drawing's matching facts (`make matching`) |
-| `rtl/` | `cal_sar.sv`, the calibration search, `cal_sar_cosim.sv`, its d_cosim top, and in `tb/` its self-checking testbench and reset test |
+| `rtl/` | `cal_sar.sv`, the calibration search for any number of channels (CHANNELS), `cal_sar_cosim.sv` and `cal_sar_cosim8.sv`, its d_cosim tops for one and eight channels, and in `tb/` its self-checking testbench and reset test, both run at one and eight channels |
 | `flow/` | the stock OpenROAD flow's design configuration, constraints and hooks for cal_sar |
 | `benches/` | plain ngspice decks, one a bench |
 | `flushrail/` | `measure.py`, the figures of each bench from the tables its deck writes, the command benches `boost.py` (the boosters' loops), `model_bench.py` (block simulations and the model against a transistor step), `logic.py` (cal_sar's testbenches) and `flow.py` (the OpenROAD flow and its timing), the behavioural model `model.py`, `plots.py`, which draws the datasheet's curves, and `sheet.py`, which types out its electrical table |
