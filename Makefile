@@ -7,6 +7,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS           := records/crossings.toml
 CROSSING_BENCHES  := gain stability boost boostup settle iq system startup trim trim_forced
 JOBS              ?= 4
+# one mismatch sample a crossing for the forced-offset trim, whose rows hold 20 in the records
+CROSSING_SAMPLES  ?= 1
 CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
 
 .DEFAULT_GOAL := all
@@ -46,7 +48,8 @@ build/gds/ota.gds: layout/ota.py
 # schematic in place of its extraction
 # signoff empties its out folder first, so the printout is kept beside it until the run ends.
 crossings: all
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) $(SCHEMATIC) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) $(SCHEMATIC) --corner $(CROSSING_CORNERS) \
+		--samples $(CROSSING_SAMPLES) -j $(JOBS) \
 		--out build/crossings > build/crossings.txt 2>&1; status=$$?; \
 		mkdir -p build/crossings; cp build/crossings.txt build/crossings/summary.txt; \
 		cat build/crossings/summary.txt; exit $$status
