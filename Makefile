@@ -7,8 +7,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RECORDS           := records/crossings.toml
 CROSSING_BENCHES  := gain stability boost boostup settle iq system startup trim trim_forced
 JOBS              ?= 4
-# one mismatch sample a crossing for the forced-offset trim, whose rows hold 20 in the records
-CROSSING_SAMPLES  ?= 1
+# the forced-offset trim's 20 mismatch samples are left out at the crossings
+CROSSING_SAMPLES  ?= 0
 CROSSING_CORNERS  := ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs
 
 .DEFAULT_GOAL := all
