@@ -290,6 +290,85 @@ booster clamps, which never conducted, and slow_cold has no trim samples in CI. 
 about ±16%, which still leaves more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 19
 only (see Offset spread).
 
+## Integration
+
+### Supplies, reset and start-up
+
+Either supply may come up first. The start-up bench (`benches/startup.sp`) starts cold, with
+IBIAS sourced by a cascoded hv PMOS mirror on VDD whose current rises and falls with VDD, and runs
+three power-ups in turn: VDD and VDDD together in 10 us, VDDD 20 us ahead of VDD, and VDD 20 us
+ahead of VDDD, each after both supplies were off. RST_N is released once VDDD is in range, which
+in the VDDD-first case is before VDD rises. While VDD is low the level shifters power up in
+cal_sar's reset state (drive, trim at mid-code) through their skew capacitors. The bench then
+resets the logic inside bit 2 of a calibration. The row Start-up gives the slowest of the four
+cases, timed from the start of VDD's ramp (or of the reset) until the column stays within 5 mV
+of VIN.
+
+### Trim after a reset
+
+A reset returns cal_sar's code to mid-code (10000), so the trim found by the last calibration is
+lost and the offset returns to its untrimmed value. A calibration after each reset costs 100 to
+101 clocks, about 101 us at 1 MHz, during which the column is disconnected from the buffer for
+98 clocks and must be held by the panel. cal_sar has no input that loads a stored code.
+
+### Bias current
+
+IBIAS is 1 uA. Every bias of the bank is mirrored from it, so the quiescent current follows it
+in proportion. The table comes from `make ibias-range` (iq and settle benches at 0.9 uA and
+1.1 uA, extracted ota, commit 020f65e). At 1 uA the figures are those of the electrical table.
+
+| IBIAS | Corner | Iq fast | Iq low power | Settling fast | Settling low power |
+|---|---|---|---|---|---|
+| 0.9 uA | tt | 104.7 uA | 20.1 uA | 3.69 us | 21.1 us |
+| 0.9 uA | slow_cold | 103.6 uA | 20.3 uA | 3.31 us | 18.5 us |
+| 0.9 uA | fast_hot | 106.1 uA | 20.2 uA | 4.07 us | 23.5 us |
+| 1.1 uA | tt | 126.8 uA | 24.4 uA | 3.05 us | 17.4 us |
+| 1.1 uA | slow_cold | 125.6 uA | 24.6 uA | 2.74 us | 15.3 us |
+| 1.1 uA | fast_hot | 128.4 uA | 24.4 uA | 3.37 us | 19.5 us |
+
+At tt Iq moves by 111 uA a microampere of IBIAS in the fast range and by 21 uA in low power, so
+1% on IBIAS is about 1% on Iq. The Iq limits of 130 uA and 25 uA at tt hold up to about 1.12 uA,
+and the settling limits hold down to at least 0.9 uA. IBIAS should therefore be trimmed or chosen
+to within 10% of 1 uA. Phase margin, gain, THD and the trim were simulated at 1 uA only.
+
+### Clock
+
+CLK at 1 MHz is the only frequency simulated with the transistors. The logic closes timing at
+1 MHz with a 200 ns budget for its outputs and large slack (see Logic), so its own speed does not
+bound CLK. The analog search does. Each bit leaves AOUT about 14 clocks to move from a rail to
+the sense threshold, and the smallest residue that crosses in time grows in proportion to the
+clock, about 0.15 mV at 1 MHz against the 1 mV trim step. A slower clock gives each decision
+more time and makes a calibration last longer in proportion. Neither was simulated.
+
+### Views
+
+| View | Where | Made by |
+|---|---|---|
+| Schematic netlists | `spice/*.sp` | hand-written, `trimdac.sp` and `cal_sar_cosim8.sp` typed out by their scripts |
+| Layout of the ota | `build/gds/ota.gds` | `make gds` (`layout/ota.py`) |
+| Extracted ota, capacitance only | `build/extracted/ota.spice` | `signoff extract signoff/ota.toml ota` |
+| Logic RTL, one and eight channels | `rtl/cal_sar.sv` (parameter CHANNELS) | hand-written |
+| Logic in ngspice | `spice/cal_sar_cosim.sp`, `spice/cal_sar_cosim8.sp` with `build/*.vvp` | `make cosim` |
+| Routed logic (GDS, DEF, netlist, SPEF) | `build/flow`, `build/flow8` | `make flow` |
+| Behavioural model | `flushrail/model.py` | hand-written, parameters from `signoff sim signoff/flushrail.toml model` |
+| Testbenches | `benches/`, `rtl/tb/` | hand-written |
+
+### Area
+
+| Part | Area | Source |
+|---|---|---|
+| ota | 28,645 um2 | drawn outline |
+| Other analog cells of flushrail | 4,019 um2 | estimate from the netlists |
+| flushrail's analog part (bank, FAST shifter and one channel) | 32,664 um2 | drawn and estimated, `layout/area.txt` |
+| One channel without the bank | 30,893 um2 | drawn and estimated, `layout/area.txt` |
+| cal_sar, one channel | 72.96 x 71.82 um, 5,240 um2 | core of the routed flow |
+| cal_sar, eight channels | 115.20 x 113.40 um, 13,064 um2, 1,633 um2 a channel | core of the routed flow |
+| flushrail with cal_sar | about 37,900 um2 | sum of the above, without the wiring between them |
+
+The estimates take each undrawn cell's sum of W x L times the drawn ota's ratio of outline to
+W x L (2.66), from `make area` at commit b5bd518. The cores come from the flow bench of the
+clean-clone run that the electrical table names.
+
 ## Offset spread
 
 The model gives the offset over 10,000 mismatch draws at tt in the fast range (`TRIM_RUN=... make
