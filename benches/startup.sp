@@ -8,11 +8,9 @@ flushrail start-up from cold, supplies together, VDDD ahead of VDD, VDD ahead of
 * KLU takes about a quarter less time a step than the default solver on the extracted core,
 * with the same figures.
 .option klu
-* ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
-* analog part does not need, so xtrtol raises it again. At 3 and 4 runs at -20 C stopped with
-* 'timestep too small' while AOUT crossed about 1 V (trim samples at slow_cold, the system deck at
-* ss, 3.6 V), and a smaller abstol only moved the stop to another sample. At 2 each of them ran.
-.option xtrtol=2
+* ngspice drops trtol to 1 wherever XSPICE devices are present, and the deck keeps that. With
+* xtrtol at 2, 3 or 4 a few runs at -20 C stopped with 'timestep too small', each at a different
+* setting and corner, and xtrtol=1 ran every one of them.
 
 * SUPPLIES
 * Together from 0 us and both off at 60 us, VDDD at 80 us and VDD 20 us later, both off at
@@ -45,7 +43,13 @@ Vrst rst_s 0 pwl(0 0 12u 0 12.002u {vddd} 60u {vddd} 60.002u 0 92u 0 92.002u {vd
 Rrst rst_s rst_n 1k
 Vstart start_s 0 pwl(0 0 260u 0 260.002u {vddd} 262u {vddd} 262.002u 0)
 Rstart start_s cal_start 1k
-Rrange range vddd 1k
+* RANGE is held high throughout, as a system register that keeps it high leaves it once VDDD is
+* up. Tied to VDDD it crossed the logic's input threshold in the middle of the supply ramp, and a
+* time step that ngspice then took back stopped the run at ss and fs, 3.6 V, -20 C ("time
+* reversal in Icarus Shim VPI"). The logic is event-driven, so the level it sees while VDDD is off
+* drives nothing analog.
+Vrange range_s 0 {vddd}
+Rrange range_s range 1k
 
 * INPUT
 * The driver's level follows VDD up and sits at VDD/2.

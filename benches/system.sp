@@ -8,11 +8,9 @@ flushrail whole channel, calibration with a RANGE edge during the search, then t
 * KLU takes about a quarter less time a step than the default solver on the extracted core,
 * with the same figures.
 .option klu
-* ngspice drops trtol to 1 wherever XSPICE devices are present, which costs time points that the
-* analog part does not need, so xtrtol raises it again. At 3 and 4 runs at -20 C stopped with
-* 'timestep too small' while AOUT crossed about 1 V (trim samples at slow_cold, the system deck at
-* ss, 3.6 V), and a smaller abstol only moved the stop to another sample. At 2 each of them ran.
-.option xtrtol=2
+* ngspice drops trtol to 1 wherever XSPICE devices are present, and the deck keeps that. With
+* xtrtol at 2, 3 or 4 a few runs at -20 C stopped with 'timestep too small', each at a different
+* setting and corner, and xtrtol=1 ran every one of them.
 
 * SUPPLIES AND BIAS
 * Ramped from zero, because the operating point of the latches with the logic around them
