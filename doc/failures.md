@@ -122,22 +122,32 @@ no deck or record keeps.
   from the fast range's point at slow_cold, and every point converges by dynamic gmin stepping at
   slow_cold, tt and fast_hot (commit 5b87a00). The rows' figures are unchanged: 74.31 deg of phase
   margin, 30.44 dB of gain margin and 104.59 dB of DC gain at slow_cold.
-- **'Timestep too small' in the d_cosim decks at -20 C.** At xtrtol=4 the system deck of commit
-  5142643 stopped at ss, 3.6 V, -20 C at 272.6 us ("cause unrecorded"), with or without KLU, and
-  at xtrtol=3 at the same place. After the channel was split out it ran there, but the first
-  `make trim-slow-cold` stopped sample 14 at 30.4 us ("trouble with node ibias"). An abstol of
-  0.1 pA ran both of those through and stopped sample 7 at 29.9 us instead, where the default had
-  run it. Each stop came while AOUT crossed about 1 V at 2 V/us: in the trim samples as AOUT left
-  the low rail in the short step, with the sense's NAND starting to switch, and in the system deck
-  on the falling fast step. A dump of every node at the last accepted point showed no floating or
-  out-of-range node. On sample 14 at xtrtol=4, the default solver, gmin of 1e-14 S, rshunt of
-  1e12 Ohm, method=trap and itl4 of 40 and 100 each stopped the same way, while chgtol of 1e-16
-  ran at twice the CPU time. On sample 7 a 100 ns largest step and gmin of 1e-13 S stopped too
-  (runs of the two samples' decks alone to 34 us, not kept). The cause in the simulator was not
-  found. At xtrtol=2, the setting before the last release, every one of
-  these cases ran, so the trim, trim_forced, system and start-up decks are back at 2. It costs
-  the 16 to 19% of time points that xtrtol=4 had saved (see Bench CPU time in the records of the
-  long runs).
+- **'Timestep too small' in the d_cosim decks.** ngspice lowers trtol to 1 in any deck with
+  XSPICE devices, and the trim, trim_forced, system and start-up decks had raised it again with
+  `.option xtrtol=4`, which saved 16 to 19% of their time points. At xtrtol=4 the system deck of
+  commit 5142643 stopped at ss, 3.6 V, -20 C at 272.6 us ("cause unrecorded"), with or without
+  KLU, and at xtrtol=3 at the same place. After the channel was split out the first `make
+  trim-slow-cold` stopped sample 14 at 30.4 us ("trouble with node ibias"). An abstol of 0.1 pA
+  ran both of those and stopped sample 7 at 29.9 us instead, where the default had run it.
+  xtrtol=2 ran all three, but the crossing run then stopped the trim deck at ff_cold at 151.1 us.
+  Each stop came while AOUT slewed through about 1 V at 1 to 2 V/us, in the short step of the
+  search or on a falling step, and "cause unrecorded" is ngspice's word for a step that the
+  truncation-error check keeps cutting rather than a Newton failure. A dump of every node at the
+  last accepted point showed no floating or out-of-range node. On sample 14 at xtrtol=4 the
+  default solver, gmin of 1e-14 S, rshunt of 1e12 Ohm, cshunt of 1 fF, method=trap and itl4 of 40
+  and 100 each stopped the same way. chgtol of 1e-13 C stopped samples 7 and 14 within the first
+  microsecond, and 1e-16 C ran sample 14 and the ff_cold trim at 1.6 to 2 times the CPU time
+  (runs of those decks alone, not kept). The cause in the simulator was not found. The four decks
+  now keep ngspice's trtol of 1, which ran each of these cases, at about 10% more CPU time than
+  xtrtol=2 for a trim sample (107.8 against 97.9 CPU-s at slow_cold, sample 3).
+- **Start-up stopped by an input edge in the supply ramp.** With RANGE tied to VDDD through 1 kOhm,
+  the start-up deck stopped at ss, 3.6 V, -20 C and at fs, 3.6 V, -20 C with "time reversal in
+  Icarus Shim VPI" at 5.0 us, where RANGE crossed the logic's input threshold halfway up the
+  ramp, and at ff, 3.0 V, 85 C with 'timestep too small' at 4.1 us. Icarus cannot take back an
+  event that ngspice passed to it before rejecting the time step. RANGE is now held at the logic
+  level throughout, which drives nothing analog while VDDD is off, and the deck runs at all six of
+  those corners (`signoff sim` of the start-up bench at tt, slow_cold, fast_hot, ss_cold_hi,
+  fs_cold and ff_hot_lo).
 - **Booster start-up on KLU.** With `.option klu`, which takes about a quarter less time a step
   in the other transient benches, `benches/boost_start.sp` stopped at tt with 'timestep too
   small' on node ibias1 at 10.8 us, just after the supply ramp. That bench keeps ngspice's
