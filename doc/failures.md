@@ -131,8 +131,8 @@ no deck or record keeps.
   ran both of those and stopped sample 7 at 29.9 us instead, where the default had run it.
   xtrtol=2 ran all three, but the crossing run then stopped the trim deck at ff_cold at 151.1 us.
   Each stop came while AOUT slewed through about 1 V at 1 to 2 V/us, in the short step of the
-  search or on a falling step, and "cause unrecorded" is ngspice's word for a step that the
-  truncation-error check keeps cutting rather than a Newton failure. A dump of every node at the
+  search or on a falling step. With "cause unrecorded" ngspice names no node that failed to
+  converge, so the cuts need not come from Newton's iteration. A dump of every node at the
   last accepted point showed no floating or out-of-range node. On sample 14 at xtrtol=4 the
   default solver, gmin of 1e-14 S, rshunt of 1e12 Ohm, cshunt of 1 fF, method=trap and itl4 of 40
   and 100 each stopped the same way. chgtol of 1e-13 C stopped samples 7 and 14 within the first
