@@ -139,6 +139,12 @@ at fast_hot.
 
 ## Pair crossover at slow_cold
 
+These runs, and the DR9 sweep below, were made at commit 44be478 and were not repeated on the
+circuit of this note. Since then the boosters' clamps were removed (commit 7429d88), the channel
+was split from the bank with its own switch reference, and the d_cosim decks moved from trtol 1 to
+xtrtol=4 and back to 1 (see the failures notes). The crossing run and the trim samples above were
+repeated on today's circuit.
+
 At slow_cold the NMOS pair carries most of the tail at VDD/2, and at tt the PMOS pair does.
 `trim_forced` shifts the threshold of one device of each pair (pair_p on the PMOS device at INP,
 pair_n on the NMOS device at INP), trims in the fast range and reads both ranges. The shifts are
