@@ -32,36 +32,52 @@ cap and hbt are not named they are typical.
 | mos_ff_passive_wcs | ff | 3.3 | 27 | wcs | 1.2 |
 | mos_ss_passive_bcs | ss | 3.3 | 27 | bcs | 1.2 |
 
-ss_cold_hi is also the level-shifter crossing (DR7). The run was `make crossings JOBS=3
-SCHEMATIC=--schematic`, which calls
+ss_cold_hi is also the level-shifter crossing (DR7). The run was `make crossings JOBS=5` at
+commit 020f65e, which calls
 
 ```
-signoff sim records/crossings.toml gain stability boost boostup settle iq system --schematic \
+signoff sim records/crossings.toml gain stability boost boostup settle iq system startup trim trim_forced \
     --corner ss_hot,ff_cold,ss_cold_hi,ff_hot_lo,sf_cold,sf_hot,fs_cold,fs_hot,mos_ff_passive_wcs,mos_ss_passive_bcs \
-    -j 3 --out build/crossings
+    --samples 0 -j 5 --out build/crossings
 ```
 
-so its figures come from the ota's schematic. The extracted ota was left out of this run to keep
-it short, and the schematic and the extraction were not compared at these corners.
+on the extracted ota with the other cells as schematics. In that run the trim deck stopped at
+ff_cold and the start-up deck at ss_cold_hi, fs_cold and ff_hot_lo (see the failures notes). The
+four decks with the logic in d_cosim were then run again at the ten crossings on commit f6a0666,
+which keeps ngspice's trtol of 1 and holds the start-up deck's RANGE high:
 
-| Corner | gain.min_db | stability.pm_deg | boost.pm_deg | boostup.start_mv | settle.fast_us | settle.lp_us | system.error_mv | iq.fast_ua | iq.lp_ua |
-|---|---|---|---|---|---|---|---|---|---|
-| Limit | at least 60 | at least 60 | at least 60 | at most 10 | at most 6 | at most 40 | at most 5 | printed | printed |
-| ss_hot | 78.9 | 80.4 | 73.5 | 1.26 | 3.11 | 17.9 | 0.37 | 113.9 | 21.2 |
-| ff_cold | 95.3 | 77.0 | 71.1 | 0.67 | 3.65 | 21.5 | 0.24 | 116.9 | 22.4 |
-| ss_cold_hi | 93.8 | 79.2 | 71.2 | 0.73 | 3.69 | 21.4 | 0.25 | 115.8 | 22.3 |
-| ff_hot_lo | 81.0 | 78.7 | 73.5 | 1.15 | 3.08 | 17.7 | 0.36 | 114.7 | 21.3 |
-| sf_cold | 94.3 | 77.8 | 70.9 | 0.71 | 3.67 | 21.5 | 0.25 | 116.2 | 22.3 |
-| sf_hot | 79.5 | 79.3 | 73.3 | 1.22 | 3.10 | 17.8 | 0.36 | 114.2 | 21.3 |
-| fs_cold | 94.9 | 78.1 | 71.3 | 0.69 | 3.67 | 21.3 | 0.25 | 116.5 | 22.3 |
-| fs_hot | 80.4 | 79.6 | 73.7 | 1.17 | 3.10 | 17.8 | 0.36 | 114.4 | 21.3 |
-| mos_ff_passive_wcs | 89.7 | 77.9 | 72.3 | 0.85 | 3.36 | 19.6 | 0.29 | 115.7 | 21.7 |
-| mos_ss_passive_bcs | 87.8 | 79.9 | 72.3 | 0.93 | 3.39 | 19.4 | 0.30 | 114.7 | 21.7 |
+```
+signoff sim records/crossings.toml system startup trim trim_forced --corner <the ten crossings> \
+    --samples 0 -j 6 --out build/crossings_dcosim
+```
 
-Every figure meets its limit at every crossing corner. The iq limits (130 uA and 25 uA) apply at
-tt and 3.3 V only, and the crossing figures are printed for reference. The hot corners at 3.0 V
-give the lowest gain (78.9 dB at ss_hot) and the cold corners at 3.6 V the slowest settling
-(3.69 us and 21.5 us) and the lowest booster margins (70.9 deg at sf_cold).
+The columns system, startup, trim and trim_forced come from that second run (40 runs, 4,121
+CPU-s), the others from the first. The trim and trim_forced decks run without mismatch here, so
+their offsets are the systematic part alone, and trim_forced runs with no forced offset.
+
+| Corner | gain.min_db | stability.pm_deg | boost.pm_deg | boostup.start_mv | settle.fast_us | settle.lp_us | system.error_mv | startup.settle_us | trim.offset_mv | trim.lp_mv | trim_forced.offset_mv | iq.fast_ua | iq.lp_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at least 60 | at least 60 | at least 60 | at most 10 | at most 6 | at most 40 | at most 5 | at most 50 | at most 1.5 | at most 1.5 | at most 1.5 | printed | printed |
+| ss_hot | 87.9 | 75.0 | 73.1 | 0.66 | 3.08 | 17.8 | 0.33 | 10.20 | 0.32 | 0.29 | 0.32 | 114.4 | 21.8 |
+| ff_cold | 101.3 | 71.8 | 69.7 | 0.61 | 3.61 | 21.1 | 0.23 | 10.12 | 0.23 | 0.19 | 0.23 | 117.5 | 22.9 |
+| ss_cold_hi | 103.3 | 73.6 | 70.0 | 0.52 | 3.65 | 20.9 | 0.24 | 10.13 | 0.23 | 0.18 | 0.23 | 116.4 | 22.8 |
+| ff_hot_lo | 89.6 | 73.6 | 72.9 | 0.65 | 3.05 | 17.6 | 0.32 | 10.18 | 0.32 | 0.28 | 0.32 | 115.2 | 21.9 |
+| sf_cold | 105.0 | 72.6 | 69.9 | 0.54 | 3.63 | 21.0 | 0.23 | 10.13 | 0.23 | 0.19 | 0.23 | 116.8 | 22.9 |
+| sf_hot | 89.8 | 74.2 | 72.9 | 0.67 | 3.07 | 17.7 | 0.32 | 10.19 | 0.32 | 0.28 | 0.32 | 114.7 | 21.8 |
+| fs_cold | 104.5 | 72.7 | 69.9 | 0.53 | 3.63 | 21.0 | 0.23 | 10.13 | 0.23 | 0.19 | 0.23 | 117.0 | 22.9 |
+| fs_hot | 87.4 | 74.2 | 73.2 | 0.65 | 3.07 | 17.7 | 0.33 | 10.19 | 0.32 | 0.29 | 0.32 | 114.9 | 21.8 |
+| mos_ff_passive_wcs | 99.8 | 72.8 | 71.3 | 0.60 | 3.32 | 19.0 | 0.27 | 10.15 | 0.27 | 0.23 | 0.27 | 116.2 | 22.3 |
+| mos_ss_passive_bcs | 97.8 | 74.4 | 71.6 | 0.58 | 3.36 | 19.1 | 0.28 | 10.16 | 0.27 | 0.24 | 0.27 | 115.3 | 22.2 |
+
+Every figure meets its limit at every crossing corner, and every run of the four d_cosim decks
+went through. The iq limits (130 uA and 25 uA) apply at tt and 3.3 V only, and the crossing
+figures are printed for reference. The hot corners give the lowest gain (87.4 dB at fs_hot), the
+cold corners at 3.6 V the slowest settling (3.65 us at ss_cold_hi and 21.1 us at ff_cold) and the
+lowest phase margins (71.8 deg at ff_cold, 69.7 deg for the boosters). Against the run of commit
+44be478, which ran the ota's schematic with the booster clamps in and read the phase margin by
+voltage injection alone, the gain rose by 7 to 10 dB at the hot corners and the phase margins fell
+by 5 to 6 degrees, as the clamps' removal and double injection moved them at the three CI corners
+(R4.2, R4.3).
 
 ## Trim over mismatch at slow_cold and fast_hot
 
