@@ -435,29 +435,27 @@ clean-clone `.ci/run` of commit 04b2eb0, extracted ota).
 
 Ten more corners pair process, supply and temperature in the ways that the three sign-off
 corners leave out (ss and ff at the other supply end, sf and fs, and the passives at their far
-corners). They were run outside CI with `make crossings JOBS=3 SCHEMATIC=--schematic` at commit
-44be478, and the records of the long runs keep them with their settings. The run covered seven
-benches (gain, stability, boost, boostup, settle, iq and system) on the ota's schematic, which
-carries no wire estimates now that the ota is drawn. The thd, trim, startup and model benches
-were not run at these corners, and the extracted ota was not simulated there. The run came
-before the booster clamps were removed (commit 7429d88) and before the stability bench broke the
-loop by double injection (commit 9cc4417), so its phase margins were read by voltage injection
-alone, which read 4 degrees high at tt in the design review (R4.3). Every figure met its limit.
+corners). They were run outside CI with `make crossings` at commit 020f65e on the extracted ota,
+and the four decks with the logic in d_cosim again at commit f6a0666, which keeps ngspice's trtol
+of 1 and holds the start-up deck's RANGE high. The records of the long runs keep every figure and
+the settings of each corner. The thd and model benches were not run at these corners, and the
+trim decks ran without mismatch. Every figure met its limit.
 
 | Figure | Limit | Worst over the crossings | Corner |
 |---|---|---|---|
-| Settling time, fast range | at most 6 us | 3.69 us | ss_cold_hi (ss, 3.6 V, -20 C) |
-| Settling time, low-power range | at most 40 us | 21.5 us | ff_cold, sf_cold |
-| Phase margin | at least 60 deg | 77.0 deg | ff_cold (ff, 3.6 V, -20 C) |
-| Open-loop DC gain | at least 60 dB | 78.9 dB | ss_hot (ss, 3.0 V, 85 C) |
-| Column error after calibration | at most 5 mV | 0.37 mV | ss_hot |
-| Booster phase margin | at least 60 deg | 70.9 deg | sf_cold (sf, 3.6 V, -20 C) |
-| Booster start-up | at most 10 mV | 1.26 mV | ss_hot |
-| Quiescent current, fast and low power | printed (limits at tt only) | 116.9 uA and 22.4 uA | ff_cold |
+| Settling time, fast range | at most 6 us | 3.65 us | ss_cold_hi (ss, 3.6 V, -20 C) |
+| Settling time, low-power range | at most 40 us | 21.1 us | ff_cold (ff, 3.6 V, -20 C) |
+| Phase margin | at least 60 deg | 71.8 deg | ff_cold |
+| Open-loop DC gain | at least 60 dB | 87.4 dB | fs_hot (fs, 3.0 V, 85 C) |
+| Column error after calibration | at most 5 mV | 0.33 mV | fs_hot |
+| Start-up | at most 50 us | 10.2 us | ss_hot (ss, 3.0 V, 85 C) |
+| Offset after trim, no mismatch, fast and low power | at most 1.5 mV | 0.32 mV and 0.29 mV | fs_hot |
+| Booster phase margin | at least 60 deg | 69.7 deg | ff_cold |
+| Booster start-up | at most 10 mV | 0.67 mV | sf_hot (sf, 3.0 V, 85 C) |
+| Quiescent current, fast and low power | printed (limits at tt only) | 117.5 uA and 22.9 uA | ff_cold |
 
-The trim over 20 mismatch samples at slow_cold, on the extracted ota, gave 0.33 mV in the fast
-range and 0.51 mV in low power at worst (`signoff sim signoff/flushrail.toml trim --corner
-slow_cold`, recorded in the same place, at commit 44be478).
+The trim over 20 mismatch samples at slow_cold is in the electrical table, from `make
+trim-slow-cold` on the extracted ota.
 
 ## Logic
 
