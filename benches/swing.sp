@@ -28,20 +28,39 @@ Xsense aout off cmp vdd vddd 0 sense
 Vin vin 0 {vdd/2}
 Cl out 0 30p
 
+* STARTING POINT
+* Each sweep starts at VDD/2 and runs out to a rail, because a first point near a rail falls back on
+* a transient operating point at slow_cold. The guesses are those of the gain bench. At slow_cold
+* one point of each falling sweep still comes from the fallback, and the error there follows on
+* smoothly from its neighbours (2 mV at most between points of 20 mV above 0.1 V).
+.nodeset v(vbp)={vdd-0.73} v(vcp)={vdd-1.01} v(vbn)=0.80 v(vcn)=0.91 v(vsw)={vdd-1.63} v(vbd)={vdd-0.98}
+.nodeset v(aout)={vdd/2} v(inn)={vdd/2} v(out)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let step = 0.02
+let middle = vddc / 2
 let top = vddc - 0.02
+* reset before each sweep, so that it starts from the guesses and not from the last sweep's rail
 foreach range 1 0
-  if $range = 0
-    alter vfast dc=0
-    alter vfastb dc=$&vddc
+  foreach side 0 1
+    reset
+    if $range = 0
+      alter vfast dc=0
+      alter vfastb dc=$&vddc
+    end
+    if $side = 0
+      set name = down
+      dc vin $&middle 0.02 -$&step
+    else
+      set name = up
+      dc vin $&middle $&top $&step
+    end
+    let error = v(out) - v(vin)
+    wrdata swing_{$range}_{$name}.txt error
   end
-  dc vin 0.02 $&top $&step
-  let error = v(out) - v(vin)
-  wrdata swing_{$range}.txt error
 end
 print vddc
 .endc

@@ -544,8 +544,11 @@ def swing(folder):
     (vdd,) = need(read_values(folder / "run.log"), "vddc")
     cases_low, cases_high = [], []
     for speed, name in ((1, "fast"), (0, "lp")):
-        table = read_table(folder / f"swing_{speed}.txt")
-        low, high = swing_edges(column(table, "v-sweep"), column(table, "error"), vdd / 2)
+        down = read_table(folder / f"swing_{speed}_down.txt")
+        up = read_table(folder / f"swing_{speed}_up.txt")
+        level = column(down, "v-sweep")[::-1] + column(up, "v-sweep")[1:]
+        error = column(down, "error")[::-1] + column(up, "error")[1:]
+        low, high = swing_edges(level, error, vdd / 2)
         cases_low.append((name, low))
         cases_high.append((name, vdd - high))
     figures = {f"low_{name}_v": figure for name, figure in cases_low}

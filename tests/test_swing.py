@@ -28,8 +28,12 @@ def write_bench(folder, vdd, edges):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(f"vddc = {vdd}\n")
     for speed, (low, high) in edges.items():
-        sweep = levels(vdd)
-        write_sweep(folder / f"swing_{speed}.txt", sweep, [error_with_edges(low, high)(level) for level in sweep])
+        error = error_with_edges(low, high)
+        middle = vdd / 2
+        down = [middle - 0.02 * index for index in range(int((middle - 0.02) / 0.02) + 1)]
+        up = [middle + 0.02 * index for index in range(int((vdd - 0.02 - middle) / 0.02) + 1)]
+        write_sweep(folder / f"swing_{speed}_down.txt", down, [error(level) for level in down])
+        write_sweep(folder / f"swing_{speed}_up.txt", up, [error(level) for level in up])
 
 
 def test_swing_edges_of_a_known_error():
