@@ -89,54 +89,61 @@ marker above it names that run. It gives the figure at tt (3.3 V, 27 C), slow_co
 -20 C) and fast_hot (ff, 3.6 V, 85 C), and the worst of the three with its corner. Where a bench
 ran more than once at a corner (mismatch samples or swept points), the cell holds the worst of
 those runs and their count. The trim bench runs its 20 seeded mismatch samples at tt and
-fast_hot, and 20 samples at slow_cold from the records are given under Calibration. A corner
-where a bench did not run reads "not run". The Source column is read from the netlist that the
+fast_hot in CI. Its slow_cold cells, marked records, come from `make trim-slow-cold` (20 samples,
+extracted ota, commit f6a0666). A corner where a bench did not run reads "not run". The Source column is read from the netlist that the
 run simulated. Extracted means the drawn ota, extracted with capacitance only, with the other
 cells as hand-written schematics with the kit's junction areas and estimated wire loads.
 
 The noise densities are input-referred, read at 1 kHz and 100 kHz from the model bench's .noise
 run of the closed loop into the column (`benches/model_noise.sp`, the driver's 5 kOhm kept
-quiet). The output swing is 0.3 V to VDD - 0.3 V, the range over which the gain and settle
-benches drive the output, and its row gives the lowest open-loop gain at the two ends. The areas
+quiet). The gain rows read the open-loop gain at 1 Hz with the output from 0.3 V to VDD - 0.3 V,
+the range over which the gain and settle benches drive it. The output swing rows come from the
+swing bench, a DC sweep of the unity-gain loop across the input range. They give the lowest
+and the highest input level (the latter as its distance below VDD) at which the static error
+still lies within 1 mV of its value at VDD/2, in the narrower of the two ranges. So the buffer
+follows its input to within 1 mV of its mid-supply offset from 0.18 V to VDD - 0.17 V at every
+corner. The areas
 come from `layout/area.txt` (`make area`). The ota's is its drawn outline. The undrawn cells'
 is each cell's sum of W x L, scaled by the drawn ota's ratio of outline to W x L.
 
-<!-- electrical table: typed out by `make datasheet-table` from the clean-clone .ci/run of commit 04b2eb0 -->
+<!-- electrical table: typed out by `make datasheet-table` from the clean-clone .ci/run of commit 18e26cf -->
 | Parameter | Condition | Limit | tt | slow_cold | fast_hot | Worst | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
 | Settling time, fast range | 0.3 V to VDD - 0.3 V and back, to 5 mV, trim codes 0, 16, 31 | at most 6 us | 3.34 | 3 | 3.69 | 3.69 (fast_hot) | us | extracted |
 | Settling time, low-power range | as above | at most 40 us | 19.1 | 16.8 | 21.3 | 21.3 (fast_hot) | us | extracted |
 | Phase margin | 10 to 100 pF lumped, both ranges, output 0.3 V to VDD - 0.3 V, double injection | at least 60 deg | 73.5 | 74.3 | 72.8 | 72.8 (fast_hot) | deg | extracted |
 | Gain margin | as above | not specified | 33.5 | 30.4 | 36.1 | 30.4 (slow_cold) | dB | extracted |
-| Supply rejection, VDD to the column, fast range | 100 Hz to 1 MHz, 30 pF lumped, VDD/2, lowest | not specified | 45.9 | 35.6 | 41.7 | 35.6 (slow_cold) | dB | extracted |
-| Supply rejection, low-power range | as above | not specified | 53.1 | 33 | 41.6 | 33 (slow_cold) | dB | extracted |
+| Supply rejection, VDD to the column, fast range | 100 Hz to 1 MHz, 30 pF lumped, VDD/2, lowest | not specified | 46 | 35.6 | 41.7 | 35.6 (slow_cold) | dB | extracted |
+| Supply rejection, low-power range | as above | not specified | 52.4 | 32.9 | 41.8 | 32.9 (slow_cold) | dB | extracted |
 | Open-loop DC gain | output 0.3 V to VDD - 0.3 V, both ranges, 30 pF lumped | at least 60 dB (66 dB stretch) | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
-| Output swing, 0.3 V to VDD - 0.3 V | open-loop DC gain at both ends, both ranges, 30 pF lumped | at least 60 dB | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
+| Open-loop DC gain at 0.3 V and VDD - 0.3 V | both ranges, 30 pF lumped | at least 60 dB | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
+| Output swing, lowest level | unity gain, static error within 1 mV of its value at VDD/2, both ranges | not specified | 0.162 | 0.151 | 0.18 | 0.18 (fast_hot) | V | extracted |
+| Output swing, highest level below VDD | as above | not specified | 0.146 | 0.13 | 0.168 | 0.168 (fast_hot) | V | extracted |
 | THD | 10 kHz, 2.4 Vpp about VDD/2, fast range, column | at most -50 dBc | -71.7 | -78.1 | -69.7 | -69.7 (fast_hot) | dBc | extracted |
 | Input noise density at 1 kHz, fast range | closed loop into the column, VDD/2 | not specified | 92.5 | 68 | 101 | 101 (fast_hot) | nV/rtHz | extracted, .noise |
 | Input noise density at 100 kHz, fast range | as above | not specified | 22.1 | 15.8 | 26 | 26 (fast_hot) | nV/rtHz | extracted, .noise |
 | Input noise density at 1 kHz, low-power range | as above | not specified | 114 | 75.9 | 126 | 126 (fast_hot) | nV/rtHz | extracted, .noise |
 | Input noise density at 100 kHz, low-power range | as above | not specified | 48.7 | 30.1 | 59 | 59 (fast_hot) | nV/rtHz | extracted, .noise |
-| Offset after trim, fast range | VDD/2, search by cal_sar in d_cosim, every sample | at most 1.5 mV | 0.442 (20 samples) | not run | 0.763 (20 samples) | 0.763 (fast_hot) | mV | extracted |
-| Offset after trim, low-power range | VDD/2, trimmed in the fast range, every sample | at most 1.5 mV | 0.598 (20 samples) | not run | 0.962 (20 samples) | 0.962 (fast_hot) | mV | extracted |
-| Offset before trim | VDD/2, mid-code, every sample | printed | 2.85 (20 samples) | not run | 3.05 (20 samples) | 3.05 (fast_hot) | mV | extracted |
-| Offset before trim, standard deviation | VDD/2, mid-code, over the samples | printed | 1.06 (20 samples) | not run | 1.09 (20 samples) | 1.09 (fast_hot) | mV | extracted |
-| Offset at 0.3 V after trim | PMOS pair alone, every sample | printed | 0.464 (20 samples) | not run | 0.725 (20 samples) | 0.725 (fast_hot) | mV | extracted |
-| Offset at VDD - 0.3 V after trim | NMOS pair alone, every sample | printed | 1.42 (20 samples) | not run | 1.64 (20 samples) | 1.64 (fast_hot) | mV | extracted |
+| Offset after trim, fast range | VDD/2, search by cal_sar in d_cosim, every sample | at most 1.5 mV | 0.611 (20 samples) | 0.419 (20 samples, records) | 0.77 (20 samples) | 0.77 (fast_hot) | mV | extracted |
+| Offset after trim, low-power range | VDD/2, trimmed in the fast range, every sample | at most 1.5 mV | 0.907 (20 samples) | 0.582 (20 samples, records) | 1.06 (20 samples) | 1.06 (fast_hot) | mV | extracted |
+| Offset before trim | VDD/2, mid-code, every sample | printed | 2.56 (20 samples) | 2.5 (20 samples, records) | 2.78 (20 samples) | 2.78 (fast_hot) | mV | extracted |
+| Offset before trim, standard deviation | VDD/2, mid-code, over the samples | printed | 0.975 (20 samples) | 0.853 (20 samples, records) | 1.01 (20 samples) | 1.01 (fast_hot) | mV | extracted |
+| Offset at 0.3 V after trim | PMOS pair alone, every sample | printed | 0.62 (20 samples) | 1.03 (20 samples, records) | 0.756 (20 samples) | 1.03 (slow_cold) | mV | extracted |
+| Offset at VDD - 0.3 V after trim | NMOS pair alone, every sample | printed | 1.43 (20 samples) | 0.527 (20 samples, records) | 1.37 (20 samples) | 1.43 (tt) | mV | extracted |
 | Offset after a forced-offset search, fast range | -1.25 and +1.75 mV forced, last bit from each rail | at most 1.5 mV | not run | not run | 0.307 (2 runs) | 0.307 (fast_hot) | mV | extracted |
 | Offset after a forced-offset search, low power | as above | at most 1.5 mV | not run | not run | 0.238 (2 runs) | 0.238 (fast_hot) | mV | extracted |
 | Trim step, fast range | codes 16 and 17, unity-gain loop at VDD/2 | about 1 mV | 0.994 | 0.777 | 1.18 | 1.18 (fast_hot) | mV | extracted |
 | Trim span, fast range | code 0 to code 31, unity-gain loop at VDD/2 | 32 mV (±16 mV) as described | 31.1 | 24.3 | 37 | 24.3 (slow_cold) | mV | extracted |
-| Quiescent current, fast range | VDD current plus IBIAS, switch closed, mid-code | at most 130 uA (tt) | 115.2 | 114.1 | 116.7 | 116.7 (fast_hot) | uA | extracted |
-| Quiescent current, low-power range | as above | at most 25 uA (tt) | 21.7 | 21.9 | 21.8 | 21.9 (slow_cold) | uA | extracted |
+| Quiescent current, fast range | VDD current plus IBIAS, switch closed, mid-code | at most 130 uA (tt) | 115.7 | 114.6 | 117.2 | 117.2 (fast_hot) | uA | extracted |
+| Quiescent current, low-power range | as above | at most 25 uA (tt) | 22.2 | 22.4 | 22.3 | 22.4 (slow_cold) | uA | extracted |
 | Column error after calibration | calibration with a RANGE edge, three steps in each range | at most 5 mV | 0.273 | 0.235 | 0.311 | 0.311 (fast_hot) | mV | extracted |
-| Start-up | supply ramp with the logic in reset, to 5 mV of VIN | at most 50 us | 10.1 | 10.1 | 10.2 | 10.2 (fast_hot) | us | extracted |
-| Booster phase margin | each booster's loop, both ranges, three output levels, 30 pF lumped | at least 60 deg | 71.5 | 70.5 | 72.5 | 70.5 (slow_cold) | deg | extracted |
+| Start-up | from cold, supplies together, VDDD first and VDD first, and a reset in a search, to 5 mV of VIN | at most 50 us | 10.2 | 10.1 | 10.2 | 10.2 (fast_hot) | us | extracted |
+| Booster phase margin | each booster's loop, both ranges, three output levels, 30 pF lumped | at least 60 deg | 71.4 | 70.5 | 72.5 | 70.5 (slow_cold) | deg | extracted |
 | Booster start-up | regulated node against its twin after a 10 us ramp | at most 10 mV | 0.568 | 0.509 | 0.671 | 0.671 (fast_hot) | mV | extracted |
-| Settling time, model against transistors, fast | codes 0, 16, 31, both edges, the larger | at most 15% | 5.5 | 6.6 | 4.6 | 6.6 (slow_cold) | % | model and extracted |
+| Settling time, model against transistors, fast | codes 0, 16, 31, both edges, the larger | at most 15% | 5.5 | 6.5 | 4.6 | 6.5 (slow_cold) | % | model and extracted |
 | Settling time, model against transistors, low power | as above | at most 15% | 6.3 | 6.4 | 4.6 | 6.4 (slow_cold) | % | model and extracted |
 | Area, ota | outline of the drawn cell | not specified | no corner | no corner | no corner | 28645 | um2 | drawn |
-| Area, other analog cells | sum of W x L of each cell's devices times the ota's ratio of outline to W x L | not specified | no corner | no corner | no corner | 3907 | um2 | estimate from the netlists |
+| Area, other analog cells | sum of W x L of each cell's devices times the ota's ratio of outline to W x L | not specified | no corner | no corner | no corner | 4019 | um2 | estimate from the netlists |
 <!-- end of the electrical table -->
 
 The following are not characterised: the output's short-circuit current, settling into loads
@@ -206,24 +213,24 @@ from the bench tables of one signoff run at the three corners, and each plot nam
 run and the netlist that the run simulated. `make datasheet-table` writes the same run's name
 into the captions below.
 
-Settling of the rising step at trim code 16 (settle bench, <!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota, three-section column). The lower plots show the
+Settling of the rising step at trim code 16 (settle bench, <!-- run -->the clean-clone .ci/run of commit 18e26cf<!-- /run -->, extracted ota, three-section column). The lower plots show the
 column's far end against its final level, with the 5 mV band.
 
 ![Settling in both ranges](plots/settling.png)
 
 Loop gain and phase of the unity-gain loop in the fast range, output at VDD/2, with 10 pF and
-100 pF lumped on OUT (stability bench, <!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota, loop broken at INN). The 0.5 pF at INN is 3.2 kOhm at
+100 pF lumped on OUT (stability bench, <!-- run -->the clean-clone .ci/run of commit 18e26cf<!-- /run -->, extracted ota, loop broken at INN). The 0.5 pF at INN is 3.2 kOhm at
 100 MHz, which is no longer far above the feedback gate's on-resistance, so the curves stop there.
 
 ![Loop gain and phase](plots/loop_gain.png)
 
 Open-loop DC gain against the output level in both ranges, 30 pF lumped, at 1 Hz (gain bench,
-<!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota).
+<!-- run -->the clean-clone .ci/run of commit 18e26cf<!-- /run -->, extracted ota).
 
 ![DC gain against output level](plots/dc_gain.png)
 
 Harmonics of a 10 kHz, 2.4 Vpp tone about VDD/2 at the column's far end, fast range (thd bench,
-<!-- run -->the clean-clone .ci/run of commit 04b2eb0<!-- /run -->, extracted ota).
+<!-- run -->the clean-clone .ci/run of commit 18e26cf<!-- /run -->, extracted ota).
 
 ![THD spectrum](plots/thd_spectrum.png)
 
