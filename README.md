@@ -34,13 +34,16 @@ the three corners, the calibration timing, the model's offset spread and the mai
 
 The ota is drawn (`layout/ota.py`) and every bench of `signoff/flushrail.toml` simulates its
 extraction (capacitance only), with the other cells as hand-written schematics with the kit's
-junction areas and estimated wire loads. Every figure below was made by the bench named in one
-run of `.ci/run` on a clean clone of commit 04b2eb0 (`make check`, which runs `signoff run` on
-both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and fast_hot (ff, 3.6 V,
-85 C). The result is the worst corner's, and the corner is given beside it. In the Source column,
+junction areas and estimated wire loads. flushrail is the bias bank, its FAST shifter and one
+`channel`, the cell that the bank of eight channels will repeat. Every figure below was made by
+the bench named in one run of `.ci/run` on a clean clone of commit 18e26cf (`make check`, which
+runs `signoff run` on both configurations) at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C) and
+fast_hot (ff, 3.6 V, 85 C). Each result is the worst over every corner and mismatch sample of that
+run, with the corner (and sample) where it was found. Where a limit applies at tt only, the row
+says so, and the worst over the other corners is given beside it. In the Source column,
 extracted means the extracted ota with the other cells as schematics.
 
-| Row | Limit | Result | Bench | Source |
+| Row | Limit | Worst in the run | Bench | Source |
 |---|---|---|---|---|
 | settle_fast | at most 6 us | 3.69 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
 | settle_lp | at most 40 us | 21.3 us (fast_hot) | settle, trim codes 0, 16, 31 | extracted |
@@ -48,43 +51,44 @@ extracted means the extracted ota with the other cells as schematics.
 | dc_gain | at least 60 dB | 88.6 dB (fast_hot) | gain | extracted |
 | dc_gain_stretch | at least 66 dB | 88.6 dB (fast_hot), met | gain | extracted |
 | thd | at most -50 dBc | -69.7 dBc (fast_hot) | thd | extracted |
-| offset_trimmed | at most 1.5 mV | 0.44 mV (tt, 20 samples) | trim, 20 mismatch samples at tt | extracted |
-| offset_untrimmed | printed | 2.85 mV (tt, 20 samples) | trim | extracted |
-| offset_rail_low, offset_rail_high | printed | 0.46 mV and 1.42 mV (tt, 20 samples) | trim | extracted |
-| offset_trimmed_lp (project) | at most 1.5 mV | 0.96 mV (fast_hot, of 20 samples at tt and 20 at fast_hot) | trim | extracted |
+| offset_trimmed | at most 1.5 mV, over the 20 samples at tt | 0.61 mV (tt, sample 5); 0.77 mV at fast_hot (sample 14) | trim, 20 mismatch samples at tt and at fast_hot | extracted |
+| offset_untrimmed | printed | 2.78 mV (fast_hot, sample 10) | trim | extracted |
+| offset_rail_low, offset_rail_high | printed | 0.76 mV (fast_hot, sample 14) and 1.43 mV (tt, sample 20) | trim | extracted |
+| offset_trimmed_lp (project) | at most 1.5 mV | 1.06 mV (fast_hot, sample 14) | trim | extracted |
 | offset_forced_lp (project) | at most 1.5 mV | 0.24 mV (fast_hot, last bit from each rail) | trim_forced | extracted |
-| iq_fast | at most 130 uA | 115.2 uA (tt) | iq, tt only | extracted |
-| iq_lp | at most 25 uA | 21.7 uA (tt) | iq, tt only | extracted |
-| function_tt | at most 5 mV | 0.27 mV (tt) | system, tt | extracted |
+| iq_fast | at most 130 uA at tt | 115.7 uA (tt); 117.2 uA at fast_hot | iq | extracted |
+| iq_lp | at most 25 uA at tt | 22.2 uA (tt); 22.4 uA at slow_cold | iq | extracted |
+| function_tt | at most 5 mV at tt | 0.27 mV (tt) | system, tt | extracted |
 | function | at most 5 mV | 0.31 mV (fast_hot) | system | extracted |
-| startup | at most 50 us | 10.2 us (fast_hot) | startup | extracted |
+| startup | at most 50 us | 10.2 us (fast_hot) | startup, from cold in three supply orders and a reset in a search | extracted |
 | booster_pm (project) | at least 60 deg | 70.5 deg (slow_cold) | boost | extracted |
 | booster_start (project) | at most 10 mV | 0.67 mV (fast_hot) | boostup | extracted |
-| model_settle_fast | at most 15% | 6.6% (slow_cold) | model, codes 0, 16, 31 | model against extracted |
+| output_swing_low, output_swing_high (project, printed) | printed | 0.18 V and VDD - 0.17 V (fast_hot), static error within 1 mV | swing | extracted |
+| model_settle_fast | at most 15% | 6.5% (slow_cold) | model, codes 0, 16, 31 | model against extracted |
 | model_settle_lp | at most 15% | 6.4% (slow_cold) | model, codes 0, 16, 31 | model against extracted |
 | model_tail_fast (project) | 30 to 35.2 uA | 32.2 to 33.0 uA | model_bias | extracted |
-| logic_bench | 0 failures | 0 (34,681 checks) | logic, Icarus | RTL |
-| logic_reset | 0 unknowns | 0 (25,248 output bits sampled) | logic, Icarus | RTL |
-| flow_violations | 0 | 0 | flow, stock OpenROAD flow | routed cal_sar |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.31 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar |
+| logic_bench | 0 failures | 0, at one and at eight channels | logic, Icarus | RTL |
+| logic_reset | 0 unknowns | 0, at one and at eight channels | logic, Icarus | RTL |
+| flow_violations, flow_violations_8ch (project) | 0 | 0 and 0 | flow, stock OpenROAD flow | routed cal_sar, one and eight channels |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.32 ns and 0.10 ns (hold) | flow, 5% derate | routed cal_sar, one channel |
+| flow_slack_slow_8ch, flow_slack_fast_8ch (project) | at least 0 ns | 0.37 ns and 0.12 ns (hold) | flow, 5% derate | routed cal_sar, eight channels |
 | ota_pm_10p (project, `signoff/ota.toml`) | at least 60 deg | 80.1 deg (slow_cold) | loop, double injection | extracted, with DRC and LVS clean |
 
-That run ended in SIGNOFF PASS for both configurations, in 18.3 minutes on 8 cores and
-112.3 CPU-minutes of user and system time (`/usr/bin/time bash .ci/run` with an empty HOME),
-which is about 56 minutes on 2 cores. The same run on commit 73f641d, whose booster start-up
-deck takes a coarser step, gave the same figures in 16.3 minutes and 110.8 CPU-minutes. Another
-run of 04b2eb0's decks took 144.6 CPU-minutes on a busier host, as `doc/records.md` gives. The stretch rows print the boosters' gate levels
-(booster_gate_bottom and booster_gate_top), Iq at every corner and the model's 40 mV steps. The
-datasheet's electrical table is typed out from the same run by `make datasheet-table`. Every part
-of the specification is built. Four planted faults come with the parts that they
-test: a booster with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the
-layout (LVS, `signoff/ota.toml`), the bank's fast leg a unit too wide, which raises iq_fast and
-moves the model's tail current out of its band (model_tail_fast), and a search that keeps a bit
-on the wrong comparator level (logic_bench). `signoff/pending` lists every row that is not met
-and every part that is not built, with its figure and reason, and CI prints it. It holds the
-bank of eight channels, which is later work. The runs outside CI (the crossings, the trim
-over mismatch at slow_cold, the pair crossover, the DR9 sweep and the model's offset spread) are
-in `doc/records.md`, and the design notes are in `doc/design.md`.
+That run ended in SIGNOFF PASS for both configurations, in 19.6 minutes on 8 cores and
+133.1 CPU-minutes of user and system time (`/usr/bin/time bash .ci/run` with an empty HOME),
+which is about 67 minutes on 2 cores. `doc/records.md` compares its figures with the run before
+the channel became a cell of its own and gives each bench's CPU time. The stretch rows print the
+boosters' gate levels (booster_gate_bottom and booster_gate_top), Iq at every corner, the output
+swing and the model's 40 mV steps. The datasheet's electrical table is typed out from the same
+run by `make datasheet-table`. Four planted faults come with the parts that they test: a booster
+with its inputs swapped (booster_start), the PMOS pair's well tied to VDD in the layout (LVS,
+`signoff/ota.toml`), the bank's fast leg a unit too wide, which raises iq_fast and moves the
+model's tail current out of its band (model_tail_fast), and a search that keeps a bit on the
+wrong comparator level (logic_bench). `signoff/pending` lists every row that is not met and every
+part that is not built, with its figure and reason, and CI prints it. It holds the bank of eight
+channels, which is later work. The runs outside CI (the crossings, the trim over mismatch at
+slow_cold, IBIAS's range, the pair crossover, the DR9 sweep and the model's offset spread) are in
+`doc/records.md`, and the design notes are in `doc/design.md`.
 
 ## Use
 
