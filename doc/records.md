@@ -83,75 +83,81 @@ by 5 to 6 degrees, as the clamps' removal and double injection moved them at the
 
 The trim bench calibrates at VDD/2 in the fast range and then reads the offset at VDD/2 in the
 fast range, at the two rails, and at VDD/2 again after RANGE falls (low power). CI runs its 20
-samples at tt and, for the row offset_trimmed_lp, at fast_hot. The 20 samples at slow_cold were
-run here:
+samples at tt and, for the row offset_trimmed_lp, at fast_hot. The 20 samples at slow_cold are a
+make target,
 
 ```
-signoff sim signoff/flushrail.toml trim --corner slow_cold -j 4 --out build/rec_trim_slow_cold
+make trim-slow-cold JOBS=2
 ```
 
-The fast_hot samples below are those of the clean-clone `.ci/run` of the same commit. Both sets
-come from the extracted ota. Offsets are signed (column minus input), in mV.
+which ran `signoff sim signoff/flushrail.toml trim --corner slow_cold --samples 20` at commit
+f6a0666 (2,193 CPU-s with two other jobs on the machine). The fast_hot samples below are those of
+the clean-clone `.ci/run` of commit 18e26cf, whose decks are the same. Both sets come from the
+extracted ota. Offsets are signed (column minus input), in mV. The channel's split from the bank
+changed the order in which ngspice draws each device's mismatch, so seed N is not the die that
+seed N was before commit ac727b8, and these tables replace the samples of commit 44be478.
 
 slow_cold:
 
 | Sample (seed) | Fast | Low power | Untrimmed | At 0.3 V | At VDD - 0.3 V |
 |---|---|---|---|---|---|
-| 1 | +0.20 | +0.10 | -1.41 | -0.60 | +0.35 |
-| 2 | +0.30 | +0.17 | -1.18 | -0.41 | +0.44 |
-| 3 | +0.33 | +0.12 | -2.40 | +1.34 | +0.18 |
-| 4 | +0.03 | +0.17 | +0.03 | -0.15 | -0.06 |
-| 5 | -0.10 | -0.16 | -0.93 | +0.80 | -0.27 |
-| 6 | -0.23 | -0.28 | -1.06 | -0.23 | -0.25 |
-| 7 | +0.04 | +0.12 | -0.78 | -1.21 | +0.22 |
-| 8 | -0.21 | -0.51 | -1.55 | +0.61 | -0.29 |
-| 9 | +0.20 | +0.07 | -1.28 | -0.27 | +0.20 |
-| 10 | -0.08 | -0.30 | -1.42 | +0.10 | -0.18 |
-| 11 | +0.07 | +0.02 | -0.75 | +0.13 | +0.06 |
-| 12 | +0.04 | -0.17 | -1.47 | +0.50 | -0.02 |
-| 13 | +0.12 | +0.11 | -0.65 | -0.94 | +0.30 |
-| 14 | +0.11 | +0.34 | +0.91 | +0.10 | +0.09 |
-| 15 | -0.21 | -0.12 | -0.21 | -0.33 | -0.19 |
-| 16 | -0.02 | -0.13 | -0.74 | +1.03 | -0.18 |
-| 17 | +0.20 | +0.06 | -1.38 | -0.65 | +0.39 |
-| 18 | +0.20 | +0.02 | -1.19 | +0.11 | +0.17 |
-| 19 | +0.16 | +0.21 | +0.16 | +1.19 | -0.05 |
-| 20 | -0.07 | -0.25 | -1.65 | +0.18 | -0.11 |
+| 1 | -0.01 | -0.14 | -0.71 | +0.93 | -0.11 |
+| 2 | -0.28 | -0.17 | -0.28 | -0.16 | -0.25 |
+| 3 | -0.13 | -0.10 | -0.13 | +0.62 | -0.26 |
+| 4 | -0.31 | -0.36 | -0.99 | -0.60 | -0.23 |
+| 5 | +0.05 | +0.15 | +0.05 | +0.67 | -0.02 |
+| 6 | +0.12 | +0.13 | -0.63 | -1.02 | +0.31 |
+| 7 | +0.05 | +0.31 | +0.78 | -0.49 | +0.13 |
+| 8 | -0.41 | -0.51 | -1.11 | -0.20 | -0.46 |
+| 9 | +0.29 | +0.07 | -1.23 | +1.03 | +0.19 |
+| 10 | -0.16 | -0.58 | -2.50 | +0.20 | -0.16 |
+| 11 | +0.24 | +0.35 | +0.24 | +0.29 | +0.19 |
+| 12 | -0.22 | +0.07 | +0.59 | -0.72 | -0.12 |
+| 13 | -0.15 | +0.12 | +0.62 | -0.76 | -0.06 |
+| 14 | +0.42 | +0.54 | +0.42 | +0.89 | +0.34 |
+| 15 | +0.22 | +0.19 | -0.47 | +0.07 | +0.26 |
+| 16 | -0.41 | -0.42 | -1.11 | -1.01 | -0.35 |
+| 17 | +0.07 | +0.03 | -0.71 | +0.14 | +0.00 |
+| 18 | -0.31 | -0.54 | -1.94 | +0.80 | -0.46 |
+| 19 | -0.13 | -0.18 | -0.88 | +0.18 | -0.24 |
+| 20 | +0.37 | +0.37 | -0.40 | -0.81 | +0.53 |
 
 fast_hot:
 
 | Sample (seed) | Fast | Low power | Untrimmed | At 0.3 V | At VDD - 0.3 V |
 |---|---|---|---|---|---|
-| 1 | -0.42 | -0.69 | -2.82 | -0.38 | +0.61 |
-| 2 | -0.26 | -0.52 | -2.53 | -0.22 | +0.66 |
-| 3 | -0.39 | -0.44 | -1.90 | -0.40 | -1.35 |
-| 4 | -0.24 | -0.14 | -0.24 | -0.25 | -0.30 |
-| 5 | -0.33 | -0.28 | -0.33 | -0.32 | -1.27 |
-| 6 | -0.16 | -0.26 | -1.40 | -0.15 | -0.20 |
-| 7 | +0.03 | -0.30 | -2.30 | +0.01 | +1.19 |
-| 8 | -0.25 | -0.38 | -1.23 | -0.20 | -0.91 |
-| 9 | +0.04 | -0.11 | -2.22 | +0.08 | +0.41 |
-| 10 | -0.63 | -0.57 | -1.61 | -0.59 | -0.88 |
-| 11 | +0.19 | +0.04 | -1.05 | +0.21 | +0.12 |
-| 12 | -0.46 | -0.52 | -1.64 | -0.39 | -0.67 |
-| 13 | +0.25 | -0.07 | -2.13 | +0.28 | +1.39 |
-| 14 | -0.29 | -0.02 | +0.92 | -0.29 | -0.31 |
-| 15 | +0.65 | +0.82 | -0.57 | +0.70 | +0.67 |
-| 16 | -0.01 | +0.25 | -0.01 | +0.02 | -1.07 |
-| 17 | -0.34 | -0.66 | -2.76 | -0.32 | +0.73 |
-| 18 | -0.52 | -0.53 | -1.59 | -0.52 | -0.52 |
-| 19 | -0.04 | +0.52 | +1.07 | -0.00 | -1.19 |
-| 20 | +0.41 | +0.33 | -1.99 | +0.47 | +0.20 |
+| 1 | -0.01 | +0.28 | -0.01 | -0.00 | -0.93 |
+| 2 | -0.38 | -0.36 | -0.38 | -0.40 | -0.40 |
+| 3 | +0.46 | +0.66 | +0.46 | +0.46 | -0.45 |
+| 4 | -0.60 | -0.61 | -1.67 | -0.56 | -0.18 |
+| 5 | +0.52 | +0.79 | +0.52 | +0.53 | -0.22 |
+| 6 | +0.11 | -0.05 | -2.26 | +0.16 | +1.37 |
+| 7 | +0.19 | +0.26 | +0.19 | +0.18 | +0.66 |
+| 8 | -0.09 | -0.26 | -1.18 | -0.11 | -0.41 |
+| 9 | +0.38 | +0.29 | -0.78 | +0.34 | -0.52 |
+| 10 | -0.48 | -0.93 | -2.78 | -0.46 | -0.63 |
+| 11 | +0.12 | +0.21 | +0.12 | +0.10 | -0.01 |
+| 12 | -0.03 | +0.15 | -0.03 | -0.04 | +0.46 |
+| 13 | -0.13 | +0.01 | -0.13 | -0.11 | +0.50 |
+| 14 | +0.77 | +1.06 | +0.77 | +0.76 | +0.14 |
+| 15 | +0.01 | -0.04 | -1.05 | +0.05 | +0.30 |
+| 16 | +0.16 | -0.07 | -2.05 | +0.16 | +0.60 |
+| 17 | +0.30 | +0.19 | -0.91 | +0.26 | +0.03 |
+| 18 | -0.08 | -0.08 | -1.33 | -0.06 | -1.20 |
+| 19 | +0.18 | +0.09 | -0.96 | +0.20 | -0.26 |
+| 20 | -0.56 | -0.77 | -1.73 | -0.61 | +0.62 |
 
 | Corner | Worst fast | Worst low power | Limit | Worst untrimmed | Worst at 0.3 V | Worst at VDD - 0.3 V |
 |---|---|---|---|---|---|---|
-| slow_cold | 0.33 mV (sample 3) | 0.51 mV (sample 8) | 1.5 mV | 2.40 mV | 1.34 mV | 0.44 mV |
-| fast_hot | 0.65 mV (sample 15) | 0.82 mV (sample 15) | 1.5 mV | 2.82 mV | 0.70 mV | 1.39 mV |
+| slow_cold | 0.42 mV (sample 14) | 0.58 mV (sample 10) | 1.5 mV | 2.50 mV | 1.03 mV | 0.53 mV |
+| fast_hot | 0.77 mV (sample 14) | 1.06 mV (sample 14) | 1.5 mV | 2.78 mV | 0.76 mV | 1.37 mV |
 
 Both ranges hold the 1.5 mV limit at both corners. The offsets at the rails, where one pair
 carries the whole tail, are printed only. They are largest on the pair that does not carry the
 tail at VDD/2 at that corner: the PMOS pair at 0.3 V at slow_cold, the NMOS pair at VDD - 0.3 V
-at fast_hot.
+at fast_hot. The largest low-power offset, 1.06 mV at fast_hot (sample 14), is 0.29 mV above that
+sample's fast-range offset, the kind of shift between the ranges that the records of the pair
+crossover below show at slow_cold.
 
 ## Pair crossover at slow_cold
 
