@@ -439,6 +439,80 @@ reached 1.441 and 1.461 V at the end of the railed trials, against 0.784 V in dr
 fell to 0.870 V on the rising steps at code 0 at tt, 0.397 V at slow_cold and 1.215 V at fast_hot
 (booster_gate_top, commit cafee7d, `--corner slow_cold,fast_hot -j 2` for the last two).
 
+### The channel as a cell, and the d_cosim decks back at trtol 1
+
+The clean-clone `.ci/run` of commit 18e26cf changed the decks as follows against commit 5142643:
+
+- The trim, trim_forced, system and start-up decks keep ngspice's trtol of 1 for decks with
+  XSPICE devices instead of xtrtol=4, because at 2, 3 and 4 runs at -20 C stopped with 'timestep
+  too small' (see the failures notes). A trim sample at slow_cold took 107.8 CPU-s at trtol 1
+  against 97.9 at xtrtol=2 (sample 3, run alone), and xtrtol=4 had saved a further 16 to 19% of
+  the time points.
+- The start-up deck runs from cold in three supply orders and a reset (370 us against 270 us),
+  with IBIAS from a cascoded PMOS reference mirror on VDD.
+- The stability and ota loop decks sweep from 1 mHz for the loop-gain sign check (about 40 CPU-s
+  more a stability run at tt, commit ec0c1cd).
+- The swing bench is new, and the flow bench routes cal_sar at one and at eight channels (59.0
+  and 83.8 CPU-s, commit 42249b4, against 61.7 for the one channel before).
+
+The table gives each bench's share of that run, summed over its run folders as the span from
+the first file that signoff writes to the last, with the 5142643 run of the fourth review beside
+it where the records have it (that run took 134.9 CPU-minutes on another host, and the same decks
+took 110.8 to 144.6 on the hosts of earlier runs).
+
+| Bench | Runs | Seconds, 18e26cf | Seconds, 04b2eb0 |
+|---|---|---|---|
+| trim | 20 at tt, 20 at fast_hot | 4,616 | 3,339 |
+| model | 3 | 739 | 728 |
+| stability | 3 | 399 | 448 |
+| system | 3 | 354 | 257 |
+| settle | 3 | 311 | 353 |
+| startup | 3 | 290 | 198 |
+| trim_forced | 2 at fast_hot | 229 | 158 |
+| flow | 1, at one and eight channels | 156 | 61 |
+| boostup | 3 | 132 | 366 (at a 10 ns step) |
+| boost | 3 | 126 | 135 |
+| swing | 3 | 121 | |
+| gain | 3 | 100 | 121 |
+| thd | 3 | 53 | 58 |
+| iq | 3 | 33 | 37 |
+| model_bias | 3 | 23 | 22 |
+| logic | 1, at one and eight channels | 8 | 2 |
+| Sum | | 7,690 | 6,283 |
+
+The whole run ended in SIGNOFF PASS for both configurations in 1,175.9 s (19.6 minutes) on 8
+cores and took 7,906.1 s of user and 81.8 s of system time, 133.1 CPU-minutes, against the 150
+that the single channel may take. On 2 cores that is about 67 minutes. The planted faults took
+86 s of signoff's own timing.
+
+### Rows against the run before the channel became a cell
+
+The rows of the 18e26cf run against those of the clean-clone runs of 04b2eb0 and 73f641d, whose
+figures were the same to the digits printed and which commit 5142643 carries unchanged:
+
+| Row | Before | 18e26cf | Why it moved |
+|---|---|---|---|
+| settle_fast, settle_lp | 3.69 us, 21.3 us | 3.69 us, 21.3 us | |
+| phase_margin | 72.8 deg | 72.8 deg | the sweep from 1 mHz moves single cases by 0.002 deg at most |
+| dc_gain | 88.6 dB | 88.6 dB | |
+| thd | -69.7 dBc | -69.7 dBc | |
+| iq_fast, iq_lp (tt) | 115.2 uA, 21.7 uA | 115.7 uA, 22.2 uA | the channel's own switch reference adds its 0.5 uA leg |
+| offset_trimmed (tt) | 0.44 mV | 0.61 mV | other dies: the split reorders the mismatch draws |
+| offset_trimmed_lp | 0.96 mV | 1.06 mV | other dies |
+| offset_untrimmed | 2.85 mV (tt) | 2.56 mV (tt), 2.78 mV (fast_hot) | other dies |
+| offset_forced_lp | 0.24 mV | 0.24 mV | no mismatch in that deck |
+| function_tt, function | 0.27 mV, 0.31 mV | 0.27 mV, 0.31 mV | |
+| startup | 10.2 us | 10.2 us | the new cases settle as fast as the old ones |
+| booster_pm, booster_start | 70.5 deg, 0.67 mV | 70.5 deg, 0.67 mV | |
+| model_settle_fast, model_settle_lp | 6.6%, 6.4% | 6.5%, 6.4% | the model's transistor step now runs the channel with its own switch reference |
+| model_tail_fast | 32.2 to 33.0 uA | 32.2 to 33.0 uA | |
+| flow_slack_slow, flow_slack_fast | 0.31 ns, 0.10 ns | 0.32 ns, 0.10 ns | synthesis of the parameterised RTL took one buf_16 for two buf_8 |
+| ota_pm_10p | 80.1 deg | 80.1 deg | |
+
+Only iq moved by more than the benches' own noise, and by the leg that the channel's own switch
+reference was planned to add. The trim figures are those of other dies, within the spread of
+20 samples.
+
 ### Estimate for CI
 
 The estimate takes every bench at each corner of its rows, with 20 samples where a row has
