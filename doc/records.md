@@ -456,9 +456,9 @@ The clean-clone `.ci/run` of commit 18e26cf changed the decks as follows against
   and 83.8 CPU-s, commit 42249b4, against 61.7 for the one channel before).
 
 The table gives each bench's share of that run, summed over its run folders as the span from
-the first file that signoff writes to the last, with the 5142643 run of the fourth review beside
-it where the records have it (that run took 134.9 CPU-minutes on another host, and the same decks
-took 110.8 to 144.6 on the hosts of earlier runs).
+the first file that signoff writes to the last, with the clean-clone run of 04b2eb0 beside it,
+whose decks commit 5142643 carries (the fourth review's run of 5142643 took 134.9 CPU-minutes on
+another host, and the same decks took 110.8 to 144.6 on the hosts of earlier runs).
 
 | Bench | Runs | Seconds, 18e26cf | Seconds, 04b2eb0 |
 |---|---|---|---|
@@ -504,7 +504,7 @@ figures were the same to the digits printed and which commit 5142643 carries unc
 | function_tt, function | 0.27 mV, 0.31 mV | 0.27 mV, 0.31 mV | |
 | startup | 10.2 us | 10.2 us | the new cases settle as fast as the old ones |
 | booster_pm, booster_start | 70.5 deg, 0.67 mV | 70.5 deg, 0.67 mV | |
-| model_settle_fast, model_settle_lp | 6.6%, 6.4% | 6.5%, 6.4% | the model's transistor step now runs the channel with its own switch reference |
+| model_settle_fast, model_settle_lp | 6.6%, 6.4% | 6.5%, 6.4% | under 0.1 point at slow_cold, not traced |
 | model_tail_fast | 32.2 to 33.0 uA | 32.2 to 33.0 uA | |
 | flow_slack_slow, flow_slack_fast | 0.31 ns, 0.10 ns | 0.32 ns, 0.10 ns | synthesis of the parameterised RTL took one buf_16 for two buf_8 |
 | ota_pm_10p | 80.1 deg | 80.1 deg | |
