@@ -92,8 +92,8 @@ DR17 to DR19 wait with it in signoff/pending.
        NMOS gives 2.17 (sf) and 2.22 (ss) times the latch current, the shifter flips within
        4.2 ns and sense resolves 50 mV within 12 ns. These figures are not recorded, because
        no deck or record keeps that run. The crossings in the records run the system bench at
-       ss_cold_hi and sf_cold (ota's schematic, commit 44be478), where calibration through
-       every shifter and sense held the column error within 0.25 mV.
+       ss_cold_hi and sf_cold (extracted ota, commits 020f65e and f6a0666), where calibration
+       through every shifter and sense held the column error within 0.24 mV.
    * - R2.1
      - slow_cold, VIN = 1.5 V. If the VSW diodes carried a bank current that follows FAST,
        VSW would rise by about 0.12 V in low power, the NMOS share of I_T would fall from 86%
@@ -114,8 +114,9 @@ DR17 to DR19 wait with it in signoff/pending.
        ITRP and foldr follows foldl. With the boosters in, the impact-ionisation current of
        XMN8 still held the top end near 58 dB, so a drain guard (XMN11, XMP11) now takes half
        of the supply from each output cascode.
-     - gain bench at every corner, extracted: lowest 80.7 dB at fast_hot (stretch row met),
-       and over the crossings in the records.
+     - gain bench at every corner, extracted: lowest 88.6 dB at fast_hot (stretch row met),
+       and 87.4 dB at fs_hot over the crossings in the records (clean-clone run of 18e26cf and
+       ``make crossings`` at 020f65e).
    * - DR9
      - fast_hot, last bit entered from a rail with a 0.3 mV residue. A railed booster gate
        takes about 29 us to pull back, twice the 14 us bit.
@@ -152,8 +153,9 @@ DR17 to DR19 wait with it in signoff/pending.
      - blocks iq_fast
      - No crossover rule. The boosters keep 1 uA (0.17 uA in low power), the output cascodes are
        shortened, and each booster's loop has rows of its own.
-     - iq bench, extracted: 115.2 uA and 21.7 uA at tt. stability bench: 76.8 deg at
-       fast_hot. booster_pm: 70.7 deg at slow_cold. booster_start: 1.14 mV at fast_hot.
+     - iq bench, extracted: 115.7 uA and 22.2 uA at tt. stability bench: 72.8 deg at
+       fast_hot. booster_pm: 70.5 deg at slow_cold. booster_start: 0.67 mV at fast_hot (all
+       from the clean-clone run of 18e26cf).
    * - R3.1
      - Rising step at code 0, fast range: the follower clamps (0.3/10 um, gates on each
        booster's tail) need 0.7 to 0.8 V above threshold to carry the booster's 1 uA but have
@@ -172,8 +174,9 @@ DR17 to DR19 wait with it in signoff/pending.
      - The followers are removed and the twin clamps lengthened to 20 um. The records run of
        ``trim_forced`` before this fix read -2.39 mV in low power for one sample at fast_hot
        (``doc/failures.md``).
-     - boost bench: booster loop gain at least 32.9 dB at every corner, extracted. Row
-       offset_trimmed_lp of the trim bench, 20 samples at tt and at fast_hot: at most 0.87 mV.
+     - boost bench: booster loop gain at least 33.0 dB at every corner, extracted. Row
+       offset_trimmed_lp of the trim bench, 20 samples at tt and at fast_hot: at most 1.06 mV
+       (both from the clean-clone run of 18e26cf).
        The offset that moved between the ranges after this fix came from the bank and is
        entered in ``doc/failures.md``.
    * - R4.1
