@@ -265,7 +265,7 @@ within half a step.
 One step is 2 I_u / Gm, where I_u is one DAC unit. The specification describes steps of about
 1 mV over ±16 mV. The figures below come from the trim block of the model bench
 (`benches/model_trim.sp`, the unity-gain loop at VDD/2 at codes 16, 17, 0 and 31, fast range)
-on the extracted ota, in the clean-clone `.ci/run` of commit 04b2eb0, the run that the
+on the extracted ota, in the clean-clone `.ci/run` of commit 18e26cf, the run that the
 electrical table names. The rows Trim step and Trim span there give the same figures.
 
 | Corner | I_u | Step | Code 0 from code 16 | Code 31 from code 16 | Span | ±16 mV |
@@ -287,14 +287,13 @@ give:
 
 | Corner | Samples (seeds 1 to 20) | μ | σ | Worst | n |
 |---|---|---|---|---|---|
-| tt | clean-clone `.ci/run` of commit 04b2eb0 | -0.51 mV | 1.06 mV | 2.85 mV | 14.7 |
-| slow_cold | records of the long runs, commit 44be478 | -0.95 mV | 0.74 mV | 2.40 mV | 15.7 |
-| fast_hot | clean-clone `.ci/run` of commit 04b2eb0 | -0.66 mV | 1.09 mV | 3.05 mV | 16.8 |
+| tt | clean-clone `.ci/run` of commit 18e26cf | -0.62 mV | 0.97 mV | 2.56 mV | 15.8 |
+| slow_cold | `make trim-slow-cold`, commit f6a0666 | -0.52 mV | 0.85 mV | 2.50 mV | 14.2 |
+| fast_hot | clean-clone `.ci/run` of commit 18e26cf | -0.76 mV | 1.01 mV | 2.78 mV | 18.2 |
 
 Each n takes V_end from the table above (16.0, 12.6 and 19.1 mV) and μ and σ from the 20
-samples, all on the extracted ota. The slow_cold samples ran before commit 7429d88 took out the
-booster clamps, which never conducted, and slow_cold has no trim samples in CI. A 20-sample σ is known to
-about ±16%, which still leaves more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 19
+samples, all on the extracted ota. A 20-sample σ is known to about ±16%, which still leaves
+more than 12 σ at every corner. The model's draws at tt found codes @CODES@
 only (see Offset spread).
 
 ## Integration

@@ -161,8 +161,8 @@ crossover below show at slow_cold.
 
 ## Pair crossover at slow_cold
 
-These runs, and the DR9 sweep below, were made at commit 44be478 and were not repeated on the
-circuit of this note. Since then the boosters' clamps were removed (commit 7429d88), the channel
+These runs were made at commit 44be478 and were not repeated on the circuit of this note. Since
+then the boosters' clamps were removed (commit 7429d88), the channel
 was split from the bank with its own switch reference, and the d_cosim decks moved from trtol 1 to
 xtrtol=4 and back to 1 (see the failures notes). The crossing run and the trim samples above were
 repeated on today's circuit.
@@ -202,46 +202,48 @@ DR9 is the case where the last bit is entered from a rail with a small residue o
 and a railed booster could hold the comparator. `trim_forced` was run without mismatch at
 fast_hot with the forced input offset swept over -3 to +3 mV, at 0.5 mV spacing with two more
 points placed about 0.3 mV beyond the two decision thresholds that the sweep crosses near the
-middle of the range:
+middle of the range, at commit f6a0666 on the extracted ota (1,600 CPU-s):
 
 ```
 signoff sim records/crossings.toml trim_forced --corner fast_hot --samples 0 \
-    --at offset=-3m,-2.5m,-2m,-1.5m,-1.25m,-1m,-0.5m,0,0.5m,1m,1.5m,1.75m,2m,2.5m,3m -j 4 --out build/rec_dr9_fast_hot
+    --at offset=-3m,-2.5m,-2m,-1.5m,-1.25m,-1m,-0.5m,0,0.5m,1m,1.5m,1.75m,2m,2.5m,3m -j 3 --out build/rec_dr9_fast_hot
 ```
 
 The rail that the last bit is entered from is the result of bit 1, read from the code (bit 1 set
 means AOUT entered the last trial at the high rail), and bit 0 gives the rail where it ended.
 Within a code the trimmed offset follows the forced offset one to one. The zero points of codes
-14, 15, 16 and 17 lie at -1.51, -0.33, +0.85 and +2.03 mV, so the step at fast_hot is 1.18 mV
-on the extracted core, and the ideal thresholds of the last trials lie at -0.92 mV (14 against
-15) and +1.44 mV (16 against 17).
+14, 15, 16 and 17 lie at -1.49, -0.31, +0.88 and +2.06 mV, so the step at fast_hot is 1.18 mV
+on the extracted core, and the ideal thresholds of the last trials lie at -0.90 mV (14 against
+15) and +1.47 mV (16 against 17).
 
 | Forced offset (mV) | Code | Entered from | Left at | Fast (mV) | Low power (mV) |
 |---|---|---|---|---|---|
-| -3.00 | 13 | low | high | -0.31 | -0.47 |
-| -2.50 | 13 | low | high | +0.19 | +0.03 |
-| -2.00 | 14 | high | low | -0.49 | -0.59 |
-| -1.50 | 14 | high | low | +0.01 | -0.09 |
-| -1.25 | 14 | high | low | +0.26 | +0.16 |
-| -1.00 | 15 | high | high | -0.67 | -0.71 |
-| -0.50 | 15 | high | high | -0.17 | -0.21 |
-| +0.00 | 15 | high | high | +0.33 | +0.29 |
-| +0.50 | 16 | low | low | -0.35 | -0.33 |
-| +1.00 | 16 | low | low | +0.15 | +0.17 |
-| +1.50 | 16 | low | low | +0.65 | +0.67 |
-| +1.75 | 17 | low | high | -0.28 | -0.20 |
-| +2.00 | 17 | low | high | -0.03 | +0.05 |
-| +2.50 | 17 | low | high | +0.47 | +0.55 |
-| +3.00 | 18 | high | low | -0.21 | -0.08 |
+| -3.00 | 13 | low | high | -0.33 | -0.51 |
+| -2.50 | 13 | low | high | +0.17 | -0.01 |
+| -2.00 | 14 | high | low | -0.51 | -0.63 |
+| -1.50 | 14 | high | low | -0.01 | -0.13 |
+| -1.25 | 14 | high | low | +0.24 | +0.12 |
+| -1.00 | 15 | high | high | -0.69 | -0.75 |
+| -0.50 | 15 | high | high | -0.19 | -0.25 |
+| +0.00 | 15 | high | high | +0.31 | +0.25 |
+| +0.50 | 16 | low | low | -0.38 | -0.37 |
+| +1.00 | 16 | low | low | +0.12 | +0.13 |
+| +1.50 | 16 | low | low | +0.62 | +0.63 |
+| +1.75 | 17 | low | high | -0.31 | -0.24 |
+| +2.00 | 17 | low | high | -0.06 | +0.01 |
+| +2.50 | 17 | low | high | +0.44 | +0.51 |
+| +3.00 | 18 | high | low | -0.24 | -0.11 |
 
 No run stalled. The code rises by one at each threshold, from 13 to 18, and every trimmed offset
-lies within 0.67 mV in the fast range and 0.71 mV in low power. The two runs placed for DR9 left
+lies within 0.69 mV in the fast range and 0.75 mV in low power. The two runs placed for DR9 left
 their entry rail as they should: at -1.25 mV the last bit was entered from the high rail with a
-residue of 0.33 mV toward the low one and ended low, and at +1.75 mV it was entered from the low
-rail with a residue of 0.31 mV toward the high one and ended high. The runs at -1.00 and +1.50 mV,
-with residues of 0.08 and 0.06 mV against their entry rail, kept the entry rail, which gives the
-largest trimmed offsets of the sweep (0.67 and 0.65 mV) and stays within the 1.5 mV limit. The
-low-power reading lies within 0.16 mV of the fast one in every run.
+residue of about 0.35 mV toward the low one and ended low, and at +1.75 mV it was entered from the
+low rail with a residue of about 0.28 mV toward the high one and ended high. The runs at -1.00 and
++1.50 mV, with residues of 0.10 and 0.03 mV against their entry rail, kept the entry rail, which gives
+the largest trimmed offsets of the sweep (0.69 and 0.62 mV) and stays within the 1.5 mV limit.
+The low-power reading lies within 0.18 mV of the fast one in every run. Against the sweep of
+commit 44be478, with the booster clamps in, every code is the same and every offset within
+0.04 mV.
 
 ## Failures and anomalies
 
