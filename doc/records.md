@@ -248,12 +248,15 @@ commit 44be478, with the booster clamps in, every code is the same and every off
 ## Failures and anomalies
 
 - None of the reruns above misses a limit.
+- The first crossing run stopped the trim deck at ff_cold and the start-up deck at three corners,
+  and the first trim run at slow_cold stopped sample 14. Those stops and their fixes are in the
+  failures notes, and every figure above comes from runs that went through.
 - The fast-range trim step at fast_hot is 1.18 mV on the extracted ota (DR9 sweep), against the
   1.27 mV that the design notes give from operating points of the first cut.
 - The last-bit decision keeps its entry rail for residues under about 0.1 mV at fast_hot, which
-  gives the sweep's largest trimmed offset (0.67 mV), within the limit.
-- At slow_cold a code far from mid-code carries 0.5 to 0.8 mV of difference into low power (pair
-  crossover), within the limit.
+  gives the sweep's largest trimmed offset (0.69 mV), within the limit.
+- At slow_cold a code far from mid-code carried 0.5 to 0.8 mV of difference into low power in the
+  pair-crossover runs of commit 44be478, within the limit.
 
 ## Model record: offset spread over mismatch
 
