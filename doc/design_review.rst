@@ -295,11 +295,14 @@ DR17 to DR19 wait with it in signoff/pending.
        and without KLU, so the d_cosim decks had a solver setting that did not run at every
        crossing.
      - blocks function at a crossing
-     - The trim, trim_forced, system and start-up decks run at xtrtol=2. At 3 and 4, and with a
-       smaller abstol, trim samples at slow_cold stopped as well (``doc/failures.md``). The
-       cause in the simulator was not found.
-     - ``make crossings`` with the four decks at the ten crossings, ``make trim-slow-cold``
-       (20 samples) and the clean-clone ``.ci/run``, all recorded in ``doc/records.md``.
+     - The trim, trim_forced, system and start-up decks keep ngspice's own trtol of 1 for
+       decks with XSPICE devices. At xtrtol 2, 3 and 4, and with a smaller abstol, trim samples
+       at slow_cold and ff_cold stopped as well, each at another setting (``doc/failures.md``).
+       The cause in the simulator was not found. The start-up deck holds RANGE high, because
+       tied to the ramping VDDD it stopped the run with a time reversal in Icarus.
+     - The four decks at the ten crossings (commit f6a0666, 40 runs), ``make trim-slow-cold``
+       (20 samples) and the clean-clone ``.ci/run`` of 18e26cf all went through, recorded in
+       ``doc/records.md``. It costs about 10% of a trim sample's CPU time against xtrtol=2.
    * - R5.6
      - At slow_cold the operating points of the stability bench (three of its points) and the
        gain bench (one) came from ngspice's transient fallback, which left the NMOS pair's

@@ -380,7 +380,8 @@ simulates the extracted ota (its cells.spice begins "extracted by Magic") with t
 schematics, on one ngspice thread. Other jobs shared the machine, which moves the CPU time of
 one deck by about 10% between runs, so the accepted time points are given as well.
 
-The benches changed as follows:
+The benches changed as follows (the d_cosim decks have since gone back to trtol 1, see the
+section on the channel as a cell below):
 
 - settle takes steps of up to 50 ns (`tran 50n 144u`) in place of 10 ns.
 - thd reads one whole period from 25 us (`tran 20n 125u 20u 100n`) in place of two from 100 us,
