@@ -20,8 +20,8 @@ the logic runs on VDDD = 1.08 to 1.32 V.
  RANGE ----->|         | SW_CAL ------|--> lvlup --+              --> SW_CAL gates   |
              |         | SENSE_EN ----|--> lvlup -----> sense EN, trimdac S          |
              |         | FAST --------|--> lvlup -----> biasbank <-- IBIAS           v
-             +---------+ <-- CMP -----|<-------------- sense <-- AOUT     VBP..VSW --> ota
-                                      |
+             +---------+ <-- CMP -----|<-------------- sense <-- AOUT     VBP..VBD --> ota
+                                      |          IBIAS --> switchref --> VSW --> ota
  VIN ---+-----------------------------------------> INP  ota  AOUT --+--> outsw --> OUT --> column
         +--> tgate SW_CAL --+                                        |
                             +----------------------> INN <-- tgate SW_FB

@@ -23,13 +23,15 @@ SG13G2 on VDD, and the logic runs on the kit's 1.2 V standard cells on VDDD.
  RANGE ----->|         | SW_CAL ------|--> lvlup --+              --> SW_CAL gates   |
              |         | SENSE_EN ----|--> lvlup -----> sense EN, trimdac S          |
              |         | FAST --------|--> lvlup -----> biasbank <-- IBIAS           v
-             +---------+ <-- CMP -----|<-------------- sense <-- AOUT     VBP..VSW --> ota
-                                      |
+             +---------+ <-- CMP -----|<-------------- sense <-- AOUT     VBP..VBD --> ota
+                                      |          IBIAS --> switchref --> VSW --> ota
  VIN ---+-----------------------------------------> INP  ota  AOUT --+--> outsw --> OUT --> column
         +--> tgate SW_CAL --+                                        |
                             +----------------------> INN <-- tgate SW_FB
 ```
 
+The bank (`biasbank`) and the FAST shifter serve the channel, and everything else, its own
+switch reference included, is the cell `channel`, which the bank of eight channels will repeat.
 The feedback is taken at AOUT, ahead of the output switch, so the switch and the column's
 resistance add only a zero to the loop. In calibration the output switch and SW_FB open, SW_CAL
 ties INN to VIN, and the sense gate turns AOUT into CMP for the search.
