@@ -467,27 +467,30 @@ trim-slow-cold` on the extracted ota.
 
 ## Logic
 
-cal_sar is synthesised onto sg13g2_stdcell by the kit's stock OpenROAD flow (`flow/config.mk`),
-with CLK at 1 MHz, timed at the slow and the fast library corners with a 5% derate on cells and
-nets. The figures come from the logic and flow benches of the clean-clone `.ci/run` of commit
-04b2eb0, on the RTL of this datasheet. The cell count and the core size are not printed by those
-benches and come from the flow's reports in the clean-clone run of commit 4309764, on the same
-RTL.
+cal_sar takes a parameter CHANNELS, 1 for flushrail and 8 for the bank of eight channels. One
+step sequence serves every channel, and each channel has its own CMP input with its own
+synchroniser and its own 5-bit code (channel n on trim[5n+4:5n]), so eight searches run in
+parallel in the same 100 to 101 clocks. cal_sar is synthesised onto sg13g2_stdcell by the kit's
+stock OpenROAD flow (`flow/config.mk`) at both sizes, with CLK at 1 MHz, timed at the slow and
+the fast library corners with a 5% derate on cells and nets. The figures come from the logic and
+flow benches of the clean-clone `.ci/run` of commit 18e26cf.
 
-| Figure | Limit | Result |
-|---|---|---|
-| Failures of the self-checking testbench (34,681 checks) | 0 | 0 |
-| Unknown outputs after reset in Icarus (25,248 output bits sampled) | 0 | 0 |
-| Routing, DRC and antenna violations, unrouted and open nets | 0 | 0 |
-| Worst setup or hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.31 ns (hold) |
-| Worst setup or hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.10 ns (hold) |
-| Cells after synthesis | | 97, of which 30 flip-flops |
-| Core | | 72.5 x 68.0 um |
+| Figure | Limit | One channel | Eight channels |
+|---|---|---|---|
+| Failures of the self-checking testbench | 0 | 0 of 34,681 checks | 0 of 48,400 checks |
+| Unknown outputs after reset in Icarus | 0 | 0 of 25,248 output bits sampled | 0 of 98,888 |
+| Routing, DRC and antenna violations, unrouted and open nets | 0 | 0 | 0 |
+| Worst setup or hold slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.32 ns (hold) | 0.37 ns (hold) |
+| Worst setup or hold slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.10 ns (hold) | 0.12 ns (hold) |
+| Placed cells, fillers left out | | 130 | 348 |
+| Core | | 72.96 x 71.82 um | 115.20 x 113.40 um |
 
 The testbench wraps cal_sar in a comparator model with an offset, the trim step of 1.06 mV, the
-half step and a read-out delay. It checks the code for offsets across the trim range and beyond
-it, the step table clock by clock, the switch rules at every change, FAST through a search with
-RANGE edges, CAL_START while busy, and a reset in every step of the sequence.
+half step and a read-out delay. At one channel it checks the code for offsets across the trim
+range and beyond it, the step table clock by clock, the switch rules at every change, FAST
+through a search with RANGE edges, CAL_START while busy, and a reset in every step of the
+sequence. At eight channels each channel has a comparator of its own offset, with cases where two
+channels lie beyond the trim range, one on each side, and every channel's code is checked.
 
 ## Layout
 
