@@ -283,19 +283,23 @@ def test_gain_margin_fails_where_the_phase_stops_short():
         measure.gain_margin(frequency, loop)
 
 
+def write_loop_case(folder, case, frequency, loop):
+    """The stability bench's two tables of one case, for a loop broken far from its own impedances."""
+    voltage, current = broken_loop(frequency, loop, [1e12] * len(frequency), [1e-3] * len(frequency))
+    write_table(folder / f"loop_{case}.txt", {
+        "frequency": frequency,
+        "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
+        "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
+    write_table(folder / f"current_{case}.txt", {
+        "frequency": frequency,
+        "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+
+
 def test_stability_takes_the_lowest_margins(tmp_path):
     frequency = [10 ** (3 + k / 100) for k in range(601)]
     cases = {"1_10p_1": (3.0, 1e5), "1_10p_2": (5.0, 1e5)}
     for case, (gain, pole) in cases.items():
-        voltage, current = broken_loop(frequency, three_pole(frequency, gain, pole),
-                                       [1e12] * len(frequency), [1e-3] * len(frequency))
-        write_table(tmp_path / f"loop_{case}.txt", {
-            "frequency": frequency,
-            "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
-            "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
-        write_table(tmp_path / f"current_{case}.txt", {
-            "frequency": frequency,
-            "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+        write_loop_case(tmp_path, case, frequency, three_pole(frequency, gain, pole))
     for code, rejection in (("1", 0.01), ("0", 0.001)):
         write_table(tmp_path / f"psrr_{code}.txt", {
             "frequency": frequency[:3], "v(out)": [rejection / 10, rejection, rejection / 3],
@@ -315,15 +319,7 @@ def test_stability_takes_the_lowest_margins(tmp_path):
 def write_loop_tables(folder, gain, cases):
     frequency = [10 ** (1 + k / 50) for k in range(401)]
     for case in cases:
-        voltage, current = broken_loop(frequency, five_pole_loop(gain, frequency),
-                                       [1e12] * len(frequency), [1e-3] * len(frequency))
-        write_table(folder / f"loop_{case}.txt", {
-            "frequency": frequency,
-            "v(fbb)": [v.real for v in voltage["v(fbb)"]], "v(fbb) ": [v.imag for v in voltage["v(fbb)"]],
-            "v(inn)": [v.real for v in voltage["v(inn)"]], "v(inn) ": [v.imag for v in voltage["v(inn)"]]})
-        write_table(folder / f"current_{case}.txt", {
-            "frequency": frequency,
-            "i(vinj)": [v.real for v in current["i(vinj)"]], "i(vinj) ": [v.imag for v in current["i(vinj)"]]})
+        write_loop_case(folder, case, frequency, five_pole_loop(gain, frequency))
 
 
 STABILITY_CASES = [f"{speed}_{load}_{index}" for speed in (1, 0) for load in ("10p", "30p", "100p")

@@ -36,20 +36,14 @@ def write_bench(folder, vdd, edges):
         write_sweep(folder / f"swing_{speed}_up.txt", up, [error(level) for level in up])
 
 
-def test_swing_edges_of_a_known_error():
+@pytest.mark.parametrize("bound, overshoot", [(1e-3, 0.01), (5e-3, 0.05)])
+def test_swing_edges_of_a_known_error_follow_the_bound(bound, overshoot):
+    # the error bends away by 10 mV for each 0.1 V beyond 0.2 V and 3.1 V
     sweep = levels(3.3)
     error = [error_with_edges(0.2, 3.1)(level) for level in sweep]
-    low, high = measure.swing_edges(sweep, error, 1.65, bound=1e-3)
-    assert low == pytest.approx(0.2 - 0.01, abs=1e-6)
-    assert high == pytest.approx(3.1 + 0.01, abs=1e-6)
-
-
-def test_swing_edges_follow_the_bound():
-    sweep = levels(3.3)
-    error = [error_with_edges(0.2, 3.1)(level) for level in sweep]
-    low, high = measure.swing_edges(sweep, error, 1.65, bound=5e-3)
-    assert low == pytest.approx(0.2 - 0.05, abs=1e-6)
-    assert high == pytest.approx(3.1 + 0.05, abs=1e-6)
+    low, high = measure.swing_edges(sweep, error, 1.65, bound=bound)
+    assert low == pytest.approx(0.2 - overshoot, abs=1e-6)
+    assert high == pytest.approx(3.1 + overshoot, abs=1e-6)
 
 
 def test_swing_takes_the_narrower_range_in_both_orders(tmp_path):
