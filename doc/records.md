@@ -270,40 +270,39 @@ search's noise. The record compares both with the trim bench's 20 samples of a s
 by TRIM_RUN. It was run as
 
 ```
-signoff sim signoff/flushrail.toml trim --corner tt --samples 20 -j 2 --out build/trim_tt
-TRIM_RUN=build/trim_tt make model-record
+TRIM_RUN=<clean clone of 18e26cf>/build/signoff/flushrail make model-record
 ```
 
-on commit 2c3de56. The trim run took 1514 CPU-s (13.2 minutes on the wall), and the record
-1816 CPU-s (16.9 minutes), all measured with `/usr/bin/time`. Of that the model bench took
-203 CPU-s and the 200 samples 1610 CPU-s, 8.1 CPU-s a sample, since the offset deck is a DC
+on commit 18e26cf's circuit and decks, against the trim samples of the clean-clone `.ci/run` of
+the same commit. The record took 2,076 CPU-s (`/usr/bin/time`), of which the model bench took
+251 CPU-s and the 200 samples 1,820 CPU-s, 9.1 CPU-s a sample, since the offset deck is a DC
 sweep. The summary is written to `build/model_record/summary.txt`, with every sample's readings
 and search in `dies.txt` and the draws beside it. All figures are from the extracted ota with the
 other cells as schematics: transistor figures from ngspice, model figures from the behavioural
 model with its parameters from the same run.
 
 ngspice draws every device's mismatch from one stream, seeded by the sample's number, in netlist
-order. The offset deck therefore places the logic's 24 output inverters and the top cell's ten
-level shifters, idle, ahead of its bank, DAC and ota, in the trim bench's order. Sample N of the
-deck then holds the same bank, DAC and ota as sample N of the trim bench. The record checks it
-from the untrimmed offset at VDD/2, which both read at mid-code. Over seeds 1 to 20 the two differ
-by 0.03 uV rms, the trim bench's printed digits, against a σ of 1.058 mV, so the comparison below
-is die by die.
+order. The offset deck therefore places the logic's 24 output inverters, the FAST shifter, the
+bank, the channel's nine shifters and its switch reference ahead of its DAC and ota, in the trim
+bench's order, idle where they are not used. Sample N of the deck then holds the same bank, DAC
+and ota as sample N of the trim bench. The record checks it from the untrimmed offset at VDD/2,
+which both read at mid-code. Over seeds 1 to 20 the two differ by 0.000 mV rms against a σ of
+0.975 mV, so the comparison below is die by die.
 
-The previous record, at commit 04b2eb0, read 20 samples of the deck before those devices were
-placed ahead of the bank, so they were other dies than the trim bench's. Its pair correlation of
-+0.72 cancelled too much of the NMOS pair's offset at VDD - 0.3 V, and its model σ there was
-0.699 mV against the transistors' 0.939 mV. An earlier one, at commit 4309764, found 14.4% of the
-draws beyond 1.5 mV there. The figures below replace both.
+A record at commit 2c3de56 took the same 200 samples of the circuit before the channel was split
+out (σ 0.811 and 0.877 mV, correlation +0.324), and one at commit 04b2eb0 took 20 samples of
+other dies than the trim bench's (correlation +0.72, σ at VDD - 0.3 V 0.699 mV against the
+transistors' 0.939 mV). The split changed the order of the draws, so the dies below are others
+again, and these figures replace both.
 
 | Parameter | Value |
 |---|---|
 | Gm at 0.3 V, VDD/2, VDD - 0.3 V (fast range) | 372.0, 372.8, 435.8 uS |
 | NMOS pair's share of Gm at VDD/2 | 0.0017 |
-| DAC unit | 185.1 nA (sample mean), σ 1.36% a unit, 4.83% common to the bank |
-| V_os_n | -0.041 mV mean, σ 0.811 mV (0.739 to 0.899 mV) |
-| V_os_p | +0.204 mV mean, σ 0.877 mV (0.799 to 0.973 mV) |
-| Correlation of V_os_n and V_os_p | +0.324 (+0.193 to +0.442) |
+| DAC unit | 185.8 nA (sample mean), σ 1.37% a unit, 5.00% common to the bank |
+| V_os_n | +0.110 mV mean, σ 0.965 mV (0.879 to 1.070 mV) |
+| V_os_p | +0.055 mV mean, σ 1.021 mV (0.930 to 1.132 mV) |
+| Correlation of V_os_n and V_os_p | +0.498 (+0.386 to +0.595) |
 | Offset at VDD/2 rebuilt from the rails, against the 200 samples | 0.055 mV rms |
 | Search noise | 3.9 uV rms each decision, 13.2 uV rms held over a search, estimates from .noise |
 
@@ -312,53 +311,57 @@ correlation through Fisher's z, and shares beyond 1.5 mV from Wilson's score int
 
 | Offset (mV) | Cases | Mean | σ (95% interval) | Worst | Beyond 1.5 mV (95% interval) |
 |---|---|---|---|---|---|
-| VDD/2, mid-code, offset deck | 200 samples | -0.547 | 0.881 (0.802 to 0.977) | 3.019 | 14.0% (9.9 to 19.5%) |
-| VDD/2, mid-code, model | 10,000 draws | -0.537 | 0.877 (0.865 to 0.890) | 4.192 | 14.7% (14.0 to 15.4%) |
-| VDD/2 after the trim, model | 200 samples | +0.004 | 0.283 (0.257 to 0.314) | 0.591 | 0% (0 to 1.9%) |
-| VDD/2 after the trim, model | 10,000 draws | -0.002 | 0.290 (0.286 to 0.294) | 0.724 | 0% (0 to 0.04%) |
-| 0.3 V after the trim, model | 10,000 draws | -0.002 | 0.291 (0.287 to 0.295) | 0.726 | 0% (0 to 0.04%) |
-| VDD - 0.3 V after the trim, model | 200 samples | -0.211 | 0.948 (0.863 to 1.051) | 3.437 | 10.5% (7.0 to 15.5%) |
-| VDD - 0.3 V after the trim, model | 10,000 draws | -0.208 | 0.938 (0.925 to 0.951) | 3.758 | 11.6% (11.0 to 12.3%) |
+| VDD/2, mid-code, offset deck | 200 samples | -0.695 | 1.025 (0.933 to 1.136) | 3.347 | 24.0% (18.6 to 30.4%) |
+| VDD/2, mid-code, model | 10,000 draws | -0.687 | 1.020 (1.006 to 1.034) | 4.953 | 22.5% (21.7 to 23.3%) |
+| VDD/2 after the trim, model | 200 samples | -0.004 | 0.297 (0.270 to 0.329) | 0.525 | 0% (0 to 1.9%) |
+| VDD/2 after the trim, model | 10,000 draws | -0.002 | 0.291 (0.287 to 0.295) | 0.705 | 0% (0 to 0.04%) |
+| 0.3 V after the trim, model | 10,000 draws | -0.002 | 0.292 (0.288 to 0.296) | 0.709 | 0% (0 to 0.04%) |
+| VDD - 0.3 V after the trim, model | 200 samples | +0.059 | 0.952 (0.867 to 1.055) | 2.346 | 11.5% (7.8 to 16.7%) |
+| VDD - 0.3 V after the trim, model | 10,000 draws | +0.070 | 0.948 (0.935 to 0.962) | 3.421 | 11.4% (10.8 to 12.1%) |
 
-The codes found run from 13 to 18 on the samples and from 12 to 19 over the draws, and none
+The codes found run from 12 to 18 on the samples and from 11 to 19 over the draws, and none
 saturated. No draw misses the 1.5 mV limit after the trim at VDD/2. At VDD - 0.3 V, where the
-NMOS pair's offset is untrimmed, 11.6% of the draws lie beyond 1.5 mV. That offset is printed by
+NMOS pair's offset is untrimmed, 11.4% of the draws lie beyond 1.5 mV. That offset is printed by
 the specification and has no limit. Its σ hangs on the pair correlation: with the correlation at
-the ends of its interval the same draws give 1.016 mV (+0.193) and 0.855 mV (+0.442). The search
-noise moves none of these figures (see the search-noise notes in the design notes).
+the ends of its interval the same draws give 1.044 mV (+0.386) and 0.859 mV (+0.595). The search
+noise moves none of these figures: with the earlier estimate (11.2 uV rms each decision) or with
+no noise the σ after the trim stays 0.291 mV at VDD/2 and 0.948 mV at VDD - 0.3 V.
 
 | Offset (mV) | Trim bench, 20 samples: mean, σ (95% interval), worst | Model on the same seeds: mean, σ, worst | rms difference, die by die | Correlation |
 |---|---|---|---|---|
-| VDD/2, mid-code | -0.505, 1.058 (0.804 to 1.545), 2.847 | -0.505, 1.058, 2.847 (offset deck) | 0.000 | +1.000 |
-| VDD/2 after the trim | -0.002, 0.236 (0.180 to 0.345), 0.442 | -0.044, 0.268, 0.464 | 0.212 | +0.649 |
-| 0.3 V after the trim | +0.009, 0.241 (0.183 to 0.352), 0.464 | -0.044, 0.269, 0.465 | 0.218 | +0.644 |
-| VDD - 0.3 V after the trim | +0.072, 0.939 (0.714 to 1.371), 1.419 | +0.028, 0.946, 1.383 | 0.186 | +0.981 |
+| VDD/2, mid-code | -0.620, 0.975 (0.741 to 1.424), 2.560 | -0.620, 0.975, 2.560 (offset deck) | 0.000 | +1.000 |
+| VDD/2 after the trim | +0.151, 0.245 (0.186 to 0.358), 0.611 | -0.013, 0.266, 0.480 | 0.408 | -0.124 |
+| 0.3 V after the trim | +0.150, 0.246 (0.187 to 0.359), 0.620 | -0.013, 0.266, 0.481 | 0.415 | -0.166 |
+| VDD - 0.3 V after the trim | +0.077, 0.683 (0.520 to 0.998), 1.431 | -0.062, 0.774, 1.494 | 0.355 | +0.902 |
 
-None of the 20 transistor samples lies beyond 1.5 mV at VDD - 0.3 V, a share of 0 to 16.1%
-(Wilson), an interval that contains the model's 11.6%. The model's σ there now lies within 1% of the
-transistors', die by die as well as in spread. After the trim at VDD/2 the model's search lands
-one code away from the logic's on one die. Seed 4 ends at +0.442 mV on transistors and at
--0.434 mV in the model, each within 0.06 mV of half a step (0.993 mV a step), so its last decision
-sat on the threshold in both. That die sets most of the rms difference of 0.21 mV. Without it the
-two agree within 0.083 mV rms and 0.21 mV at worst (seed 3), and the spreads agree within their
-intervals. The remaining difference was not traced further.
+The spreads agree within their intervals, and none of the 20 transistor samples lies beyond
+1.5 mV at VDD - 0.3 V, a share of 0 to 16.1% (Wilson), which contains the model's 11.4%. Die by
+die they agree less than in the record of 2c3de56. On four of the 20 dies (seeds 3, 4, 5 and 10)
+the logic's search on transistors ends one code from the model's, and those dies set most of the
+0.41 mV rms difference at VDD/2. On seeds 3 and 5 the transistors kept mid-code with +0.57 and
++0.61 mV left, 0.07 and 0.11 mV beyond half a step (0.497 mV), where the model took the next code.
+On seeds 4 and 10 the transistors ended at +0.39 and +0.42 mV where the model went one code
+further. In each case the transistors stopped at the lower code, as if the comparator read its
+input about 0.1 mV lower than the model takes it, which also leaves the transistors' mean after
+the trim at +0.151 mV against the model's -0.013 mV. The model has no term for such a difference between the
+comparator's decision in calibration and the drive loop's offset, and it was not traced further.
+On the other 16 dies the two agree within 0.14 mV.
 
 The record also takes every draw across the input range, with each pair's share of Gm from the
 ota's common-mode sweep in the same model-bench run (0.1 V steps, fast range). The table keeps
-the levels where the share moves. Below 1.6 V and above 2.2 V the figures stay within the rows
+the levels where the share moves. Below 1.7 V and above 2.2 V the figures stay within the rows
 shown.
 
 | Input (V) | NMOS share of Gm | Mean (mV) | σ (mV) | Worst (mV) | Beyond 1.5 mV |
 |---|---|---|---|---|---|
-| 0.30 | 0.000 | -0.002 | 0.291 | 0.726 | 0.00% |
-| 1.60 | 0.000 | -0.002 | 0.290 | 0.725 | 0.00% |
-| 1.70 | 0.003 | -0.002 | 0.290 | 0.723 | 0.00% |
-| 1.80 | 0.039 | -0.007 | 0.286 | 0.697 | 0.00% |
-| 1.90 | 0.312 | -0.053 | 0.364 | 1.241 | 0.00% |
-| 2.00 | 0.814 | -0.165 | 0.767 | 3.058 | 5.57% |
-| 2.10 | 0.981 | -0.208 | 0.933 | 3.744 | 11.48% |
-| 2.20 | 0.998 | -0.212 | 0.949 | 3.810 | 12.17% |
-| 3.00 | 1.000 | -0.208 | 0.938 | 3.758 | 11.62% |
+| 0.30 | 0.000 | -0.002 | 0.292 | 0.709 | 0.00% |
+| 1.70 | 0.003 | -0.002 | 0.291 | 0.703 | 0.00% |
+| 1.80 | 0.039 | +0.002 | 0.287 | 0.678 | 0.00% |
+| 1.90 | 0.312 | +0.024 | 0.369 | 1.407 | 0.00% |
+| 2.00 | 0.814 | +0.058 | 0.775 | 2.877 | 5.29% |
+| 2.10 | 0.981 | +0.068 | 0.942 | 3.393 | 11.30% |
+| 2.20 | 0.998 | +0.069 | 0.958 | 3.454 | 11.80% |
+| 3.00 | 1.000 | +0.070 | 0.948 | 3.421 | 11.41% |
 
 The trim holds wherever the PMOS pair works, which at tt is the whole range up to about 1.8 V.
 Above 2.1 V the NMOS pair's untrimmed offset sets the figure. This part of the record has only
