@@ -38,8 +38,8 @@ DR17 to DR19 wait with it in signoff/pending.
      - 16 clocks a bit, calibration in the fast range only, I_u sized from the Gm at VDD/2
        (1.06 mV a step at tt), and a half-step element steered by sense_en that moves the
        drive level half a step beyond the level found.
-     - trim bench over 20 mismatch samples; ``make model-record`` (10,000 draws, worst 0.72 mV
-       after the trim at commit 04b2eb0, recorded in doc/records.md); logic bench (half step steered by sense_en,
+     - trim bench over 20 mismatch samples; ``make model-record`` (10,000 draws, worst 0.71 mV
+       after the trim on the circuit of commit 18e26cf, recorded in doc/records.md); logic bench (half step steered by sense_en,
        each bit judged on its last clock, CMP changing 20 ps either side of an edge).
    * - DR2
      - Output at 0.3 V at fast_hot: the PMOS pair alone and a bottom device at about 48 uA

@@ -153,7 +153,7 @@ other than the column, rejection from VDDD, common-mode rejection, noise outside
 100 MHz, and the area of the wiring between the cells.
 
 The behavioural model's parameters come from block simulations of the extracted ota at each
-corner, made by the model bench in the clean-clone `.ci/run` of commit 04b2eb0. The symbols are those of the model
+corner, made by the model bench in the clean-clone `.ci/run` of commit 18e26cf. The symbols are those of the model
 (flushrail/model.py). Gm is read at 0.3 V, VDD/2 and VDD - 0.3 V. The output noise is integrated
 from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 
@@ -185,8 +185,10 @@ from 100 Hz to 100 MHz out of .noise on the closed loop into the column.
 |  | low power | 125 dB | 162 dB | 99 dB | extracted, .ac |
 | AOUT open loop in the search: pole | fast | 38.6 Hz | 11.3 Hz | 942 Hz | extracted, .ac |
 |  | low power | 56.5 Hz | 1.5 Hz | 236 Hz | extracted, .ac |
-| Noise of each decision of the search, 0.01 Hz to the pole | fast | 11.2 uV rms | 7.0 uV rms | 13.4 uV rms | estimate from .noise |
-|  | low power | 12.3 uV rms | 6.2 uV rms | 14.0 uV rms | estimate from .noise |
+| Noise of each decision of the search, sinc^2 above 10 kHz | fast | 3.9 uV rms | 2.8 uV rms | 4.5 uV rms | estimate from .noise |
+|  | low power | 7.6 uV rms | 4.8 uV rms | 9.1 uV rms | estimate from .noise |
+| Noise held over a search, below 10 kHz | fast | 13.2 uV rms | 9.0 uV rms | 14.3 uV rms | estimate from .noise |
+|  | low power | 15.1 uV rms | 9.7 uV rms | 16.4 uV rms | estimate from .noise |
 | Settling, model against transistors, codes 0, 16, 31, both edges, the largest | fast | 5.5% | 6.6% | 4.6% | model and extracted |
 |  | low power | 6.3% | 6.4% | 4.6% | model and extracted |
 | Settling of the 40 mV step about VDD/2, model against transistors | fast | 10.0% | 9.8% | 6.9% | model and extracted |
@@ -202,11 +204,13 @@ error over codes 0, 16 and 31 and both edges of the full step. The 40 mV steps a
 printed beside them, because the full step is mostly slew.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-of the clocked search is an estimate. The search runs the ota open loop with the column
-switched off, so the input-referred density from .noise with the loop opened at AC is
-integrated from 0.01 Hz up to AOUT's open-loop pole. That pole lies between about 1 Hz and
-1 kHz, so the band holds mostly flicker noise and the figure moves with the sweep's lowest
-frequency. The design notes give that caveat. Every estimate is far below the 1 mV trim step.
+of the clocked search is an estimate. The search runs the ota open loop with the column switched
+off, and AOUT's open-loop pole (1.5 Hz to 942 Hz) lies far below 1/T_bit, so each decision reads
+the mean of its input over its 16 us. The input-referred density from .noise with the loop
+opened at AC is weighted by sinc^2(pi f T_bit). Above 1/T_search (10 kHz, a search of about
+100 us) it gives each decision's own noise, and below it one value that holds for the whole
+search. Every estimate is far below the 1 mV trim step, and the model's trimmed spread is the
+same with this noise, with the earlier estimate and with none (see Offset spread).
 
 ## Typical characteristics
 
@@ -295,7 +299,7 @@ give:
 
 Each n takes V_end from the table above (16.0, 12.6 and 19.1 mV) and μ and σ from the 20
 samples, all on the extracted ota. A 20-sample σ is known to about ±16%, which still leaves
-more than 12 σ at every corner. The model's draws at tt found codes @CODES@
+more than 12 σ at every corner. The model's 10,000 draws at tt found codes 11 to 19
 only (see Offset spread).
 
 ## Integration
@@ -380,35 +384,34 @@ clean-clone run that the electrical table names.
 ## Offset spread
 
 The model gives the offset over 10,000 mismatch draws at tt in the fast range (`TRIM_RUN=... make
-model-record`, numpy seed 1, run on commit 04b2eb0 with TRIM_RUN on the clean-clone `.ci/run` of the same
-commit). Its spreads come from 20 seeded mismatch
-samples of the blocks on the extracted ota: each pair's offset, read at the rail where it works
-alone (σ 0.90 mV for the NMOS pair and 1.03 mV for the PMOS pair, correlation +0.72), and the
-DAC's units (σ 1.29% a unit, with 4.66% common to the bank). Each draw goes through the search
-with the half step and the search's noise estimate (11.2 uV rms). The model rebuilds the offset
-at VDD/2 from the two rails to within 0.018 mV rms of the 20 samples. The same case on
-transistors is the trim bench's 20 samples at tt in the clean-clone `.ci/run` of commit 04b2eb0,
-with the search in d_cosim.
+model-record`, numpy seed 1, on commit 18e26cf's circuit with TRIM_RUN on its clean-clone
+`.ci/run`). Its spreads come from 200 seeded mismatch samples of the blocks on the extracted ota,
+which hold the same dies as the trim bench's samples of the same seed: each pair's offset, read
+at the rail where it works alone (σ 0.97 mV for the NMOS pair and 1.02 mV for the PMOS pair,
+correlation +0.50, from +0.39 to +0.60 at 95%), and the DAC's units (σ 1.37% a unit, with 5.00%
+common to the bank). Each draw goes through the search with the half step and the search's noise
+estimate (3.9 uV rms each decision, 13.2 uV rms held over the search). The same case on
+transistors is the trim bench's 20 samples at tt, with the search in d_cosim.
 
 | Offset (mV) | Model mean | Model σ | Model worst | Beyond 1.5 mV | Transistor mean | Transistor σ | Transistor worst |
 |---|---|---|---|---|---|---|---|
-| VDD/2, mid-code | -0.51 | 1.03 | 4.86 | 19.2% | -0.51 | 1.06 | 2.85 |
-| VDD/2 after the trim | 0.01 | 0.29 | 0.72 | 0.00% | 0.00 | 0.24 | 0.44 |
-| 0.3 V after the trim at VDD/2 | 0.00 | 0.29 | 0.72 | 0.00% | 0.01 | 0.24 | 0.46 |
-| VDD - 0.3 V after the trim at VDD/2 | -0.10 | 0.70 | 2.79 | 3.3% | 0.07 | 0.94 | 1.42 |
+| VDD/2, mid-code | -0.69 | 1.02 | 4.95 | 22.5% | -0.62 | 0.98 | 2.56 |
+| VDD/2 after the trim | -0.00 | 0.29 | 0.71 | 0.00% | +0.15 | 0.25 | 0.61 |
+| 0.3 V after the trim at VDD/2 | -0.00 | 0.29 | 0.71 | 0.00% | +0.15 | 0.25 | 0.62 |
+| VDD - 0.3 V after the trim at VDD/2 | +0.07 | 0.95 | 3.42 | 11.4% | +0.08 | 0.68 | 1.43 |
 
 The offset before the trim holds the DAC's own share at mid-code. Code 10000 puts 16 units and
 the half unit on ITRP against 15 units on ITRN, which is -0.75 of a step (about -0.75 mV at tt).
 At tt the PMOS pair carries almost the whole tail at VDD/2, so the trim found there holds at 0.3 V
 as well. At VDD - 0.3 V the NMOS pair works alone and its offset is not trimmed, which leaves
-3.3% of the draws beyond 1.5 mV there. The specification prints that offset and sets it no limit.
-The codes found run from 11 to 19, and no draw saturated the DAC.
+11.4% of the draws beyond 1.5 mV there. The specification prints that offset and sets it no
+limit. The codes found run from 11 to 19, and no draw saturated the DAC.
 
-Before the trim the means and spreads agree. After the trim at VDD/2 the model's σ is 0.29 mV
-against the transistors' 0.24 mV, and at VDD - 0.3 V it is 0.70 mV against 0.94 mV. A σ from 20
-samples is known to about ±16%, so the model reads the trimmed spread a little high and the
-untrimmed NMOS pair's spread low. The pairs' correlation of +0.72 comes from the same 20 samples,
-and the difference at VDD - 0.3 V was not traced further.
+The spreads agree within their 95% intervals. On 16 of the 20 dies the model and the transistors
+end within 0.14 mV of each other after the trim. On the other four the transistors' search stops
+one code lower than the model's, as if the comparator read its input about 0.1 mV lower, which
+also shifts the transistors' mean after the trim to +0.15 mV. The records of the long runs give
+the comparison die by die.
 
 ![Offset spread](plots/offset_spread.png)
 
@@ -418,26 +421,26 @@ model-record` run as above, drawn by `make datasheet-plots` from its record).
 The same draws give the offset across the whole input range. Each pair's share of Gm follows its
 current in the ota's common-mode sweep of the model bench (0.1 V steps), at the gm/I that it shows
 alone at its rail. At tt the PMOS pair carries the tail up to about 1.8 V, and the trim holds
-there (σ 0.29 mV, worst 0.72 mV). The NMOS pair takes over between 1.8 V and 2.1 V, and above it
-the offset is that pair's, untrimmed (σ 0.70 to 0.71 mV, worst 2.82 mV, 3.2% to 3.5% of the draws
-beyond 1.5 mV). The trim bench's samples at 0.3 V, VDD/2 and VDD - 0.3 V are the transistor
+there (σ 0.29 mV, worst 0.71 mV). The NMOS pair takes over between 1.8 V and 2.1 V, and above it
+the offset is that pair's, untrimmed (σ 0.94 to 0.96 mV, worst 3.45 mV, 11.3% to 11.8% of the
+draws beyond 1.5 mV). The trim bench's samples at 0.3 V, VDD/2 and VDD - 0.3 V are the transistor
 points. The handover moves with the corner. At slow_cold the NMOS pair carries 87% of the tail at
 VDD/2, so the trim found there holds toward the upper end instead, and at fast_hot its share at
 VDD/2 is under 0.001%. This record was run at tt only.
 
 | Input | NMOS share of Gm | Model σ | Model worst | Beyond 1.5 mV |
 |---|---|---|---|---|
-| 0.3 V to 1.7 V | 0 to 0.003 | 0.29 mV | 0.72 mV | 0% |
-| 1.8 V | 0.04 | 0.29 mV | 0.70 mV | 0% |
-| 1.9 V | 0.31 | 0.32 mV | 1.08 mV | 0% |
-| 2.0 V | 0.81 | 0.58 mV | 2.31 mV | 0.9% |
-| 2.1 V to 3.0 V | 0.98 to 1 | 0.70 to 0.71 mV | 2.82 mV | 3.2% to 3.5% |
+| 0.3 V to 1.7 V | 0 to 0.003 | 0.29 mV | 0.71 mV | 0% |
+| 1.8 V | 0.04 | 0.29 mV | 0.68 mV | 0% |
+| 1.9 V | 0.31 | 0.37 mV | 1.41 mV | 0% |
+| 2.0 V | 0.81 | 0.78 mV | 2.88 mV | 5.3% |
+| 2.1 V to 3.0 V | 0.98 to 1 | 0.94 to 0.96 mV | 3.45 mV | 11.3% to 11.8% |
 
 ![Offset across the input range](plots/offset_across.png)
 
 Offset after the trim across the input range, the model's draws against the trim bench's 20
 samples at tt (model from `make model-record` as above; transistors from the trim bench of the
-clean-clone `.ci/run` of commit 04b2eb0, extracted ota).
+clean-clone `.ci/run` of commit 18e26cf, extracted ota).
 
 ## Crossing corners
 
@@ -497,15 +500,16 @@ channels lie beyond the trim range, one on each side, and every channel's code i
 The ota is drawn by `layout/ota.py` (klayout.db with the kit's PCells) into 145.5 x 196.8 um.
 Both input pairs are common-centroid with dummies, the bottom mirror and the top sources are
 interdigitated, and the PMOS pair's well is tied to its common source. DRC and LVS were clean in
-the clean-clone `.ci/run` of commit 04b2eb0 (`signoff run signoff/ota.toml`), and the project's
+the clean-clone `.ci/run` of commit 18e26cf (`signoff run signoff/ota.toml`), and the project's
 own check of LU.b and the wide-metal spaces passed in the same run (`make kitrules`). Commit 7429d88 took the booster
 clamps out of the drawing and pads short Metal2 tracks to Metal2's least area (the design
 failures note M2.d). The other cells are simulated as schematics.
 
 The ota's outline is 28,645 um2. The other analog cells are not drawn, and their area is
-estimated at 3,907 um2 from their devices' W x L, scaled by the ota's ratio of outline to W x L
-(2.66). The channel's analog part is then about 32,550 um2, without the wiring between the cells
-(`make area` at commit 842ea1e, `layout/area.txt`).
+estimated at 4,019 um2 from their devices' W x L, scaled by the ota's ratio of outline to W x L
+(2.66). flushrail's analog part is then about 32,660 um2, and one channel without the bank about
+30,890 um2, without the wiring between the cells (`make area` at commit b5bd518,
+`layout/area.txt`). Integration gives the area with cal_sar.
 
 ![ota layout](ota_layout.png)
 
