@@ -76,7 +76,9 @@ extracted means the extracted ota with the other cells as schematics.
 
 That run ended in SIGNOFF PASS for both configurations, in 19.6 minutes on 8 cores and
 133.1 CPU-minutes of user and system time (`/usr/bin/time bash .ci/run` with an empty HOME),
-which is about 67 minutes on 2 cores. `doc/records.md` compares its figures with the run before
+which is about 67 minutes on 2 cores. A second clean-clone run on commit 7806a03, whose swing deck
+sweeps from VDD/2 out to each rail, passed with the same rows (the swing within 0.4 mV) in 131.0
+CPU-minutes. `doc/records.md` compares its figures with the run before
 the channel became a cell of its own and gives each bench's CPU time. The stretch rows print the
 boosters' gate levels (booster_gate_bottom and booster_gate_top), Iq at every corner, the output
 swing and the model's 40 mV steps. The datasheet's electrical table is typed out from the same

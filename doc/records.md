@@ -492,7 +492,11 @@ another host, and the same decks took 110.8 to 144.6 on the hosts of earlier run
 The whole run ended in SIGNOFF PASS for both configurations in 1,175.9 s (19.6 minutes) on 8
 cores and took 7,906.1 s of user and 81.8 s of system time, 133.1 CPU-minutes, against the 150
 that the single channel may take. On 2 cores that is about 67 minutes. The planted faults took
-86 s of signoff's own timing.
+86 s of signoff's own timing. A second clean-clone run, on commit 7806a03 after the swing deck
+came to sweep from VDD/2 out to each rail, ended in SIGNOFF PASS for both configurations in
+1,130.9 s and 7,781.7 s of user and 78.6 s of system time, 131.0 CPU-minutes, with every row the
+same to the digits printed but the two swing rows (0.1628 V against 0.1624 V and 0.1457 V against
+0.1456 V at tt).
 
 ### Rows against the run before the channel became a cell
 
