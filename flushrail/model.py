@@ -374,9 +374,17 @@ def integrated_noise(frequency, density, low=None, high=None):
     if not frequency[0] <= low < high <= frequency[-1]:
         raise ModelError(f"band {low:g} to {high:g} Hz lies outside the spectrum")
     grid = numpy.unique(numpy.concatenate(([low, high], frequency[(frequency > low) & (frequency < high)])))
-    # power interpolated on log frequency, as the sweep is logarithmic
+    return rms_on_grid(frequency, power, grid)
+
+
+def rms_on_grid(frequency, power, grid, weight=1.0):
+    """rms of a noise power, times weight, over a rising grid, trapezoids on the power.
+
+    The power is interpolated on log frequency, as the sweep is logarithmic.
+    """
     values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-60))))
-    return math.sqrt(float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(grid))))
+    weighted = values * weight
+    return math.sqrt(float(numpy.sum(0.5 * (weighted[1:] + weighted[:-1]) * numpy.diff(grid))))
 
 
 # The ota decides open loop with SW_OUT open. AOUT's open-loop pole lies far below 1 / T_bit, so

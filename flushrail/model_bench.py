@@ -343,9 +343,7 @@ def decision_noise(frequency, density, low, high, T_bit=model.T_BIT):
     grid = numpy.concatenate((numpy.geomspace(low, high, max(2, int(math.ceil(100 * decades)) + 1)),
                               numpy.arange(low, high, 1 / (NOISE_POINTS * T_bit)), [high]))
     grid = numpy.unique(grid)
-    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(numpy.maximum(power, 1e-60))))
-    weighted = values * model.decision_weight(grid, T_bit)
-    return math.sqrt(float(numpy.sum(0.5 * (weighted[1:] + weighted[:-1]) * numpy.diff(grid))))
+    return model.rms_on_grid(frequency, power, grid, model.decision_weight(grid, T_bit))
 
 
 # SETTLING
