@@ -92,7 +92,7 @@ def main():
         undrawn += estimate
         print(f"{cell:<10} {count:>6}  {mos:>15.1f}  {mim:>9.1f}  {estimate:>14.0f}")
     print()
-    channel = factor * sum(device_area(cell, set_value)[0] + device_area(cell, set_value)[1]
+    channel = factor * sum(sum(device_area(cell, set_value))
                            for cell, set_value in instances("channel") if cell != "ota")
     print(f"undrawn cells, estimate: {undrawn:.0f} um2")
     print(f"flushrail's analog part (bank, FAST shifter and one channel), ota drawn and the other cells "
