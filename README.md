@@ -7,10 +7,10 @@ complementary NMOS and PMOS input pairs, and the column capacitance is its compe
 current switch hands the share of the tail current that the PMOS pair does not take to the NMOS
 pair through a nested mirror, so the two pairs share one tail current at every common mode. Gm
 still rises from the PMOS end of the input range to the NMOS end, as the design notes give. The
-offset is trimmed once by a 5-bit current DAC that a successive-approximation search
-(SystemVerilog, run in ngspice through d_cosim) sets while the amplifier runs open loop as a
-comparator. The analog part uses the sg13_hv devices of IHP SG13G2 on VDD = 3.0 to 3.6 V, and
-the logic runs on VDDD = 1.08 to 1.32 V.
+offset is trimmed at the supply and temperature of use by a 5-bit current DAC that a
+successive-approximation search (SystemVerilog, run in ngspice through d_cosim) sets while the
+amplifier runs open loop as a comparator. The analog part uses the sg13_hv devices of IHP SG13G2
+on VDD = 3.0 to 3.6 V, and the logic runs on VDDD = 1.08 to 1.32 V.
 
 ```
           VDDD                        |  VDD

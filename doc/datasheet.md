@@ -3,14 +3,16 @@
 flushrail is one channel of the column driver of a segment and micro-LCD panel. A rail-to-rail
 unity-gain buffer copies the gamma voltage VIN onto a 30 pF column and settles a full-swing step
 within 6 us from 130 uA, or within 40 us from 25 uA in its low-power range. Its offset is trimmed
-once, at mid-supply, by a 5-bit current DAC that the on-chip search logic sets while the buffer
-runs open loop as its own comparator. The analog part uses the thick-oxide sg13_hv devices of IHP
-SG13G2 on VDD, and the logic runs on the kit's 1.2 V standard cells on VDDD.
+at mid-supply, at the supply and temperature of use, by a 5-bit current DAC that the on-chip
+search logic sets while the buffer runs open loop as its own comparator. The analog part uses
+the thick-oxide sg13_hv devices of IHP SG13G2 on VDD, and the logic runs on the kit's 1.2 V
+standard cells on VDDD.
 
 - Single-stage folded cascode with complementary input pairs and current splitting
 - The column is the compensation, with at least 60 degrees of phase margin from 10 pF to 100 pF
 - Regulated output cascodes, at least 60 dB of open-loop gain from 0.3 V to VDD - 0.3 V
-- Offset after trim within 1.5 mV at mid-supply, in both ranges
+- Offset after trim within 1.5 mV at mid-supply, in both ranges, at the supply and temperature of
+  the calibration
 - Calibration in 100 to 101 clocks of a 1 MHz clock, from one CAL_START pulse
 
 ## Block diagram
@@ -80,8 +82,10 @@ The analog cell `flushrail` (spice/flushrail.sp) has the pins below. The logic `
 The column is three sections of 333 Ohm and 10 pF in the settle, thd, trim, system, startup and
 iq benches. The stability bench loads OUT with 10, 30 and 100 pF lumped, and the gain, boost and
 boostup benches with 30 pF lumped, so the phase margin, the gain and the boosters' figures hold
-for lumped loads. VIN is driven through 5 kOhm with 50 ns edges, and IBIAS is modelled as 1 uA
-with 100 MOhm and 0.2 pF to VDD.
+for lumped loads. VIN is driven through 5 kOhm in the settle, thd, trim, system, startup, iq and
+boostup benches, with 50 ns edges in the settle, trim and system benches, and from an ideal source
+in the stability, gain, swing and boost benches. IBIAS is modelled as 1 uA with 100 MOhm and
+0.2 pF to VDD, except in the startup bench (see Supplies, reset and start-up).
 
 ## Electrical characteristics
 
@@ -115,7 +119,7 @@ is each cell's sum of W x L, scaled by the drawn ota's ratio of outline to W x L
 | Settling time, low-power range | as above | at most 40 us | 19.1 | 16.8 | 21.3 | 21.3 (fast_hot) | us | extracted |
 | Phase margin | 10 to 100 pF lumped, both ranges, output 0.3 V to VDD - 0.3 V, double injection | at least 60 deg | 73.5 | 74.3 | 72.8 | 72.8 (fast_hot) | deg | extracted |
 | Gain margin | as above | not specified | 33.5 | 30.4 | 36.1 | 30.4 (slow_cold) | dB | extracted |
-| Supply rejection, VDD to the column, fast range | 100 Hz to 1 MHz, 30 pF lumped, VDD/2, lowest | not specified | 46 | 35.6 | 41.7 | 35.6 (slow_cold) | dB | extracted |
+| Supply rejection, VDD to the column, fast range | 100 Hz to 1 MHz, 30 pF lumped, VIN at VDD/2 from an ideal source, lowest | not specified | 46 | 35.6 | 41.7 | 35.6 (slow_cold) | dB | extracted |
 | Supply rejection, low-power range | as above | not specified | 52.4 | 32.9 | 41.8 | 32.9 (slow_cold) | dB | extracted |
 | Open-loop DC gain | output 0.3 V to VDD - 0.3 V, both ranges, 30 pF lumped | at least 60 dB (66 dB stretch) | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
 | Open-loop DC gain at 0.3 V and VDD - 0.3 V | both ranges, 30 pF lumped | at least 60 dB | 99 | 105 | 88.6 | 88.6 (fast_hot) | dB | extracted |
@@ -322,6 +326,15 @@ A reset returns cal_sar's code to mid-code (10000), so the trim found by the las
 lost and the offset returns to its untrimmed value. A calibration after each reset costs 100 to
 101 clocks, about 101 us at 1 MHz, during which the column is disconnected from the buffer for
 98 clocks and must be held by the panel. cal_sar has no input that loads a stored code.
+
+### Trim against supply and temperature
+
+The code holds at the VDD and temperature at which it was found. At the slow corner the pair
+that carries the tail at VDD/2 changes with VDD and temperature, so a code found while one pair
+carries the tail cancels the wrong pair's offset once the other takes it over. A code held from
+one end of the supply or temperature range to the other was seen to leave more than 1.5 mV at
+VDD/2 on slow dies; the trim benches calibrate and read at one corner and do not cover this case.
+Calibrate again after VDD or the temperature moves, as after a reset.
 
 ### Bias current
 
