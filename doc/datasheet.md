@@ -79,13 +79,13 @@ The analog cell `flushrail` (spice/flushrail.sp) has the pins below. The logic `
 | Load for stability | 10 | | 100 | pF |
 | CLK | | 1 | | MHz |
 
-The column is three sections of 333 Ohm and 10 pF in the settle, thd, trim, system, startup and
-iq benches. The stability bench loads OUT with 10, 30 and 100 pF lumped, and the gain, boost and
-boostup benches with 30 pF lumped, so the phase margin, the gain and the boosters' figures hold
-for lumped loads. VIN is driven through 5 kOhm in the settle, thd, trim, system, startup, iq and
-boostup benches, with 50 ns edges in the settle, trim and system benches, and from an ideal source
-in the stability, gain, swing and boost benches. IBIAS is modelled as 1 uA with 100 MOhm and
-0.2 pF to VDD, except in the startup bench (see Supplies, reset and start-up).
+The column is three sections of 333 Ohm and 10 pF in the settle, thd, trim, trim_forced, system,
+startup and iq benches. The stability bench loads OUT with 10, 30 and 100 pF lumped, and the gain,
+boost and boostup benches with 30 pF lumped, so the phase margin, the gain and the boosters' figures
+hold for lumped loads. VIN is driven through 5 kOhm in the settle, thd, trim, trim_forced, system,
+startup, iq and boostup benches, with 50 ns edges in the settle, trim and system benches, and from
+an ideal source in the stability, gain, swing and boost benches. IBIAS is modelled as 1 uA with 100
+MOhm and 0.2 pF to VDD, except in the startup bench (see Supplies, reset and start-up).
 
 ## Electrical characteristics
 

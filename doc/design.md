@@ -347,17 +347,18 @@ the PMOS end to the NMOS end. The settling and stability rows are met with it.
 
 ## Benches
 
-The settle, thd, trim, system, startup, iq and boostup benches drive VIN through 5 kOhm, with 50 ns
-edges in the settle, trim and system benches, and the stability, gain, swing and boost benches from
-an ideal source. Every bench but startup, which sources IBIAS from a cascoded hv PMOS mirror on VDD,
-models IBIAS as 1 uA with 100 MOhm and 0.2 pF returned to VDD. The settle, thd, trim, system,
-startup and iq benches load OUT with the three-section column (1 kOhm, 30 pF), as do the model
-bench's settling and noise decks. The stability bench loads OUT with 10, 30 and 100 pF lumped, and
-the gain, boost and boostup benches with 30 pF lumped. The stability and gain benches break the loop
-at INN, which the top cell cannot expose, so they instance the analog cells directly and set the
-switch gates with DC sources on VDD. The gain bench reads the loop gain at 1 Hz by series voltage
-injection. The stability bench injects a voltage and then a current at the same break and combines
-the two (Middlebrook's double injection), because voltage injection alone overstated the phase
-margin by 4 degrees (design review R4.3). The trim, system and startup benches run cal_sar in
-d_cosim. The trim and system benches ramp the supplies from zero, because the operating point of the
-ten latching shifters with the logic around them does not converge.
+The settle, thd, trim, trim_forced, system, startup, iq and boostup benches drive VIN through 5
+kOhm, with 50 ns edges in the settle, trim and system benches, and the stability, gain, swing and
+boost benches from an ideal source. Every bench but startup, which sources IBIAS from a cascoded hv
+PMOS mirror on VDD, models IBIAS as 1 uA with 100 MOhm and 0.2 pF returned to VDD. The settle, thd,
+trim, trim_forced, system, startup and iq benches load OUT with the three-section column (1 kOhm, 30
+pF), as do the model bench's settling and noise decks. The stability bench loads OUT with 10, 30 and
+100 pF lumped, and the gain, boost and boostup benches with 30 pF lumped. The stability and gain
+benches break the loop at INN, which the top cell cannot expose, so they instance the analog cells
+directly and set the switch gates with DC sources on VDD. The gain bench reads the loop gain at 1 Hz
+by series voltage injection. The stability bench injects a voltage and then a current at the same
+break and combines the two (Middlebrook's double injection), because voltage injection alone
+overstated the phase margin by 4 degrees (design review R4.3). The trim, trim_forced, system and
+startup benches run cal_sar in d_cosim. The trim, trim_forced and system benches ramp the supplies
+from zero, because the operating point of the ten latching shifters with the logic around them does
+not converge.
